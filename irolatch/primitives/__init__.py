@@ -1,0 +1,1 @@
+"""Layout primitives of the pump, each with its netlist writer."""
