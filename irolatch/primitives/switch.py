@@ -143,8 +143,8 @@ def draw_core(canvas, switch, mos_cell):
     canvas.contacts(bar)
     canvas.box("Metal1", bar[0], core.gate_metal[0], bar[2], core.gate_metal[1])
     if p:
-        enclosure = 0.18
-        canvas.box("pSD", first_gate - 0.5, core.bar_bottom - 0.2, aux_gate + s.aux_l + 0.5, core.bar_top + enclosure)
+        enclosure = kit.RULES["pSD.c"]
+        canvas.box("pSD", core.switch_x - enclosure, -0.30, core.right + enclosure, core.bar_top + enclosure)
 
     # Join sources below the switch
     sources = core.strips(0)
@@ -172,6 +172,37 @@ def draw_core(canvas, switch, mos_cell):
     canvas.via(1, core.tie_x(), s.aux_w / 2)
     canvas.via(1, core.gate_x, sum(core.gate_metal) / 2, endcap="x")
     return core
+
+
+RISER = 0.21            # Metal2 riser width
+PIN_LENGTH = 0.50       # Metal2 pin at the end of a riser
+
+
+def riser_positions(core, bottom, top):
+    """Metal2 risers from the core to the cell edges as x, low and high, by port."""
+    return {
+        "D": (core.drain_x(), core.drain_bus[0], top),
+        "G": (core.gate_x, core.gate_metal[0], top),
+        "S": (core.source_x(), bottom, SOURCE_BAR[1]),
+        "TIE": (core.tie_x(), bottom, core.switch.aux_w / 2 + 0.145),
+    }
+
+
+def draw_risers(canvas, core, bottom, top):
+    """Run Metal2 risers from the core to the cell edges; return them by port."""
+    half = RISER / 2
+    risers = riser_positions(core, bottom, top)
+    for x, low, high in risers.values():
+        canvas.box("Metal2", x - half, low, x + half, high)
+    return risers
+
+
+def draw_riser_pins(canvas, risers, bottom, top):
+    """Label the riser ends as ports."""
+    half = RISER / 2
+    for name, (x, low, high) in risers.items():
+        end = (x - half, top - PIN_LENGTH, x + half, top) if high == top else (x - half, bottom, x + half, bottom + PIN_LENGTH)
+        canvas.pin(name, "Metal2", end)
 
 
 def netlist_lines(switch, d, g, s, tie, bulk, prefix):

@@ -12,8 +12,6 @@ RING_TAP = 0.24         # NWell enclosure of the ring tap
 BURIED_INSET = 0.40     # nBuLay edge inside the outer NWell edge, as the isolbox
 GUARD_GAP = 0.30        # NWell to the p+ guard ring Activ
 GUARD_WIDTH = 0.50      # p+ guard ring Activ width
-RISER = 0.21            # Metal2 riser width
-PIN_LENGTH = 0.50       # Metal2 pin at the end of a riser
 
 PORTS = ("D", "G", "S", "TIE", "B", "ISO", "VSS")
 
@@ -69,15 +67,8 @@ def draw_tub(canvas, switch, labels):
     # Run risers to the cell edges
     top = geometry.bbox[3]
     bottom = geometry.bbox[1]
-    half = RISER / 2
-    risers = {
-        "D": (core.drain_x(), core.drain_bus[0], top),
-        "G": (core.gate_x, core.gate_metal[0], top),
-        "S": (core.source_x(), bottom, sw.SOURCE_BAR[1]),
-        "TIE": (core.tie_x(), bottom, core.switch.aux_w / 2 + 0.145),
-    }
-    for name, (x, low, high) in risers.items():
-        canvas.box("Metal2", x - half, low, x + half, high)
+    half = sw.RISER / 2
+    risers = sw.draw_risers(canvas, core, bottom, top)
 
     # Bring ISO and VSS up to Metal2 and Metal3
     for x, y in ((geometry.iso_x, geometry.iso_y), (geometry.vss_x, geometry.vss_y)):
@@ -87,9 +78,7 @@ def draw_tub(canvas, switch, labels):
         canvas.box("Metal3", x - 0.15, y, x + 0.15, y + 0.5)
 
     if labels:
-        for name, (x, low, high) in risers.items():
-            end = (x - half, top - PIN_LENGTH, x + half, top) if high == top else (x - half, bottom, x + half, bottom + PIN_LENGTH)
-            canvas.pin(name, "Metal2", end)
+        sw.draw_riser_pins(canvas, risers, bottom, top)
         tap_x = core.tap_x()
         tap_y = core.height / 2
         canvas.via(1, tap_x, tap_y)
@@ -107,6 +96,14 @@ def build(layout, name="tub", switch=None, labels=True):
     canvas = draw.Canvas(layout, cell, -geometry.bbox[0], -geometry.bbox[1])
     draw_tub(canvas, switch, labels)
     return cell, geometry
+
+
+def claims(switch=None):
+    """A point inside the isolated p-well of the built cell, with the nets of the tub."""
+    geometry = Geometry(switch or default_switch())
+    x1, y1, x2, y2 = geometry.inner
+    point = (draw.snap((x1 + x2) / 2 - geometry.bbox[0]), draw.snap((y1 + y2) / 2 - geometry.bbox[1]))
+    return [("isolbox", point, {"isosub": "B", "NWell": "ISO", "bn": "VSS"})]
 
 
 def netlist(switch=None, name="tub"):

@@ -1,0 +1,1 @@
+"""Layout checks that read GDS files only."""

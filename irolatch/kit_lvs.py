@@ -1,0 +1,106 @@
+"""LVS of the library cells against the kit's KLayout deck."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASS_LINE = "Comparison mode: PASS (netlists match)."
+OUTCOME = re.compile(r"Outcome\s*\|\s*(.*?)\s*\|")
+
+
+def deck():
+    """Path of the kit's run_lvs.py."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    if not os.path.isfile(path):
+        raise RuntimeError(f"the kit's LVS deck is missing: {path}")
+    return path
+
+
+def to_cdl(text):
+    """Rewrite kit MOS subcircuit calls as M elements, which the kit's deck reads as devices."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][:1] in "xX" and words[5].lower() in KIT_MODELS:
+            line = "M" + line[1:]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def outcome(log_text):
+    """Return (passed, outcome words) from the deck's summary."""
+    found = OUTCOME.findall(log_text)
+    if not found:
+        return False, "no Outcome line in the deck's output"
+    last = found[-1]
+    return last == PASS_LINE, last
+
+
+def run_cell(cell, gds, schematic_text, run_dir, python=None):
+    """Run the kit's deck on one cell; return (passed, reason)."""
+    if not os.path.isfile(gds):
+        return False, f"missing layout {gds}"
+    os.makedirs(run_dir, exist_ok=True)
+    cdl = os.path.join(run_dir, f"{cell}.cdl")
+    with open(cdl, "w") as handle:
+        handle.write(to_cdl(schematic_text))
+    command = [python or sys.executable, deck(), f"--layout={gds}", f"--netlist={cdl}",
+               f"--run_dir={run_dir}", f"--topcell={cell}"]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    except subprocess.TimeoutExpired:
+        return False, "the deck timed out after 900 s"
+    text = result.stdout + result.stderr
+    with open(os.path.join(run_dir, "run_lvs.out"), "w") as handle:
+        handle.write(text)
+    passed, words = outcome(text)
+    if result.returncode != 0:
+        return False, f"the deck exited {result.returncode}: {words}"
+    return passed, words
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="+", help="library cells to compare")
+    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    parser.add_argument("--schematics", default="cells", help="folder of CELL.spice")
+    parser.add_argument("--out", default="build/kit_lvs", help="run folder")
+    args = parser.parse_args(argv)
+
+    # Gather every schematic, since cells instantiate each other
+    texts = []
+    for name in sorted(os.listdir(args.schematics)) if os.path.isdir(args.schematics) else []:
+        if name.endswith(".spice"):
+            with open(os.path.join(args.schematics, name)) as handle:
+                texts.append(handle.read())
+    if not texts:
+        print(f"kit lvs: FAIL: no schematics in {args.schematics}", flush=True)
+        return 1
+    schematic = "\n".join(texts)
+
+    failed = []
+    for cell in args.cells:
+        print(f"kit lvs: comparing {cell}", flush=True)
+        try:
+            passed, reason = run_cell(cell, os.path.join(args.gds, f"{cell}.gds"), schematic,
+                                      os.path.join(args.out, cell))
+        except (OSError, RuntimeError) as error:
+            passed, reason = False, str(error)
+        print(f"kit lvs: {cell} {'PASS' if passed else 'FAIL'}: {reason}", flush=True)
+        if not passed:
+            failed.append(cell)
+    if failed:
+        print(f"kit lvs: FAIL: {', '.join(failed)}", flush=True)
+        return 1
+    print("kit lvs: PASS", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

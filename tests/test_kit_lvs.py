@@ -1,0 +1,71 @@
+"""LVS against the kit's KLayout deck."""
+
+import os
+
+from irolatch import kit_lvs
+
+PASS_LOG = "| Outcome          | Comparison mode: PASS (netlists match).                      |"
+FAIL_LOG = "| Outcome          | Comparison mode: FAIL (netlists do not match).               |"
+CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
+
+
+def test_to_cdl_rewrites_kit_devices_only():
+    print("rewriting kit devices as M elements")
+    text = "XMSW D G S B sg13_lv_nmos w=10u l=0.13u ng=2 m=1\nXN1 IN Q P P BN1 VOUT VSS tub\n"
+    lines = kit_lvs.to_cdl(text).splitlines()
+    assert lines[0].startswith("MMSW D G S B sg13_lv_nmos")
+    assert lines[1] == "XN1 IN Q P P BN1 VOUT VSS tub"
+
+
+def test_outcome_reads_pass_and_fail():
+    print("reading the deck's outcome")
+    assert kit_lvs.outcome(PASS_LOG) == (True, "Comparison mode: PASS (netlists match).")
+    assert kit_lvs.outcome(FAIL_LOG)[0] is False
+    assert kit_lvs.outcome(PASS_LOG + "\n" + FAIL_LOG)[0] is False
+    assert kit_lvs.outcome(FAIL_LOG + "\n" + PASS_LOG)[0] is True
+
+
+def test_outcome_fails_on_missing_or_garbled_output():
+    print("reading empty and garbled output")
+    assert kit_lvs.outcome("")[0] is False
+    assert kit_lvs.outcome("\x00\x17 Outcome PASS")[0] is False
+    assert kit_lvs.outcome("| Outcome | Comparison mode: PASS (netlists match) |")[0] is False
+
+
+def schematic():
+    texts = [open(os.path.join(CELLS, name)).read() for name in sorted(os.listdir(CELLS)) if name.endswith(".spice")]
+    return "\n".join(texts)
+
+
+def test_real_cells_match(built_gds, tmp_path):
+    for cell in ("tub", "cts_pair"):
+        print(f"comparing {cell} with the kit's deck")
+        passed, reason = kit_lvs.run_cell(cell, str(built_gds / f"{cell}.gds"), schematic(), str(tmp_path / cell))
+        assert passed, reason
+
+
+def test_wrong_auxiliary_width_fails(built_gds, tmp_path):
+    print("comparing the tub with a schematic whose auxiliary device is 2 um")
+    text = schematic().replace("XMAUX B G TIE B sg13_lv_nmos w=1u", "XMAUX B G TIE B sg13_lv_nmos w=2u")
+    passed, reason = kit_lvs.run_cell("tub", str(built_gds / "tub.gds"), text, str(tmp_path / "tub"))
+    assert not passed, reason
+
+
+def test_swapped_bulk_fails(built_gds, tmp_path):
+    print("comparing the tub with a schematic whose switch bulk is on VSS")
+    text = schematic().replace("XMSW D G S B sg13_lv_nmos", "XMSW D G S VSS sg13_lv_nmos")
+    passed, reason = kit_lvs.run_cell("tub", str(built_gds / "tub.gds"), text, str(tmp_path / "tub"))
+    assert not passed, reason
+
+
+def test_missing_layout_fails(tmp_path):
+    print("comparing a missing layout")
+    passed, reason = kit_lvs.run_cell("tub", str(tmp_path / "none.gds"), schematic(), str(tmp_path / "run"))
+    assert not passed
+    assert "missing" in reason
+
+
+def test_main_fails_without_schematics(tmp_path, capsys):
+    print("running with an empty schematic folder")
+    assert kit_lvs.main(["tub", "--gds", str(tmp_path), "--schematics", str(tmp_path), "--out", str(tmp_path / "o")]) == 1
+    assert "kit lvs: FAIL" in capsys.readouterr().out

@@ -1,0 +1,69 @@
+"""Parameters and netlists of the primitives."""
+
+import pytest
+
+from irolatch import kit
+from irolatch.primitives import cts_pair, tub
+from irolatch.primitives.switch import Switch
+
+
+def switch(**changes):
+    values = dict(kind="n", w=10.0, l=0.13, ng=2, aux_w=1.0, aux_l=0.13)
+    values.update(changes)
+    return Switch(**values)
+
+
+@pytest.mark.parametrize("changes, words", [
+    (dict(w=-10.0), "negative"),
+    (dict(w=10.002), "off the"),
+    (dict(l=0.12), "below the minimum"),
+    (dict(aux_w=0.10), "below the minimum"),
+    (dict(ng=0), "below the minimum"),
+    (dict(ng=2.0), "whole number"),
+    (dict(w="10"), "number"),
+    (dict(w=0.29, ng=1, aux_w=0.295), "multiple of 0.01"),
+    (dict(kind="x"), "kind"),
+])
+def test_switch_rejects_bad_parameters(changes, words):
+    print(f"rejecting {changes}")
+    with pytest.raises(kit.ParameterError, match=words):
+        switch(**changes)
+
+
+def test_switch_accepts_the_pump_sizes():
+    print("accepting the pump sizes")
+    assert switch().finger == 5.0
+    assert tub.default_switch().w == 10.0
+
+
+def test_tub_netlist_ties_the_bulk_through_the_auxiliary_device():
+    print("writing the tub netlist")
+    lines = tub.netlist().splitlines()
+    assert lines[0] == ".subckt tub D G S TIE B ISO VSS"
+    assert lines[1] == "XMSW D G S B sg13_lv_nmos w=10u l=0.13u ng=2 m=1"
+    assert lines[2] == "XMAUX B G TIE B sg13_lv_nmos w=1u l=0.13u ng=1 m=1"
+    assert lines[-1] == ".ends tub"
+
+
+def test_cts_pair_netlist_is_a_latched_stage():
+    print("writing the cts_pair netlist")
+    lines = cts_pair.netlist().splitlines()
+    assert lines[0] == ".subckt cts_pair IN OUT P Q VOUT VSS"
+    body = {line.split()[0]: line.split()[1:] for line in lines[1:-1]}
+    # NMOS switches from IN, gated by the opposite node, tie on their own node
+    assert body["XN1"] == ["IN", "Q", "P", "P", "BN1", "VOUT", "VSS", "tub"]
+    assert body["XN2"] == ["IN", "P", "Q", "Q", "BN2", "VOUT", "VSS", "tub"]
+    # PMOS switches to OUT, well tied to the node that is higher while they conduct
+    assert body["XP1SW"][:4] == ["OUT", "Q", "P", "WP1"]
+    assert body["XP1AUX"][:4] == ["WP1", "Q", "P", "WP1"]
+    assert body["XP2SW"][:4] == ["OUT", "P", "Q", "WP2"]
+    assert body["XP2AUX"][:4] == ["WP2", "P", "Q", "WP2"]
+
+
+def test_no_own_subcircuit_carries_a_multiplier():
+    print("looking for m= on own subcircuits")
+    for text in (tub.netlist(), cts_pair.netlist()):
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX" and words[-1] in ("tub", "cts_pair"):
+                assert not any(word.startswith("m=") for word in words)
