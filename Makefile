@@ -10,7 +10,7 @@ CELLS := tub cts_pair
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py)
 
-.PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring unit signoff test clean
+.PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring tub-tie unit signoff test clean
 
 all: requirements gds netlists junctions
 
@@ -52,6 +52,11 @@ guard-ring: gds
 	$(PYTHON) -m irolatch.checks.guard_ring build/gds/tub.gds --expect-tubs 1
 	$(PYTHON) -m irolatch.checks.guard_ring build/gds/cts_pair.gds --expect-tubs 2
 
+# Check that every tub ring is tied to its net
+tub-tie: gds
+	$(PYTHON) -m irolatch.checks.tub_tie build/gds/tub.gds --net ISO --expect-tubs 1
+	$(PYTHON) -m irolatch.checks.tub_tie build/gds/cts_pair.gds --net VOUT --expect-tubs 2
+
 # Run the own tests
 unit: all
 	$(PYTHON) -m pytest -q tests
@@ -59,7 +64,7 @@ unit: all
 signoff: all
 	signoff run signoff/pump.toml
 
-test: unit kit-lvs guard-ring signoff
+test: unit kit-lvs guard-ring tub-tie signoff
 
 clean:
 	rm -rf build

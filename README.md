@@ -26,11 +26,11 @@ On a fresh machine with the tools below, two commands do everything.
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of requirements.txt, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
-| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring check and `signoff run signoff/pump.toml` |
+| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring and tub-tie checks and `signoff run signoff/pump.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump, its benches and most of its cells are not built yet, so the run ends open.
 
-Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
 ## Tools
 
@@ -52,5 +52,5 @@ Every package the design needs is served by the registries here, so none is repl
 |---|---|
 | doc/design_review.rst | the findings of the design review of the plan and the second review, with the test that covers each |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
-| doc/guard_ring.rst | the guard-ring check |
+| doc/checks.rst | the own layout checks, guard ring and tub tie, and the KLayout LVS run |
 | signoff/pending | everything that is not met or not built yet |
