@@ -5,10 +5,14 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ("tub", "cts_pair")
+here = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if here not in sys.path:
+    sys.path.insert(0, here)
+
+from irolatch import library  # noqa: E402
+
 WIDTH = 900
 
 
@@ -33,7 +37,7 @@ def main():
     if not os.path.isfile(properties):
         raise RuntimeError(f"missing layer properties {properties}")
     os.makedirs(out, exist_ok=True)
-    for name in CELLS:
+    for name in library.CELLS:
         gds = os.path.join(source, f"{name}.gds")
         if not os.path.isfile(gds):
             raise RuntimeError(f"missing layout {gds}; run make gds first")

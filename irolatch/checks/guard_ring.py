@@ -174,13 +174,13 @@ def growth_to_cover(inner, outer):
     return low
 
 
-def extract(layout, cell, polygons):
-    """Extract the nets of the conductor stack and find the VSS nets."""
+def connect_stack(layout, cell, polygons, stack):
+    """Extract the nets of a conductor stack with the cell's own labels; return extractor and labels."""
     extractor = db.LayoutToNetlist(cell.name, layout.dbu)
-    for name in STACK:
+    for name in stack:
         extractor.register(polygons[name], name)
         extractor.connect(polygons[name])
-    for lower, upper in zip(STACK, STACK[1:]):
+    for lower, upper in zip(stack, stack[1:]):
         extractor.connect(polygons[lower], polygons[upper])
     labels = {}
     for metal in METALS:
@@ -188,6 +188,12 @@ def extract(layout, cell, polygons):
         extractor.register(labels[metal], metal + ".label")
         extractor.connect(polygons[metal], labels[metal])
     extractor.extract_netlist()
+    return extractor, labels
+
+
+def extract(layout, cell, polygons):
+    """Extract the nets of the conductor stack and find the VSS nets."""
+    extractor, labels = connect_stack(layout, cell, polygons, STACK)
 
     # Probe the metal under every VSS label
     vss = set()

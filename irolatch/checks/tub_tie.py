@@ -19,7 +19,7 @@ except ImportError as error:  # report the missing module as a failure, below
     db = None
     KLAYOUT_ERROR = str(error)
 
-from irolatch.checks.guard_ring import METALS, CheckError, counted, flat_polygons, inner_point, read_cell, top_labels
+from irolatch.checks.guard_ring import METALS, CheckError, connect_stack, counted, flat_polygons, inner_point, read_cell
 
 STACK = ("nplus", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 
@@ -54,18 +54,7 @@ def check(path, cell_name, expected):
     say(f"{path}: cell {cell.name}, {counted(rings.count(), 'NWell ring')} over nBuLay")
 
     # Extract the stack with the cell's own labels
-    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
-    for name in STACK:
-        extractor.register(polygons[name], name)
-        extractor.connect(polygons[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(polygons[lower], polygons[upper])
-    labels = {}
-    for metal in METALS:
-        labels[metal] = top_labels(layout, cell, metal)
-        extractor.register(labels[metal], metal + ".label")
-        extractor.connect(polygons[metal], labels[metal])
-    extractor.extract_netlist()
+    extractor, labels = connect_stack(layout, cell, polygons, STACK)
     names = label_nets(extractor, layout, labels, polygons)
 
     # Find the net of every ring tap

@@ -1,6 +1,6 @@
 """Charge-transfer switch pair of one latched stage."""
 
-from irolatch import draw, kit, sizes
+from irolatch import draw, sizes
 from irolatch.primitives import switch as sw
 from irolatch.primitives import tub
 

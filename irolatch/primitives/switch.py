@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from irolatch import draw, kit
+from irolatch import kit
 
 # Local layout constants, um
 TAP_WIDTH = 0.48          # Activ width of the bulk tap strip
