@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := tub cts_pair
+CELLS := tub cts_pair tub_min cts_pair_min
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py)
 
@@ -49,13 +49,13 @@ kit-lvs: gds
 
 # Check the guard ring around every tub
 guard-ring: gds
-	$(PYTHON) -m irolatch.checks.guard_ring build/gds/tub.gds --expect-tubs 1
-	$(PYTHON) -m irolatch.checks.guard_ring build/gds/cts_pair.gds --expect-tubs 2
+	for cell in tub tub_min; do $(PYTHON) -m irolatch.checks.guard_ring build/gds/$$cell.gds --expect-tubs 1 || exit 1; done
+	for cell in cts_pair cts_pair_min; do $(PYTHON) -m irolatch.checks.guard_ring build/gds/$$cell.gds --expect-tubs 2 || exit 1; done
 
 # Check that every tub ring is tied to its net
 tub-tie: gds
-	$(PYTHON) -m irolatch.checks.tub_tie build/gds/tub.gds --net ISO --expect-tubs 1
-	$(PYTHON) -m irolatch.checks.tub_tie build/gds/cts_pair.gds --net VOUT --expect-tubs 2
+	for cell in tub tub_min; do $(PYTHON) -m irolatch.checks.tub_tie build/gds/$$cell.gds --net ISO --expect-tubs 1 || exit 1; done
+	for cell in cts_pair cts_pair_min; do $(PYTHON) -m irolatch.checks.tub_tie build/gds/$$cell.gds --net VOUT --expect-tubs 2 || exit 1; done
 
 # Run the own tests
 unit: all

@@ -75,8 +75,6 @@ RULES = {
 # Device limits of sg13_lv_nmos and sg13_lv_pmos
 MOS_MIN_W = 0.15
 MOS_MIN_L = 0.13
-MOS_FINGER_PITCH = 0.51   # pitch of the kit's PCell fingers
-MOS_END = 0.30            # Activ beyond the outer gates of the PCell, both ends together
 
 NMOS_MODEL = "sg13_lv_nmos"
 PMOS_MODEL = "sg13_lv_pmos"

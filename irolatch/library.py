@@ -6,7 +6,9 @@ import sys
 from dataclasses import dataclass
 from typing import Callable
 
+from irolatch import sizes
 from irolatch.primitives import cts_pair, tub
+from irolatch.primitives import switch as sw
 
 # Benches instantiate a cell as xdut, with each port on a net of the port's name in lower case
 BENCH_INSTANCE = "xdut"
@@ -20,18 +22,33 @@ class LibraryCell:
     ports: tuple
 
 
-def _tub_layout(layout):
-    return tub.build(layout, "tub")[0]
+def smallest_switches():
+    """The smallest switches the generators draw, kept in the library so that DRC and LVS hold them."""
+    nmos = sw.Switch("n", 2 * sw.MIN_FINGER, sizes.LENGTH, 2, sw.MIN_AUX, sizes.LENGTH)
+    pmos = sw.Switch("p", 2 * sw.MIN_FINGER, sizes.LENGTH, 2, sw.MIN_AUX, sizes.LENGTH)
+    return nmos, pmos
 
 
-def _cts_pair_layout(layout):
-    return cts_pair.build(layout, "cts_pair")
+def _tub_cell(name, switch):
+    return LibraryCell(lambda layout: tub.build(layout, name, switch)[0],
+                       lambda: tub.netlist(switch, name),
+                       lambda: tub.claims(switch),
+                       tub.PORTS)
 
 
+def _pair_cell(name, switches, tub_name):
+    return LibraryCell(lambda layout: cts_pair.build(layout, name, switches),
+                       lambda: cts_pair.netlist(switches, name, tub_name),
+                       lambda: cts_pair.claims(switches),
+                       cts_pair.PORTS)
+
+
+# Cells at the pump's sizes, then at the smallest sizes
 CELLS = {
-    "tub": LibraryCell(_tub_layout, lambda: tub.netlist(name="tub"), tub.claims, tub.PORTS),
-    "cts_pair": LibraryCell(_cts_pair_layout, lambda: cts_pair.netlist(name="cts_pair"), cts_pair.claims,
-                            cts_pair.PORTS),
+    "tub": _tub_cell("tub", tub.default_switch()),
+    "cts_pair": _pair_cell("cts_pair", cts_pair.default_switches(), "tub"),
+    "tub_min": _tub_cell("tub_min", smallest_switches()[0]),
+    "cts_pair_min": _pair_cell("cts_pair_min", smallest_switches(), "tub_min"),
 }
 
 

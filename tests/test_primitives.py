@@ -21,7 +21,8 @@ def switch(**changes):
     (dict(ng=0), "below the minimum"),
     (dict(ng=2.0), "whole number"),
     (dict(w="10"), "number"),
-    (dict(w=0.29, ng=1, aux_w=0.295), "multiple of 0.01"),
+    (dict(w=0.99, ng=2), "below the minimum"),
+    (dict(aux_w=0.295), "below the minimum"),
     (dict(kind="x"), "kind"),
 ])
 def test_switch_rejects_bad_parameters(changes, words):

@@ -180,13 +180,13 @@ def claims(switches=None):
     return result
 
 
-def netlist(switches=None, name="cts_pair"):
+def netlist(switches=None, name="cts_pair", tub_name="tub"):
     """SPICE subcircuit of the switch pair, written from its parameters alone."""
     nmos, pmos = switches or default_switches()
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     for key, (kind, drain, gate, source, bulk) in SWITCHES.items():
         if kind == "n":
-            lines.append(f"X{key} {drain} {gate} {source} {source} {bulk} VOUT VSS tub")
+            lines.append(f"X{key} {drain} {gate} {source} {source} {bulk} VOUT VSS {tub_name}")
         else:
             lines += sw.netlist_lines(pmos, drain, gate, source, source, bulk, key)
     lines.append(f".ends {name}")

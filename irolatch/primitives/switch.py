@@ -7,13 +7,17 @@ from irolatch import kit
 # Local layout constants, um
 TAP_WIDTH = 0.48          # Activ width of the bulk tap strip
 TAP_TO_DEVICE = 0.42      # tap Activ to switch Activ
-DEVICE_GAP = 0.60         # switch Activ to auxiliary Activ
+DEVICE_GAP = 0.70         # switch Activ to auxiliary Activ, room for the gate via beside a drain riser
 STRIP = 0.16              # source and drain Metal1 strip width of the PCell
 VIA_PAD = 0.21            # Metal1 or Metal2 pad under one Via1
 POLY_BAR = 0.30           # height of the gate bar joining the fingers
 BAR_LEVEL = 0.18          # gate bar starts this far above the Activ
 SOURCE_BAR = (-0.52, -0.30)   # Metal1 bar joining the sources, y range
 BULK_BAR = (-1.00, -0.80)     # Metal1 bar from the tap to the auxiliary drain
+DRAIN_FOOT = -0.12            # drain strips reach down to here, for Metal1 area (M1.d)
+TIE_FOOT = -0.45              # auxiliary source strip reaches down to here, for M1.d
+MIN_FINGER = 0.50             # narrowest switch finger the core draws, um
+MIN_AUX = 0.30                # narrowest auxiliary device the core draws, um
 
 
 @dataclass(frozen=True)
@@ -33,13 +37,9 @@ class Switch:
         kit.check_count("ng", self.ng)
         kit.check_length("w", self.w, kit.MOS_MIN_W)
         kit.check_length("l", self.l, kit.MOS_MIN_L)
-        kit.check_length("aux_w", self.aux_w, kit.MOS_MIN_W)
+        kit.check_length("aux_w", self.aux_w, MIN_AUX)
         kit.check_length("aux_l", self.aux_l, kit.MOS_MIN_L)
-        finger = self.w / self.ng
-        kit.check_length("w / ng", round(finger, 9), kit.MOS_MIN_W)
-        for name, width in (("w / ng", finger), ("aux_w", self.aux_w)):
-            if width < 0.3 and not kit.on_grid(width * 0.5):
-                raise kit.ParameterError(f"{name} = {width} um: a finger under 0.3 um must be a multiple of 0.01 um")
+        kit.check_length("w / ng", round(self.w / self.ng, 9), MIN_FINGER)
 
     @property
     def model(self):
@@ -158,7 +158,8 @@ def draw_core(canvas, switch, mos_cell):
     drains = core.strips(1)
     for x in drains:
         centre = x + STRIP / 2
-        low = core.height - 0.5
+        low = max(core.height - 0.5, 0.145)
+        canvas.box("Metal1", x, DRAIN_FOOT, x + STRIP, 0.0)
         canvas.via(1, centre, low)
         canvas.box("Metal2", centre - half, low, centre + half, core.drain_bus[1])
     canvas.box("Metal2", drains[0] + STRIP / 2 - half, core.drain_bus[0], drains[-1] + STRIP / 2 + half, core.drain_bus[1])
@@ -169,6 +170,8 @@ def draw_core(canvas, switch, mos_cell):
     canvas.box("Metal1", 0.0, BULK_BAR[0], aux_drain + STRIP, BULK_BAR[1])
 
     # Put vias on the auxiliary source and the gate bar
+    aux_source = core.aux_x + strip_left(s.aux_l, 0)
+    canvas.box("Metal1", aux_source, TIE_FOOT, aux_source + STRIP, 0.0)
     canvas.via(1, core.tie_x(), s.aux_w / 2)
     canvas.via(1, core.gate_x, sum(core.gate_metal) / 2, endcap="x")
     return core

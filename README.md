@@ -11,6 +11,8 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 | tub | One NMOS charge-transfer switch (10 um, 2 fingers) and its 1 um auxiliary bulk-tie NMOS, alone in a p-well isolated by nBuLay and an NWell ring with an n+ tap, inside a p+ guard ring | D, G, S, TIE, B, ISO, VSS |
 | cts_pair | The four switches of one latched stage. Two NMOS switches, each in its own tub, and two PMOS switches, each in its own n-well, with the four auxiliary devices that tie each bulk to the stage node | IN, OUT, P, Q, VOUT, VSS |
 
+The library also holds tub_min and cts_pair_min, the same cells at the smallest sizes the generators draw (1 um switches of two 0.5 um fingers and 0.3 um auxiliary devices). They keep the generators' range under DRC and LVS while the sizing code moves the pump's sizes. A generator rejects any narrower finger or auxiliary device, and any negative or off-grid length, with a clear error.
+
 In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS.
 
 ![tub](doc/pictures/tub.png)
