@@ -11,7 +11,7 @@ CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def test_to_cdl_rewrites_kit_devices_only():
     print("rewriting kit devices as M elements")
-    text = "XMSW D G S B sg13_lv_nmos w=10u l=0.13u ng=2 m=1\nXN1 IN Q P P BN1 VOUT VSS tub\n"
+    text = "XMSW D G S B sg13_lv_nmos w=10u l=0.13u ng=2\nXN1 IN Q P P BN1 VOUT VSS tub\n"
     lines = kit_lvs.to_cdl(text).splitlines()
     assert lines[0].startswith("MMSW D G S B sg13_lv_nmos")
     assert lines[1] == "XN1 IN Q P P BN1 VOUT VSS tub"

@@ -41,8 +41,8 @@ def test_tub_netlist_ties_the_bulk_through_the_auxiliary_device():
     print("writing the tub netlist")
     lines = tub.netlist().splitlines()
     assert lines[0] == ".subckt tub D G S TIE B ISO VSS"
-    assert lines[1] == "XMSW D G S B sg13_lv_nmos w=10u l=0.13u ng=2 m=1"
-    assert lines[2] == "XMAUX B G TIE B sg13_lv_nmos w=1u l=0.13u ng=1 m=1"
+    assert lines[1] == "XMSW D G S B sg13_lv_nmos w=10u l=0.13u ng=2"
+    assert lines[2] == "XMAUX B G TIE B sg13_lv_nmos w=1u l=0.13u ng=1"
     assert lines[-1] == ".ends tub"
 
 

@@ -212,6 +212,6 @@ def netlist_lines(switch, d, g, s, tie, bulk, prefix):
     """SPICE lines of one switch and its auxiliary device."""
     sw = switch
     return [
-        f"X{prefix}SW {d} {g} {s} {bulk} {sw.model} w={sw.w:g}u l={sw.l:g}u ng={sw.ng} m=1",
-        f"X{prefix}AUX {bulk} {g} {tie} {bulk} {sw.model} w={sw.aux_w:g}u l={sw.aux_l:g}u ng=1 m=1",
+        f"X{prefix}SW {d} {g} {s} {bulk} {sw.model} w={sw.w:g}u l={sw.l:g}u ng={sw.ng}",
+        f"X{prefix}AUX {bulk} {g} {tie} {bulk} {sw.model} w={sw.aux_w:g}u l={sw.aux_l:g}u ng=1",
     ]
