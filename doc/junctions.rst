@@ -125,6 +125,29 @@ Run ngspice in a folder that holds a copy of the kit's
 files through ``$PDK_ROOT/$PDK``. Set ``PDK=ihp-sg13g2`` for that run, since
 this machine's default ``PDK`` names another kit.
 
+Library includes
+----------------
+
+``make junctions`` writes ``build/junctions/CELL.spice`` for every library
+cell. Each cell gives its own claims, so you need no claims file. The include
+assumes that your bench instantiates the cell as ``xdut`` and puts each port on
+a net named as the port in lower case, such as ``vout`` and ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Junctions
+   * - tub, tub_min
+     - one isolbox from the p-well B to the ring ISO and the substrate VSS
+   * - cts_pair, cts_pair_min
+     - two isolboxes on the inner nets bn1 and bn2, the ring VOUT and VSS,
+       and two plain n-wells on wp1 and wp2 to VSS
+
+``tests/test_junction_attach.py`` extracts cts_pair with ``signoff extract``,
+loads the include beside it in ngspice and checks with ``unattached`` that every
+junction node is a node of the extracted netlist.
+
 Node names
 ----------
 
