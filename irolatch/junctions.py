@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from irolatch import kit
+from irolatch import gds, kit
 
 # Read PWell.block, which kit.LAYERS lacks
 PWELL_BLOCK = (46, 21)
@@ -147,28 +147,15 @@ def area(value):
 
 def read(path, cell_name):
     """Read a GDS file and return its layout and the named cell."""
-    if not os.path.isfile(path):
-        raise JunctionError(f"{path}: no such GDS file")
-    if os.path.getsize(path) == 0:
-        raise JunctionError(f"{path}: the GDS file is empty")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise JunctionError(f"{path}: not a readable GDS file ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        names = sorted(c.name for c in layout.each_cell())
-        raise JunctionError(f"{path}: no cell {cell_name!r}; the file has {names}")
-    return layout, cell
+        return gds.read_cell(path, cell_name)
+    except gds.GdsError as error:
+        raise JunctionError(str(error)) from None
 
 
 def flat(layout, cell, layer):
     """Merged shapes of one layer of a cell and all it holds, in database units."""
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    return gds.flat(layout, cell, layer)
 
 
 def measure(layout, cell):

@@ -29,7 +29,6 @@ Run as: python3 -m irolatch.checks.guard_ring FILE.gds [FILE.gds ...]
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
@@ -39,7 +38,7 @@ except ImportError as error:  # report the missing module as a failure, below
     db = None
     KLAYOUT_ERROR = str(error)
 
-from irolatch import kit
+from irolatch import gds, kit
 
 DISTANCE_LIMIT = 2.0    # um, nBuLay edge to the inner edge of its guard ring, at most
 NET_NAME = "VSS"
@@ -70,8 +69,8 @@ def counted(number, noun):
     return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
-class CheckError(Exception):
-    """A file or cell that the check cannot read."""
+class CheckError(gds.GdsError):
+    """A layout that the check cannot measure."""
 
 
 @dataclass
@@ -104,39 +103,12 @@ class Tub:
         return None
 
 
-def read_cell(path, cell_name):
-    """Read one GDS file and return its layout and the cell to check."""
-    if not os.path.exists(path):
-        raise CheckError(f"{path} does not exist")
-    if not os.path.isfile(path):
-        raise CheckError(f"{path} is not a file")
-    if os.path.getsize(path) == 0:
-        raise CheckError(f"{path} is empty")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path} cannot be read ({str(error).strip()})") from None
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CheckError(f"{path} has no cell named {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path} has no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise CheckError(f"{path} has {len(tops)} top cells ({names}), name one with --cell")
-    return layout, tops[0]
+read_cell = gds.read_cell
 
 
 def flat_polygons(layout, cell, name):
     """All shapes of one layer in the cell and below it, merged."""
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    return gds.flat(layout, cell, LAYERS[name])
 
 
 def top_labels(layout, cell, metal):
@@ -299,7 +271,7 @@ def run(arguments):
     for path in arguments.files:
         try:
             found = check_cell(path, arguments.cell)
-        except CheckError as error:
+        except gds.GdsError as error:
             say(f"error: {error}")
             problems.append(str(error))
             continue

@@ -19,7 +19,8 @@ except ImportError as error:  # report the missing module as a failure, below
     db = None
     KLAYOUT_ERROR = str(error)
 
-from irolatch.checks.guard_ring import METALS, CheckError, connect_stack, counted, flat_polygons, inner_point, read_cell
+from irolatch.checks.guard_ring import METALS, connect_stack, counted, flat_polygons, inner_point, read_cell
+from irolatch.gds import GdsError
 
 STACK = ("nplus", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 
@@ -94,7 +95,7 @@ def main(argv=None):
         return 1
     try:
         count, problems = check(arguments.file, arguments.cell, arguments.net)
-    except CheckError as error:
+    except GdsError as error:
         problems = [str(error)]
         count = None
     except Exception as error:  # a crash must fail the check, never pass it
