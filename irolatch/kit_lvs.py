@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from irolatch import klayout_run
+
 KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASS_LINE = "Comparison mode: PASS (netlists match)."
 OUTCOME = re.compile(r"Outcome\s*\|\s*(.*?)\s*\|")
@@ -53,7 +55,8 @@ def run_cell(cell, gds, schematic_text, run_dir, python=None):
     command = [python or sys.executable, deck(), f"--layout={gds}", f"--netlist={cdl}",
                f"--run_dir={run_dir}", f"--topcell={cell}"]
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=900)
+        with klayout_run.private_tmpdir() as environment:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=900, env=environment)
     except subprocess.TimeoutExpired:
         return False, "the deck timed out after 900 s"
     text = result.stdout + result.stderr
