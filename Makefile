@@ -6,9 +6,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := tub cts_pair tub_min cts_pair_min
-GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py)
+# Every KLayout run goes through irolatch.klayout_run, which gives it a private
+# TMPDIR, because the kit's PCell library writes modules under fixed names there
+KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
 .PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring tub-tie unit signoff test clean
 
@@ -22,10 +23,11 @@ build/requirements.stamp: requirements.txt
 	mkdir -p build && touch $@
 
 # Draw every library cell
-gds: $(GDS)
+gds: build/gds/stamp
 
-$(GDS) &: $(SOURCES)
-	$(KLAYOUT) -zz -r irolatch/build.py -rd out=build/gds
+build/gds/stamp: $(SOURCES)
+	$(KLAYOUT_RUN) irolatch/build.py out=build/gds
+	touch $@
 
 # Write netlists for signoff's rebuilt check
 netlists:
@@ -41,21 +43,25 @@ junctions: gds
 
 # Render the pictures that the README shows
 pictures: gds
-	$(KLAYOUT) -zz -r irolatch/pictures.py -rd gds=build/gds -rd out=doc/pictures
+	$(KLAYOUT_RUN) irolatch/pictures.py gds=build/gds out=doc/pictures
 
 # Compare every cell with the kit's KLayout LVS deck
 kit-lvs: gds
-	$(PYTHON) -m irolatch.kit_lvs $(CELLS)
+	$(PYTHON) -m irolatch.kit_lvs $$($(PYTHON) -m irolatch.library names)
 
 # Check the guard ring around every tub
 guard-ring: gds
-	for cell in tub tub_min; do $(PYTHON) -m irolatch.checks.guard_ring build/gds/$$cell.gds --expect-tubs 1 || exit 1; done
-	for cell in cts_pair cts_pair_min; do $(PYTHON) -m irolatch.checks.guard_ring build/gds/$$cell.gds --expect-tubs 2 || exit 1; done
+	$(PYTHON) -m irolatch.library tubs > build/tubs.txt
+	while read cell count net; do \
+		$(PYTHON) -m irolatch.checks.guard_ring build/gds/$$cell.gds --expect-tubs $$count || exit 1; \
+	done < build/tubs.txt
 
 # Check that every tub ring is tied to its net
 tub-tie: gds
-	for cell in tub tub_min; do $(PYTHON) -m irolatch.checks.tub_tie build/gds/$$cell.gds --net ISO --expect-tubs 1 || exit 1; done
-	for cell in cts_pair cts_pair_min; do $(PYTHON) -m irolatch.checks.tub_tie build/gds/$$cell.gds --net VOUT --expect-tubs 2 || exit 1; done
+	$(PYTHON) -m irolatch.library tubs > build/tubs.txt
+	while read cell count net; do \
+		$(PYTHON) -m irolatch.checks.tub_tie build/gds/$$cell.gds --net $$net --expect-tubs $$count || exit 1; \
+	done < build/tubs.txt
 
 # Run the own tests
 unit: all

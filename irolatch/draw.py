@@ -64,15 +64,17 @@ class Canvas:
         return self.cuts("Cont", box, kit.RULES["Cnt.a"], kit.RULES["Cnt.b"], kit.RULES["Cnt.c"])
 
     def via(self, number, x, y, endcap="y"):
-        """Draw one Via1 or Via2 cut centred at x, y with its two metal pads.
+        """Draw one Via1 to Via4 cut centred at x, y with its two metal pads.
 
         The pads reach 0.05 um past the cut along the endcap axis and 0.01 um
-        across it, which meets the kit's endcap rules (V1.c1, M2.c1, V2.c1, M3.c1)."""
+        across it, which meets the kit's endcap rules (V1.c1, M2.c1, Vn.c1).
+        Keep x and y on the grid, since the pads' edges are derived from them."""
         size = kit.RULES[f"V{number}.a"]
         half = size / 2
         along, across = half + 0.05, half + 0.01
         ex, ey = (across, along) if endcap == "y" else (along, across)
-        lower, upper = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3")}[number]
+        lower, upper = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"),
+                        3: ("Metal3", "Metal4"), 4: ("Metal4", "Metal5")}[number]
         self.box(f"Via{number}", x - half, y - half, x + half, y + half)
         self.box(lower, x - ex, y - ey, x + ex, y + ey)
         self.box(upper, x - ex, y - ey, x + ex, y + ey)
@@ -106,6 +108,14 @@ class Canvas:
         vector = db.Vector(kit.dbu(x + self.dx), kit.dbu(y + self.dy))
         trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, vector)
         self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def mim_cell(layout, w, l):
+    """Create the kit's PCell of one cap_cmim of w by l um."""
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
+    if cell is None:
+        raise RuntimeError("the SG13_dev library gave no cmim PCell; run inside klayout with KLAYOUT_PATH set")
+    return cell
 
 
 def mos_cell(layout, model, w, l, ng):

@@ -18,6 +18,20 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
@@ -69,6 +83,28 @@ RULES = {
     "V2.c": 0.005,   # Metal2 enclosure of Via2
     "M3.a": 0.20,    # Metal3 width
     "M3.b": 0.21,    # Metal3 space
+    "V3.a": 0.19,    # Via3 width
+    "V3.b": 0.22,    # Via3 space
+    "V3.c": 0.005,   # Metal3 enclosure of Via3
+    "M4.a": 0.20,    # Metal4 width
+    "M4.b": 0.21,    # Metal4 space
+    "V4.a": 0.19,    # Via4 width
+    "V4.b": 0.22,    # Via4 space
+    "V4.c": 0.005,   # Metal4 enclosure of Via4
+    "M5.a": 0.20,    # Metal5 width
+    "M5.b": 0.21,    # Metal5 space
+    "TV1.a": 0.42,   # TopVia1 width, exact
+    "TV1.b": 0.42,   # TopVia1 space
+    "TV1.c": 0.10,   # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,   # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,   # TopMetal1 width
+    "TM1.b": 1.64,   # TopMetal1 space
+    "MIM.a": 1.14,   # MIM width
+    "MIM.b": 0.60,   # MIM space
+    "MIM.c": 0.60,   # Metal5 enclosure of MIM
+    "MIM.d": 0.36,   # MIM enclosure of TopVia1
+    "MIM.f": 1.30,   # MIM area, um2, at least
+    "MIM.g": 5625.0, # MIM area of one device, um2, at most
     "LU.b": 20.0,    # N+Activ in PWell to a substrate tie, at most
 }
 
@@ -90,25 +126,31 @@ def on_grid(value):
     return abs(steps - round(steps)) < 1e-6
 
 
-def check_length(name, value, minimum):
-    """Reject a negative, off-grid or below-minimum length in um."""
+def check_length(name, value, minimum, maximum=None):
+    """Reject a negative, off-grid, below-minimum or above-maximum length in um."""
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ParameterError(f"{name} must be a number of um, got {value!r}")
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ParameterError(f"{name} = {value} um is not a finite number")
     if value < 0:
         raise ParameterError(f"{name} = {value} um is negative")
     if not on_grid(value):
         raise ParameterError(f"{name} = {value} um is off the {GRID} um grid")
     if value < minimum - 1e-9:
         raise ParameterError(f"{name} = {value} um is below the minimum of {minimum} um")
+    if maximum is not None and value > maximum + 1e-9:
+        raise ParameterError(f"{name} = {value} um is above the maximum of {maximum} um")
     return value
 
 
-def check_count(name, value, minimum=1):
-    """Reject a count that is not a whole number at least the minimum."""
+def check_count(name, value, minimum=1, maximum=None):
+    """Reject a count that is not a whole number between the minimum and the maximum."""
     if not isinstance(value, int) or isinstance(value, bool):
         raise ParameterError(f"{name} must be a whole number, got {value!r}")
     if value < minimum:
         raise ParameterError(f"{name} = {value} is below the minimum of {minimum}")
+    if maximum is not None and value > maximum:
+        raise ParameterError(f"{name} = {value} is above the maximum of {maximum}")
     return value
 
 

@@ -1,55 +1,29 @@
-"""Library cells at the pump's sizes."""
+"""Library cells of every primitive."""
 
 import argparse
 import os
 import sys
-from dataclasses import dataclass
-from typing import Callable
 
-from irolatch import sizes
-from irolatch.primitives import cts_pair, tub
-from irolatch.primitives import switch as sw
+from irolatch.primitives import bootstrap, cap_array, cts_pair, stacked_inverter, tub
 
 # Benches instantiate a cell as xdut, with each port on a net of the port's name in lower case
 BENCH_INSTANCE = "xdut"
 
-
-@dataclass(frozen=True)
-class LibraryCell:
-    layout: Callable
-    netlist: Callable
-    claims: Callable
-    ports: tuple
+PRIMITIVES = (tub, cts_pair, stacked_inverter, bootstrap, cap_array)
 
 
-def smallest_switches():
-    """The smallest switches the generators draw, kept in the library so that DRC and LVS hold them."""
-    nmos = sw.Switch("n", 2 * sw.MIN_FINGER, sizes.LENGTH, 2, sw.MIN_AUX, sizes.LENGTH)
-    pmos = sw.Switch("p", 2 * sw.MIN_FINGER, sizes.LENGTH, 2, sw.MIN_AUX, sizes.LENGTH)
-    return nmos, pmos
+def collect(modules=PRIMITIVES):
+    """Every library cell by name, in the order of the primitives."""
+    cells = {}
+    for module in modules:
+        for name, cell in module.library_cells().items():
+            if name in cells:
+                raise ValueError(f"library cell {name} is given by two primitives")
+            cells[name] = cell
+    return cells
 
 
-def _tub_cell(name, switch):
-    return LibraryCell(lambda layout: tub.build(layout, name, switch)[0],
-                       lambda: tub.netlist(switch, name),
-                       lambda: tub.claims(switch),
-                       tub.PORTS)
-
-
-def _pair_cell(name, switches, tub_name):
-    return LibraryCell(lambda layout: cts_pair.build(layout, name, switches),
-                       lambda: cts_pair.netlist(switches, name, tub_name),
-                       lambda: cts_pair.claims(switches),
-                       cts_pair.PORTS)
-
-
-# Cells at the pump's sizes, then at the smallest sizes
-CELLS = {
-    "tub": _tub_cell("tub", tub.default_switch()),
-    "cts_pair": _pair_cell("cts_pair", cts_pair.default_switches(), "tub"),
-    "tub_min": _tub_cell("tub_min", smallest_switches()[0]),
-    "cts_pair_min": _pair_cell("cts_pair_min", smallest_switches(), "tub_min"),
-}
+CELLS = collect()
 
 
 def write_junctions(gds_folder, out, names=None):
@@ -71,10 +45,21 @@ def write_junctions(gds_folder, out, names=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["junctions"])
-    parser.add_argument("out", help="folder for the includes")
+    parser.add_argument("action", choices=["junctions", "names", "tubs"])
+    parser.add_argument("out", nargs="?", help="folder for the includes")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     args = parser.parse_args(argv)
+    if args.action == "names":
+        print(" ".join(CELLS))
+        return 0
+    if args.action == "tubs":
+        # One line per cell with tubs: name, tub count, tub ring net
+        for name, cell in CELLS.items():
+            if cell.tubs:
+                print(name, cell.tubs, cell.ring_net)
+        return 0
+    if not args.out:
+        parser.error("junctions needs the output folder")
     try:
         write_junctions(args.gds, args.out)
     except Exception as error:

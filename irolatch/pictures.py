@@ -37,7 +37,9 @@ def main():
     if not os.path.isfile(properties):
         raise RuntimeError(f"missing layer properties {properties}")
     os.makedirs(out, exist_ok=True)
-    for name in library.CELLS:
+    for name, cell in library.CELLS.items():
+        if not cell.picture:
+            continue
         gds = os.path.join(source, f"{name}.gds")
         if not os.path.isfile(gds):
             raise RuntimeError(f"missing layout {gds}; run make gds first")

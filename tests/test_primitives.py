@@ -4,6 +4,7 @@ import pytest
 
 from irolatch import kit
 from irolatch.primitives import cts_pair, tub
+from irolatch.primitives import switch as sw
 from irolatch.primitives.switch import Switch
 
 
@@ -24,11 +25,50 @@ def switch(**changes):
     (dict(w=0.99, ng=2), "below the minimum"),
     (dict(aux_w=0.295), "below the minimum"),
     (dict(kind="x"), "kind"),
+    (dict(w=170.0, ng=17), "above the maximum"),
+    (dict(w=20.01, ng=2), "above the maximum"),
+    (dict(l=1.005), "above the maximum"),
+    (dict(aux_w=5.005), "above the maximum"),
+    (dict(aux_l=1.005), "above the maximum"),
+    (dict(w=float("nan")), "finite"),
 ])
 def test_switch_rejects_bad_parameters(changes, words):
     print(f"rejecting {changes}")
     with pytest.raises(kit.ParameterError, match=words):
         switch(**changes)
+
+
+def test_switch_accepts_the_ends_of_its_range():
+    print("accepting the smallest and largest switches")
+    assert switch(w=0.5, ng=1, aux_w=0.3).finger == 0.5
+    assert switch(w=160.0, ng=16, l=1.0, aux_w=5.0, aux_l=1.0).finger == 10.0
+
+
+def test_size_list_holds_the_review_sizes_and_the_range_ends():
+    print("reading the switch size list")
+    assert sw.SIZE_LIST["min"] == (0.13, 1, 0.5, 0.3)
+    assert sw.SIZE_LIST["max"] == (sw.MAX_LENGTH, sw.MAX_FINGERS, sw.MAX_FINGERS * sw.MAX_FINGER, sw.MAX_AUX)
+    assert (0.5, 5, 11.375, 0.415) in sw.SIZE_LIST.values()
+    assert (0.2, 3, 11.85, 1.175) in sw.SIZE_LIST.values()
+    for size in sw.SIZE_LIST.values():
+        Switch.listed("n", size)
+        Switch.listed("p", size)
+
+
+def test_derived_coordinates_stay_on_the_grid():
+    print("deriving core coordinates at every listed size")
+    for size in sw.SIZE_LIST.values():
+        for kind in ("n", "p"):
+            core = sw.Core(Switch.listed(kind, size))
+            values = [core.tie_y, core.right, core.gate_x, core.source_x(), core.drain_x(), core.tie_x(),
+                      *core.drain_bus, *core.gate_metal, *riser_ends(core)]
+            assert all(kit.on_grid(value) for value in values), (size, kind, values)
+        geometry = tub.Geometry(Switch.listed("n", size))
+        assert all(kit.on_grid(value) for value in (geometry.iso_x, geometry.iso_y, geometry.vss_x, geometry.vss_y))
+
+
+def riser_ends(core):
+    return [value for riser in sw.riser_positions(core, -5.0, 20.0).values() for value in riser]
 
 
 def test_switch_accepts_the_pump_sizes():

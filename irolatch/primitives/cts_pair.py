@@ -1,6 +1,7 @@
 """Charge-transfer switch pair of one latched stage."""
 
 from irolatch import draw, sizes
+from irolatch.cell import LibraryCell
 from irolatch.primitives import switch as sw
 from irolatch.primitives import tub
 
@@ -191,3 +192,20 @@ def netlist(switches=None, name="cts_pair", tub_name="tub"):
             lines += sw.netlist_lines(pmos, drain, gate, source, source, bulk, key)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def library_cell(name, switches, tub_name, picture=False):
+    """The library record of a switch pair cell whose tubs are the cell tub_name."""
+    return LibraryCell(lambda layout: build(layout, name, switches),
+                       lambda: netlist(switches, name, tub_name),
+                       lambda: claims(switches),
+                       PORTS, tubs=2, ring_net="VOUT", picture=picture)
+
+
+def library_cells():
+    """The pair at the pump's sizes and at every size of the switch size list."""
+    cells = {"cts_pair": library_cell("cts_pair", default_switches(), "tub", picture=True)}
+    for suffix, size in sw.SIZE_LIST.items():
+        switches = (sw.Switch.listed("n", size), sw.Switch.listed("p", size))
+        cells[f"cts_pair_{suffix}"] = library_cell(f"cts_pair_{suffix}", switches, f"tub_{suffix}")
+    return cells

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from irolatch import kit
+from irolatch import draw, kit
 
 # Local layout constants, um
 TAP_WIDTH = 0.48          # Activ width of the bulk tap strip
@@ -17,7 +17,28 @@ BULK_BAR = (-1.00, -0.80)     # Metal1 bar from the tap to the auxiliary drain
 DRAIN_FOOT = -0.12            # drain strips reach down to here, for Metal1 area (M1.d)
 TIE_FOOT = -0.45              # auxiliary source strip reaches down to here, for M1.d
 MIN_FINGER = 0.50             # narrowest switch finger the core draws, um
+MAX_FINGER = 10.0             # widest switch finger, um
+MAX_FINGERS = 16              # most switch fingers
 MIN_AUX = 0.30                # narrowest auxiliary device the core draws, um
+MAX_AUX = 5.0                 # widest auxiliary device, um
+MAX_LENGTH = 1.0              # longest channel of either device, um
+
+# Sizes that the library keeps drawn, as (channel length, fingers, total switch
+# width, auxiliary width) in um, used for both the NMOS and the PMOS switch. The
+# ends of the accepted range come first, then eight random sizes (seed 20261223)
+# on which the generators once broke the grid rules.
+SIZE_LIST = {
+    "min": (0.13, 1, 0.5, 0.3),
+    "max": (1.0, 16, 160.0, 5.0),
+    "size1": (0.5, 5, 11.375, 0.415),
+    "size2": (0.5, 1, 0.855, 0.585),
+    "size3": (0.35, 6, 8.76, 0.345),
+    "size4": (0.15, 1, 2.76, 1.165),
+    "size5": (0.13, 4, 15.26, 1.185),
+    "size6": (0.35, 5, 3.05, 0.795),
+    "size7": (0.13, 6, 18.39, 0.73),
+    "size8": (0.2, 3, 11.85, 1.175),
+}
 
 
 @dataclass(frozen=True)
@@ -34,12 +55,18 @@ class Switch:
     def __post_init__(self):
         if self.kind not in ("n", "p"):
             raise kit.ParameterError(f"kind must be 'n' or 'p', got {self.kind!r}")
-        kit.check_count("ng", self.ng)
+        kit.check_count("ng", self.ng, 1, MAX_FINGERS)
         kit.check_length("w", self.w, kit.MOS_MIN_W)
-        kit.check_length("l", self.l, kit.MOS_MIN_L)
-        kit.check_length("aux_w", self.aux_w, MIN_AUX)
-        kit.check_length("aux_l", self.aux_l, kit.MOS_MIN_L)
-        kit.check_length("w / ng", round(self.w / self.ng, 9), MIN_FINGER)
+        kit.check_length("l", self.l, kit.MOS_MIN_L, MAX_LENGTH)
+        kit.check_length("aux_w", self.aux_w, MIN_AUX, MAX_AUX)
+        kit.check_length("aux_l", self.aux_l, kit.MOS_MIN_L, MAX_LENGTH)
+        kit.check_length("w / ng", round(self.w / self.ng, 9), MIN_FINGER, MAX_FINGER)
+
+    @classmethod
+    def listed(cls, kind, size):
+        """A switch of one entry of SIZE_LIST, auxiliary length equal to the switch's."""
+        l, ng, w, aux_w = size
+        return cls(kind, w, l, ng, aux_w, l)
 
     @property
     def model(self):
@@ -84,7 +111,14 @@ class Core:
         self.gate_metal = (round(self.bar_bottom + 0.03, 6), round(self.bar_top - 0.03, 6))
         self.drain_bus = (round(self.bar_top + 0.27, 6), round(self.bar_top + 0.48, 6))
         self.gate_x = round(self.switch_x + self.switch_width + DEVICE_GAP / 2, 6)
+        self.tie_y = draw.snap(s.aux_w / 2)
         self.right = round(self.aux_x + self.aux_width, 6)
+        # Tap a PMOS n-well at both ends, since a wide core puts its far
+        # P+ Activ more than 20 um from a single tap (LU.a)
+        self.right_tap_x = None
+        if s.kind == "p":
+            self.right_tap_x = round(self.right + TAP_TO_DEVICE, 6)
+            self.right = round(self.right_tap_x + TAP_WIDTH, 6)
 
     def strips(self, start):
         """Left edges of the switch strips of one parity, 0 for sources, 1 for drains."""
@@ -121,11 +155,16 @@ def draw_core(canvas, switch, mos_cell):
     canvas.place(mos_cell(s.model, s.finger * s.ng, s.l, s.ng), core.switch_x, 0)
     canvas.place(mos_cell(s.model, s.aux_w, s.aux_l, 1), core.aux_x, 0)
 
-    # Draw bulk tap strip
+    # Draw bulk tap strips
     tap = (0.0, 0.0, TAP_WIDTH, core.height)
     canvas.box("Activ", *tap)
     canvas.box("Metal1", 0.0, BULK_BAR[0], TAP_WIDTH, core.height)
     canvas.contacts(tap)
+    if core.right_tap_x is not None:
+        right_tap = (core.right_tap_x, 0.0, core.right, core.height)
+        canvas.box("Activ", *right_tap)
+        canvas.box("Metal1", core.right_tap_x, BULK_BAR[0], core.right, core.height)
+        canvas.contacts(right_tap)
     if not p:
         enclosure = kit.RULES["pSD.c1"]
         canvas.box("pSD", -enclosure, -enclosure, TAP_WIDTH + enclosure, core.height + enclosure)
@@ -144,7 +183,8 @@ def draw_core(canvas, switch, mos_cell):
     canvas.box("Metal1", bar[0], core.gate_metal[0], bar[2], core.gate_metal[1])
     if p:
         enclosure = kit.RULES["pSD.c"]
-        canvas.box("pSD", core.switch_x - enclosure, -0.30, core.right + enclosure, core.bar_top + enclosure)
+        devices_right = core.aux_x + core.aux_width
+        canvas.box("pSD", core.switch_x - enclosure, -0.30, devices_right + enclosure, core.bar_top + enclosure)
 
     # Join sources below the switch
     sources = core.strips(0)
@@ -167,12 +207,13 @@ def draw_core(canvas, switch, mos_cell):
     # Tie the auxiliary drain to the tap
     aux_drain = core.aux_x + strip_left(s.aux_l, 1)
     canvas.box("Metal1", aux_drain, BULK_BAR[0], aux_drain + STRIP, 0.0)
-    canvas.box("Metal1", 0.0, BULK_BAR[0], aux_drain + STRIP, BULK_BAR[1])
+    bar_right = core.right if core.right_tap_x is not None else aux_drain + STRIP
+    canvas.box("Metal1", 0.0, BULK_BAR[0], bar_right, BULK_BAR[1])
 
     # Put vias on the auxiliary source and the gate bar
     aux_source = core.aux_x + strip_left(s.aux_l, 0)
     canvas.box("Metal1", aux_source, TIE_FOOT, aux_source + STRIP, 0.0)
-    canvas.via(1, core.tie_x(), s.aux_w / 2)
+    canvas.via(1, core.tie_x(), core.tie_y)
     canvas.via(1, core.gate_x, sum(core.gate_metal) / 2, endcap="x")
     return core
 
@@ -187,7 +228,7 @@ def riser_positions(core, bottom, top):
         "D": (core.drain_x(), core.drain_bus[0], top),
         "G": (core.gate_x, core.gate_metal[0], top),
         "S": (core.source_x(), bottom, SOURCE_BAR[1]),
-        "TIE": (core.tie_x(), bottom, core.switch.aux_w / 2 + 0.145),
+        "TIE": (core.tie_x(), bottom, round(core.tie_y + 0.145, 6)),
     }
 
 

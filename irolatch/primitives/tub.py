@@ -1,6 +1,7 @@
 """Isolated NMOS tub."""
 
 from irolatch import draw, kit, sizes
+from irolatch.cell import LibraryCell
 from irolatch.primitives import switch as sw
 
 # Ring geometry, um
@@ -43,7 +44,7 @@ class Geometry:
         self.guard = grow(self.well, GUARD_GAP + GUARD_WIDTH)
         self.bbox = grow(self.guard, kit.RULES["pSD.c1"])
         middle = (self.inner[1] + self.inner[3]) / 2
-        self.iso_x = (self.well[0] + self.inner[0]) / 2
+        self.iso_x = draw.snap((self.well[0] + self.inner[0]) / 2)
         self.vss_x = self.guard[0] + GUARD_WIDTH / 2
         self.iso_y = draw.snap(middle + 0.6)
         self.vss_y = draw.snap(middle - 0.6)
@@ -80,7 +81,7 @@ def draw_tub(canvas, switch, labels):
     if labels:
         sw.draw_riser_pins(canvas, risers, bottom, top)
         tap_x = core.tap_x()
-        tap_y = core.height / 2
+        tap_y = draw.snap(core.height / 2)
         canvas.via(1, tap_x, tap_y)
         canvas.pin("B", "Metal2", (tap_x - half, tap_y - 0.35, tap_x + half, tap_y + 0.35))
         canvas.pin("ISO", "Metal2", (geometry.iso_x - half, geometry.iso_y - 0.35, geometry.iso_x + half, geometry.iso_y + 0.35))
@@ -113,3 +114,19 @@ def netlist(switch=None, name="tub"):
     lines += sw.netlist_lines(switch, "D", "G", "S", "TIE", "B", "M")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def library_cell(name, switch, picture=False):
+    """The library record of a tub cell around one switch."""
+    return LibraryCell(lambda layout: build(layout, name, switch)[0],
+                       lambda: netlist(switch, name),
+                       lambda: claims(switch),
+                       PORTS, tubs=1, ring_net="ISO", picture=picture)
+
+
+def library_cells():
+    """The tub at the pump's sizes and at every size of the switch size list."""
+    cells = {"tub": library_cell("tub", default_switch(), picture=True)}
+    for suffix, size in sw.SIZE_LIST.items():
+        cells[f"tub_{suffix}"] = library_cell(f"tub_{suffix}", sw.Switch.listed("n", size))
+    return cells

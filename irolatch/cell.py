@@ -1,0 +1,21 @@
+"""Library cell record."""
+
+from dataclasses import dataclass
+from typing import Callable
+
+
+@dataclass(frozen=True)
+class LibraryCell:
+    """One cell of the library: how to draw it, its netlist, junction claims and ports.
+
+    tubs counts the isolated p-wells of the cell, each of which the guard-ring
+    check expects inside a p+ ring, and ring_net names the label that the tub-tie
+    check expects on every tub ring."""
+
+    layout: Callable          # layout(klayout.db.Layout) -> top cell
+    netlist: Callable         # () -> SPICE text of the cell and nothing else
+    claims: Callable          # () -> junction claims, see irolatch/junctions.py
+    ports: tuple
+    tubs: int = 0
+    ring_net: str = ""
+    picture: bool = False     # rendered by make pictures; the pump-size cells only

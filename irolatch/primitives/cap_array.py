@@ -1,0 +1,8 @@
+"""Common-centroid MIM capacitor array."""
+
+# Placeholder until the generator lands; it contributes no library cells yet.
+
+
+def library_cells():
+    """Library cells of this primitive, by name."""
+    return {}
