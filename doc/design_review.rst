@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-This page is the project's table of the faults that the design review of the
-plan found in the first version of the architecture of the pump. For each
-finding you find the case that fails, how severe it is, how the architecture
-now answers it, and the test or run that covers the fix.
+This page is the project's table of the faults that three reviews of the plan
+found in the architecture of the pump. For each finding you find the case that
+fails, how severe it is, how the architecture now answers it, and the test or
+run that covers the fix.
 
 None of the pump, its benches or the burst controller is built yet. Where a
 test comes with a later part, the row names that part and the row of the
@@ -14,11 +14,15 @@ signoff pending list that stands for it, such as ``pump:spec:*`` or
 Findings
 --------
 
-The first table follows the order of the design review of the plan. The clock
-path comes first, then mode changes, then the benches and planted faults,
-then the budgets.
+The table follows the order of the reviews. The first review comes first,
+with the clock path, mode changes, benches and planted faults, and budgets.
+The four cases of the second review (S1 to S4) and the five findings of the
+third review (R1 to R5) follow. The second review simulated nothing. The third
+review ran short schematic simulations with ideal clocks at the landed switch
+sizes (10 um switches, 1 um auxiliary devices, 0.13 um channels, the kit's
+isolbox on every tub).
 
-.. list-table:: Findings of the design review of the plan
+.. list-table:: Findings of the reviews of the plan
    :header-rows: 1
    :widths: 8 32 8 26 26
 
@@ -77,8 +81,8 @@ then the budgets.
        devices. A body-biased NAND would also clamp EN through its source
        junction.
      - Medium
-     - EN is a logic level in the VIN domain, and the EN devices carry no
-       body bias.
+     - The ring's control input, now STOP (case S1), is a logic level in the
+       VIN domain. No body is tied to it.
      - The terminal-voltage bench at ff 0 C with no load. Comes with the
        ring and the pump, pending rows ``unbuilt:cell:ring_oscillator`` and
        ``unbuilt:cell:pump``.
@@ -175,6 +179,118 @@ then the budgets.
      - The sizing prediction of power compared with the steady bench at
        tt 27 C and ff 75 C. Comes with the sizing code and the pump, pending
        row ``pump:spec:*``.
+   * - S1
+     - With EN high to run, an unpowered burst controller holds the pump
+       off at cold start. A controller on VOUT outputs 0 V at start, and one
+       on VIN can power up with its run bit low. Every specification bench
+       ties EN high, so no bench would show it.
+     - High
+     - The input becomes STOP, whose low level runs the ring, and the
+       controller's restart is level-sensitive. The co-simulation limits the
+       controller's output to its real supply from a cold start.
+     - The cold-start case of the regulation co-simulation. Comes with the
+       controller and the pump, pending rows ``unbuilt:bench:controller``,
+       ``unbuilt:bench:regulation`` and ``unbuilt:cell:pump``.
+   * - S2
+     - The controller counts its minimum burst on the clock, but the pump had
+       no clock port. A bench that reaches CLK by its hierarchical name would
+       pass while a chip team could not connect the counter.
+     - Medium
+     - A buffered CLKOUT port at VIN level, hung on the ring, in the layout
+       and every view.
+     - LVS of the pump with CLKOUT, and a co-simulation that reaches the
+       controller only through ports. Comes with the buffers and the pump,
+       pending rows ``unbuilt:cell:buffers``, ``unbuilt:cell:pump``,
+       ``unbuilt:view:symbol`` and ``unbuilt:view:lef``.
+   * - S3
+     - One clock lifts a 1 pF output by about a third of its gap to the
+       no-load output, from 1.20 V to about 1.30 V, past the 1.26 V top of
+       the regulation band.
+     - High
+     - A reservoir capacitor of about 10 pF at VOUT outside the pump cell, a
+       one-clock minimum burst, and the band judged on the peaks and troughs
+       of VOUT.
+     - The regulation co-simulation. Comes with the controller, pending row
+       ``unbuilt:bench:regulation``.
+   * - S4
+     - The startup run ended at the 90% crossing. For a final value below
+       1.33 V that stops the run before 3 VIN, so started reads 0. At
+       VIN = 0.30 V a final value of 0.98 V stops the run at 0.88 V.
+     - High
+     - The run ends only when both figures are decided. settle_us is decided
+       at its crossing or at 330 us, started at 3 VIN or at the earlier of
+       500 clock periods and 1 ms.
+     - A test of the startup deck on a pump whose final value lies between
+       1.20 V and 1.33 V. Comes with the startup bench, pending row
+       ``pump:spec:*``.
+   * - R1
+     - At ss 0 C the switches conduct in weak inversion with a gate drive
+       equal to the clock swing. A 10 um PMOS passes 354, 191 and 103 nA at
+       0.40, 0.38 and 0.36 V. At 0.8 MHz and 100 nA the output was 1.167 V at
+       full swing, 0.864 V and falling at 98.5% swing, and 0.008 V at 95%
+       swing, while the first draft of the clock rows accepted 90% swing.
+     - High
+     - The sizing proves the 100 nA row at ss 0 C at the worst clock that the
+       clock generator's rows allow (lowest frequency, lowest swing, duty at
+       either limit) with 1.5 times current margin, mainly by wider
+       switches. The clock rows take the swing that the sizing assumed, and
+       the power at ff 75 C is checked again with the wider switches.
+     - The sizing's worst-clock case and its simulation, then the
+       load_output row. Comes with the sizing code and the pump, pending rows
+       ``unbuilt:sizing:dickson`` and ``pump:spec:*``.
+   * - R2
+     - With CTS widths cut to a tenth, the load run at ss 0 C fell to 0.33 V
+       in 10 periods and ngspice aborted at 14.8 us with 'timestep too small'
+       at a tub node. A forward-biased isolbox rings by about 230 nA above
+       0.36 V. The fault fails only at ss 0 C, where the run crashes, and
+       signoff counts a crash as no catch.
+     - High
+     - A bench stops and prints its figure once its failure is decided,
+       before the tubs forward-bias. The tub ring net (VOUT or the stage's
+       own output) is chosen from a start-up and an overload run. The
+       model's limit is a known gap of the flow.
+     - A test in which the pump with CTS widths at a tenth prints a failing
+       load figure at ss 0 C without an abort. Comes with the load bench and
+       the sizing code, pending rows ``pump:spec:*``,
+       ``unbuilt:fault:cts_tenth_output`` and ``unbuilt:sizing:dickson``.
+   * - R3
+     - The ring spreads 64 to 79 times from ss 0 C to ff 75 C, not 50. A rerun
+       of the plan's static-forward-biased ring gave 1.47 MHz and 93.8 MHz,
+       and a STOP NOR whose STOP PMOS is as wide as the others gave 79 times.
+       A ring at 0.8 MHz at ss 0 C then runs at 63 MHz at ff 75 C, and 66 MHz
+       with 1.2 pF switched draws about 16.2 uW against the specification's
+       15 uW.
+     - High
+     - The spread is corrected in the plan. The STOP NOR and the CLKOUT load
+       are part of the clock study and the frequency prediction, the STOP
+       devices may take a static bias from the rails, and the window's lower
+       bound drops through R1's sizing until it exceeds the spread with
+       margin.
+     - The clock study and the clock generator's frequency rows at all
+       corners. Comes with the sizing code and the ring, pending rows
+       ``unbuilt:sizing:dickson`` and ``unbuilt:cell:ring_oscillator``.
+   * - R4
+     - If the build regenerates the committed sizes file, [[rebuilt]]
+       compares it with itself, and in a fault's copy the build overwrites
+       the patched CTS widths.
+     - Medium
+     - ``make sizes`` writes build/sizes.py and [[rebuilt]] compares it with
+       the committed irolatch/sizes.py. The build of layouts and netlists
+       never regenerates sizes.
+     - [[rebuilt]] and the CTS fault entries. Comes with the sizing code,
+       pending rows ``unbuilt:sizing:dickson``,
+       ``unbuilt:fault:cts_tenth_output`` and
+       ``unbuilt:fault:cts_tenth_settling``.
+   * - R5
+     - The controller's supply was not stated. A controller in 1.2 V logic on
+       VOUT has its input threshold near 0.6 V and never sees the 0.4 V
+       CLKOUT, so its one-clock burst never ends and the rail runs to about
+       1.55 V. It would also drive the VIN-domain STOP at VOUT level.
+     - Medium
+     - The controller runs from VIN. The comparator carries VOUT's state into
+       the VIN domain, and the co-simulation bridges switch at VIN / 2.
+     - The regulation co-simulation. Comes with the controller, pending rows
+       ``unbuilt:bench:controller`` and ``unbuilt:bench:regulation``.
 
 What the reviewers found sound
 ------------------------------
@@ -198,63 +314,9 @@ The reviewers found these parts of the plan sound.
 - The leakage of the isolbox.
 - The area limit of 15,000 um2. The stretch limit of 10,000 um2 is tight.
 
-Cases from the second review of the plan
-----------------------------------------
-
-A second reading of the plan against the specification found four more cases.
-Nothing was simulated for them. Each sets a rule that the later part must
-follow. No part that they concern is built yet.
-
-.. list-table:: Cases from the second review of the plan
-   :header-rows: 1
-   :widths: 4 38 38 20
-
-   * - No.
-     - Case
-     - Rule for the later part
-     - Status now
-   * - 1
-     - With the burst controller connected, the pump may never start from
-       cold. A controller supplied from VOUT sits at 0 V at start and holds
-       EN low. A controller supplied from VIN can power up with its run bit
-       at 0, CLK stopped and the comparator bit already low. Every
-       specification bench ties EN to VIN and the co-simulation drives EN
-       from time zero, so no bench would show it.
-     - Replace EN with a STOP input whose low level runs the ring, so that a
-       controller without supply lets the pump start. Make the restart
-       sensitive to the level of the comparator bit, not to its edge.
-       Co-simulate a cold start with the controller output limited to its
-       real supply.
-     - Not built yet. Carried by ``unbuilt:bench:controller`` and
-       ``unbuilt:bench:regulation``.
-   * - 2
-     - The controller counts CLK, but the pump has no clock output port. A
-       co-simulation that reaches CLK by its hierarchical name would pass,
-       while a chip team could not connect the counter.
-     - Add a buffered clock output port at VIN level to the pump, to its
-       layout and to all its views. Connect the controller only through
-       ports, with a level shifter where the supplies differ.
-     - Not built yet. Carried by ``unbuilt:cell:pump``,
-       ``unbuilt:view:symbol`` and ``unbuilt:view:lef``.
-   * - 3
-     - A single clock cycle lifts a 1 pF output past the top of the
-       regulation band. The shortest burst is one full clock, and charge
-       sharing through the three stages raises VOUT by about a third of its
-       distance to the no-load output, from 1.20 V to about 1.30 V to
-       1.33 V, above the 1.26 V edge of the band.
-     - Add a reservoir capacitor of about 10 pF at VOUT in the regulated
-       system, outside the pump cell. Limit the minimum burst to one clock.
-       Judge the band on the peaks and troughs of VOUT.
-     - Not built yet. Carried by ``unbuilt:bench:regulation``.
-   * - 4
-     - The startup run can stop at the 90% crossing before self-start at
-       3 VIN is decided. For a final value below 1.33 V the 90% point lies
-       below 1.20 V, and at VIN = 0.30 V a final value of 0.98 V stops the
-       run at 0.88 V, short of 0.90 V. The stop at 330 us also rejects a
-       start at 600 us, which the self_start row allows within 1 ms and 500
-       periods.
-     - End the run only when both figures are decided. settle_us is decided
-       at its crossing or at 330 us. started is decided at 3 VIN, or at the
-       earlier of 500 clock periods and 1 ms.
-     - Not built yet. Carried by ``pump:spec:*``, since the startup bench
-       comes with the pump.
+The third review also found these sound: the steady stop rule (46 to 53
+periods at ss 0 C and ff 75 C), the pump's own switched capacitance (0.45 pF,
+4.4 uW at 60 MHz), start-up from zero with the isolbox, parking with CLK low
+and CLKB high, restart, the STOP sense at cold start, and the hierarchical
+attachment of junctions. It adds that the CI budget holds only if the
+extracted pump costs less than about 0.3 s of CPU per clock period.
