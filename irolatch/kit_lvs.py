@@ -1,6 +1,7 @@
 """LVS of the library cells against the kit's KLayout deck."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -74,6 +75,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--schematics", default="cells", help="folder of CELL.spice")
     parser.add_argument("--out", default="build/kit_lvs", help="run folder")
+    parser.add_argument("--jobs", type=int, default=2, help="cells compared at once")
     args = parser.parse_args(argv)
 
     # Gather every schematic, since cells instantiate each other
@@ -87,8 +89,7 @@ def main(argv=None):
         return 1
     schematic = "\n".join(texts)
 
-    failed = []
-    for cell in args.cells:
+    def compare(cell):
         print(f"kit lvs: comparing {cell}", flush=True)
         try:
             passed, reason = run_cell(cell, os.path.join(args.gds, f"{cell}.gds"), schematic,
@@ -96,8 +97,12 @@ def main(argv=None):
         except (OSError, RuntimeError) as error:
             passed, reason = False, str(error)
         print(f"kit lvs: {cell} {'PASS' if passed else 'FAIL'}: {reason}", flush=True)
-        if not passed:
-            failed.append(cell)
+        return cell, passed
+
+    # Compare cells side by side, each deck run on one core
+    with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
+        results = list(pool.map(compare, args.cells))
+    failed = [cell for cell, passed in results if not passed]
     if failed:
         print(f"kit lvs: FAIL: {', '.join(failed)}", flush=True)
         return 1

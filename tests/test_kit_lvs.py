@@ -69,3 +69,13 @@ def test_main_fails_without_schematics(tmp_path, capsys):
     print("running with an empty schematic folder")
     assert kit_lvs.main(["tub", "--gds", str(tmp_path), "--schematics", str(tmp_path), "--out", str(tmp_path / "o")]) == 1
     assert "kit lvs: FAIL" in capsys.readouterr().out
+
+
+def test_main_fails_when_one_of_two_cells_fails_in_either_order(built_gds, tmp_path, capsys):
+    for cells in (["tub", "missing_cell"], ["missing_cell", "tub"]):
+        print(f"comparing {cells} side by side")
+        code = kit_lvs.main([*cells, "--gds", str(built_gds), "--schematics", CELLS, "--out", str(tmp_path / "o"), "--jobs", "2"])
+        text = capsys.readouterr().out
+        assert code == 1
+        assert "kit lvs: tub PASS" in text
+        assert "kit lvs: FAIL: missing_cell" in text
