@@ -1,17 +1,5 @@
 """Stacked inverter of the ring oscillator."""
 
-# The stage has two series NMOS and two series PMOS, all four gates on A:
-# N1 from Y to NSERIES, N2 from NSERIES to VSS, P1 from Y to PSERIES and P2
-# from PSERIES to VIN. The body option sets the bodies:
-#   tied     NMOS bodies on VSS (the substrate), PMOS n-well on VIN.
-#   dynamic  NMOS in one isolated tub whose p-well is on A, PMOS n-well on A.
-#            A swings from 0 to VIN, so the forward body bias never exceeds VIN.
-#   static   NMOS p-well on the port BN, PMOS n-well on the port BP. The ring
-#            ties BN to VIN and BP to VSS. BN must never exceed VIN, since the
-#            tub's NWell ring and nBuLay sit on VIN and would be forward-biased.
-# The tub's NWell ring and nBuLay are on VIN in both tub options, and a p+
-# guard ring on VSS surrounds the tub, as irolatch/primitives/tub.py draws it.
-
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -20,6 +8,15 @@ from irolatch import draw, kit, sizes
 from irolatch.cell import LibraryCell
 from irolatch.primitives import tub
 
+# Body options. N1 runs from Y to NSERIES and N2 from NSERIES to VSS, P1 from
+# Y to PSERIES and P2 from PSERIES to VIN, and all four gates are on A.
+#   tied     NMOS bodies on VSS (the substrate), PMOS n-well on VIN.
+#   dynamic  both NMOS in one tub with the p-well on A, PMOS n-well on A.
+#            A swings from 0 to VIN, so no forward body bias exceeds VIN.
+#   static   p-well on the port BN, PMOS n-well on the port BP.
+# The tub's NWell ring and nBuLay are on VIN in both tub options, inside a p+
+# guard ring on VSS. Keep BN at or below VIN, since a higher BN forward-biases
+# the p-well into the ring. The ring oscillator ties BN to VIN and BP to VSS.
 BODIES = ("tied", "dynamic", "static")
 
 PORTS = {
@@ -124,7 +121,7 @@ class Row:
 
 
 class Geometry:
-    """Rows, tub and pins of one stage, in cell coordinates with the origin at the lower-left corner."""
+    """Rows and tub of one stage, in cell coordinates before the shift dx, dy to the lower-left corner."""
 
     def __init__(self, params):
         self.params = params
@@ -141,23 +138,20 @@ class Geometry:
             self.well = tub.grow(self.inner, tub.RING_WIDTH)
             self.buried = tub.grow(self.well, -tub.BURIED_INSET)
             self.guard = tub.grow(self.well, tub.GUARD_GAP + tub.GUARD_WIDTH)
-            lower = tub.grow(self.guard, kit.RULES["pSD.c1"])
+            lower = tub.grow(self.guard, kit.RULES["pSD.c1"])[:2]
             well_edge = self.guard[3] + TUB_TO_WELL
         else:
             self.inner = self.well = self.buried = self.guard = None
-            lower = (-kit.RULES["pSD.c1"], RAIL[0], n.right, n.bar[3])
+            lower = (-kit.RULES["pSD.c1"], RAIL[0])
             well_edge = n.bar[3] + TIED_GAP
 
         # Place PMOS row mirrored above, its supply side on top
         self.pmos_y = round(well_edge + p.bar[3] + WELL_BAR_MARGIN, 6)
         self.pmos_well = (-WELL_MARGIN, well_edge, p.right + WELL_MARGIN, self.pmos_y + WELL_MARGIN)
-        top = self.pmos_y - RAIL[0]
 
         # Shift so the lower-left corner is the origin
         self.dx = -min(lower[0], self.pmos_well[0])
         self.dy = -lower[1]
-        self.width = round(max(lower[2], self.pmos_well[2]) + self.dx, 6)
-        self.height = round(top + self.dy, 6)
 
     def tub_point(self):
         x1, y1, x2, y2 = self.inner
@@ -216,7 +210,7 @@ def draw_row(rows, row, model, tap, rail):
 
     # Join gates with a poly bar
     x1, v1, x2, v2 = row.bar
-    rows.box("GatPoly", x1, v1 - BAR_LEVEL, x2, v2)
+    rows.box("GatPoly", x1, v1, x2, v2)
     rows.contacts(x1, v1, x2, v2)
     metal_left = 0.0 if tap == "gate" else x1
     rows.box("Metal1", metal_left, row.bar_metal[0], x2, row.bar_metal[1])
