@@ -10,6 +10,7 @@ import sys
 from irolatch import klayout_run
 
 KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_CAPACITORS = ("cap_cmim",)
 PASS_LINE = "Comparison mode: PASS (netlists match)."
 OUTCOME = re.compile(r"Outcome\s*\|\s*(.*?)\s*\|")
 
@@ -26,12 +27,14 @@ def deck():
 
 
 def to_cdl(text):
-    """Rewrite kit MOS subcircuit calls as M elements, which the kit's deck reads as devices."""
+    """Rewrite kit MOS and MIM subcircuit calls as M and C elements, which the kit's deck reads as devices."""
     lines = []
     for line in text.splitlines():
         words = line.split()
         if len(words) > 5 and words[0][:1] in "xX" and words[5].lower() in KIT_MODELS:
             line = "M" + line[1:]
+        elif len(words) > 3 and words[0][:1] in "xX" and words[3].lower() in KIT_CAPACITORS:
+            line = "C" + line[1:]
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -17,6 +17,14 @@ def test_to_cdl_rewrites_kit_devices_only():
     assert lines[1] == "XN1 IN Q P P BN1 VOUT VSS tub"
 
 
+def test_to_cdl_rewrites_kit_capacitors():
+    print("rewriting cap_cmim calls as C elements")
+    text = "XCB1 T1 IN cap_cmim w=8.3u l=8.3u\nXCELL A B C cap_cmim_like\n"
+    lines = kit_lvs.to_cdl(text).splitlines()
+    assert lines[0] == "CCB1 T1 IN cap_cmim w=8.3u l=8.3u"
+    assert lines[1] == "XCELL A B C cap_cmim_like"
+
+
 def test_outcome_reads_pass_and_fail():
     print("reading the deck's outcome")
     assert kit_lvs.outcome(PASS_LOG) == (True, "Comparison mode: PASS (netlists match).")
