@@ -8,6 +8,20 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+import listed_misses  # noqa: E402
+
+
+def pytest_collection_modifyitems(config, items):
+    """Expect each case that signoff/pending lists as a miss to fail.
+
+    The mark is strict, so a listed case that passes fails the run and its
+    row has to leave the list."""
+    misses = listed_misses.read()
+    for item in items:
+        key = misses.get(item.nodeid)
+        if key:
+            item.add_marker(pytest.mark.xfail(reason=f"listed miss {key} in signoff/pending", strict=True))
+
 
 @pytest.fixture(scope="session")
 def built_gds(tmp_path_factory):
