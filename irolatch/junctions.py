@@ -158,7 +158,7 @@ def flat(layout, cell, layer):
     return gds.flat(layout, cell, layer)
 
 
-def measure(layout, cell):
+def measure(layout, cell, bare=False):
     """Find and measure every tub and plain n-well of a cell.
 
     A tub is a merged NWell polygon over nBuLay whose single hole nBuLay covers
@@ -168,6 +168,8 @@ def measure(layout, cell):
     nwell = flat(layout, cell, kit.LAYERS["NWell"])
     buried = flat(layout, cell, kit.LAYERS["nBuLay"])
     if nwell.is_empty() and buried.is_empty():
+        if bare:
+            return []
         raise JunctionError(f"cell {cell.name} has no NWell and no nBuLay, so it has no junction to attach")
     if not flat(layout, cell, PWELL_BLOCK).is_empty():
         raise JunctionError(f"cell {cell.name} draws PWell.block {PWELL_BLOCK}; the isolbox xd parameter is not measured here")
@@ -278,12 +280,15 @@ def include(gds, cell_name, junctions):
     return "\n".join(lines) + "\n"
 
 
-def generate(gds, cell_name, claims, prefix=None, report=None):
-    """Measure a built cell and return its include text and junctions."""
+def generate(gds, cell_name, claims, prefix=None, report=None, bare=False):
+    """Measure a built cell and return its include text and junctions.
+
+    bare accepts a cell with no NWell and no nBuLay, such as the MIM array,
+    and gives an include without junctions."""
     say = report or (lambda message: None)
     say(f"junctions: reading {gds}, cell {cell_name}")
     layout, cell = read(gds, cell_name)
-    regions = measure(layout, cell)
+    regions = measure(layout, cell, bare)
     tubs = sum(region.kind == "isolbox" for region in regions)
     say(f"junctions: found {tubs} tub(s) and {len(regions) - tubs} plain n-well(s)")
     junctions = assign(regions, claims, prefix or cell_name)

@@ -36,7 +36,7 @@ def write_junctions(gds_folder, out, names=None):
         ports = {port: port.lower() for port in cell.ports}
         claims = junctions.bind(cell.claims(), BENCH_INSTANCE, ports)
         text, _ = junctions.generate(os.path.join(gds_folder, f"{name}.gds"), name, claims,
-                                     report=lambda message: print(message, flush=True))
+                                     report=lambda message: print(message, flush=True), bare=not claims)
         path = os.path.join(out, f"{name}.spice")
         with open(path, "w") as handle:
             handle.write(text)

@@ -215,6 +215,19 @@ def test_cell_without_wells(tmp_path):
         junctions.generate(str(tmp_path / "bare.gds"), "bare", [])
 
 
+def test_cell_without_wells_when_bare_is_allowed(tmp_path):
+    say("listing a cell with no wells as bare")
+    layout = db.Layout()
+    cell = layout.create_cell("bare")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "bare.gds"))
+    text, made = junctions.generate(str(tmp_path / "bare.gds"), "bare", [], bare=True)
+    assert made == []
+    assert [line for line in text.splitlines() if not line.startswith("*")] == []
+    with pytest.raises(junctions.JunctionError, match="hits no tub or n-well"):
+        junctions.generate(str(tmp_path / "bare.gds"), "bare", [("isolbox", (0.5, 0.5), {"isosub": "b", "NWell": "iso", "bn": "vss"})], bare=True)
+
+
 def test_hand_calculation(tmp_path):
     gds = draw_fixture(tmp_path / "fixture.gds")
     text, made = junctions.generate(gds, "top", fixture_claims(), report=say)
