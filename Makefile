@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py)
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring tub-tie unit signoff test clean
+.PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid unit signoff test clean
 
 all: requirements gds netlists junctions
 
@@ -63,6 +63,12 @@ tub-tie: gds
 		$(PYTHON) -m irolatch.checks.tub_tie build/gds/$$cell.gds --net $$net --expect-tubs $$count || exit 1; \
 	done < build/tubs.txt
 
+# Check that every capacitor of every MIM array has its centroid on the array's centre
+centroid: gds
+	for cell in $$($(PYTHON) -m irolatch.library names); do \
+		case $$cell in cap_array*) $(PYTHON) -m irolatch.checks.centroid build/gds/$$cell.gds --expect-capacitors 6 || exit 1;; esac; \
+	done
+
 # Run the own tests
 unit: all
 	$(PYTHON) -m pytest -q tests
@@ -70,7 +76,7 @@ unit: all
 signoff: all
 	signoff run signoff/pump.toml
 
-test: unit kit-lvs guard-ring tub-tie signoff
+test: unit kit-lvs guard-ring tub-tie centroid signoff
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ Own layout checks
 =================
 
 Signoff runs the kit's DRC, Magic and Netgen LVS and extraction on every
-library cell. Three checks of the project's own run beside it in ``make test``,
+library cell. Four checks of the project's own run beside it in ``make test``,
 because signoff cannot see what they look at. Each prints its progress and
 ends with a line ``PASS`` or ``FAIL: reason``, and each fails on a missing,
 empty or unreadable GDS.
@@ -23,6 +23,11 @@ empty or unreadable GDS.
        expected net, ISO in the tub and VOUT in cts_pair
      - the ring and nBuLay carry no device, so LVS matches a floating ring
        as well as a tied one
+   * - Centroid, ``make centroid``
+     - the area-weighted centroid of every capacitor's MIM units in every
+       cap_array cell lies within 0.005 um of the centre of the array
+     - LVS matches a capacitor whose units sit anywhere, so it passes an
+       array that has lost its common centroid
    * - Kit LVS, ``make kit-lvs``
      - every cell matches its netlist in the kit's KLayout LVS deck, in its
        strict port mode
@@ -60,17 +65,43 @@ It takes each NWell polygon that touches nBuLay as a ring, the n+ Activ in
 it as its tap, and extracts nets from the tap up to Metal5 with the cell's own
 labels. Every tap of every ring must reach a label named by ``--net``.
 
+Centroid
+--------
+
+.. code-block:: sh
+
+   python3 -m irolatch.checks.centroid build/gds/cap_array.gds --expect-capacitors 6
+
+Every MIM polygon of the cell, flattened and merged, is one capacitor unit. A
+unit belongs to the capacitor whose port label its top plate reaches. The top
+plate connects through Vmim or TopVia1 over the MIM to TopMetal1, and from
+there through TopVia1 off the MIM to Metal5 and down through Via4 to Metal1.
+A label counts when it is a text on the text or pin layer of one of those
+metals, sits on that metal, and lies in the checked cell itself. A label that
+reaches only the Metal5 under a unit names a bottom plate and is listed
+without being judged.
+
+The centroid of a capacitor is the area-weighted mean of the centroids of its
+units, and the centre is the centre of the bounding box of all units. The
+units are drawn on the 5 nm grid, so the ideal offset is zero, and the default
+tolerance is one grid step. The check prints one line per capacitor and names
+the worst one in its last line. It fails on a unit that reaches no label or
+two, on a label that reaches no unit, and on a capacitor count other than
+``--expect-capacitors``. Every cap_array library cell measures 0.00000 um in
+the ``make centroid`` run on this commit.
+
 Kit LVS
 -------
 
 .. code-block:: sh
 
-   python3 -m irolatch.kit_lvs tub cts_pair
+   python3 -m irolatch.kit_lvs tub cts_pair --jobs 2
 
-The kit's deck reads kit MOS devices as M elements, so the run writes a CDL
-copy of the committed netlists with each ``X... sg13_lv_nmos`` line turned
-into ``M... sg13_lv_nmos`` and leaves every call of an own subcircuit as it
-is. The deck exits 0 even when the netlists differ, so the run reads the
+The kit's deck reads kit MOS devices as M elements and MIM capacitors as C
+elements, so the run writes a CDL copy of the committed netlists with each
+``X... sg13_lv_nmos`` line turned into ``M... sg13_lv_nmos``, each
+``X... cap_cmim`` line into ``C... cap_cmim``, and every call of an own
+subcircuit left as it is. It compares two cells at a time. The deck exits 0 even when the netlists differ, so the run reads the
 ``Outcome`` line of its summary and passes only on
 ``Comparison mode: PASS (netlists match).``
 
@@ -92,3 +123,8 @@ Planted faults
    * - tub_ring_floating
      - tests/faults/tub_ring_floating.patch drops the Via1 from the ring tap to the ISO pad
      - the tub tie check. Signoff's LVS still passes on this copy.
+   * - cap_array_off_centre
+     - tests/faults/cap_array_off_centre.patch draws the lower half of the MIM
+       array in the same column order as the upper half
+     - the centroid check. The netlist does not depend on the placement, so
+       LVS still passes on this copy.

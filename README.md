@@ -10,16 +10,32 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 |---|---|---|
 | tub | One NMOS charge-transfer switch (10 um, 2 fingers) and its 1 um auxiliary bulk-tie NMOS, alone in a p-well isolated by nBuLay and an NWell ring with an n+ tap, inside a p+ guard ring | D, G, S, TIE, B, ISO, VSS |
 | cts_pair | The four switches of one latched stage. Two NMOS switches, each in its own tub, and two PMOS switches, each in its own n-well, with the four auxiliary devices that tie each bulk to the stage node | IN, OUT, P, Q, VOUT, VSS |
+| stacked_inverter_tied, _dynamic, _static | One stage of the ring oscillator, two series NMOS and two series PMOS (0.3 um and 0.6 um) with all gates on A. The option sets the bodies. Tied puts them on the rails. Dynamic puts both NMOS in one tub with the p-well on A and the PMOS n-well on A. Static puts the p-well on BN and the n-well on BP | A, Y, VIN, VSS, and BN, BP for static |
+| bootstrap | Two 103 fF cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter | IN, INB, OUT, OUTB, VIN, VSS |
+| cap_array | The six pumping capacitors (stages 1 to 3, branches P and Q) as one common-centroid array of equal cap_cmim units, each capacitor with its own pair of plates | P1 to P3, Q1 to Q3 (top plates), P1_BOTTOM to Q3_BOTTOM |
 
-The library also holds tub_min and cts_pair_min, the same cells at the smallest sizes the generators draw (1 um switches of two 0.5 um fingers and 0.3 um auxiliary devices). They keep the generators' range under DRC and LVS while the sizing code moves the pump's sizes. A generator rejects any narrower finger or auxiliary device, and any negative or off-grid length, with a clear error.
+In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
-In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS.
+Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded range of each parameter and refuses the rest with a clear error. The library keeps each primitive drawn at a fixed list of sizes beside the pump's sizes, so that DRC and LVS hold the whole range on every run. Each list holds the two ends of the range and a few uneven sizes. For the switches it also holds the eight random sizes (seed 20261223) on which the generators once broke the grid rules.
+
+| Primitive | Accepted range | Listed cells |
+|---|---|---|
+| tub, cts_pair | channel 0.13 to 1.0 um, 1 to 16 fingers of 0.5 to 10 um, auxiliary device 0.3 to 5 um | tub_min, tub_max, tub_size1 to tub_size8, and the same for cts_pair |
+| stacked_inverter | each width 0.3 to 5 um, channel 0.13 to 1.0 um, each body option | stacked_inverter_OPTION_min, _max, _size1 to _size3 |
+| bootstrap | capacitor sides 2.4 to 75 um, widths 0.3 to 10 um, channel 0.13 to 1.0 um | bootstrap_min, bootstrap_max, bootstrap_size1 to bootstrap_size3 |
+| cap_array | see doc/checks.rst | cap_array_min, cap_array_max, cap_array_size1 and up |
 
 ![tub](doc/pictures/tub.png)
 
 ![cts_pair](doc/pictures/cts_pair.png)
 
-The pictures are rendered by `make pictures` from the built layouts.
+![stacked_inverter_dynamic](doc/pictures/stacked_inverter_dynamic.png)
+
+![bootstrap](doc/pictures/bootstrap.png)
+
+![cap_array](doc/pictures/cap_array.png)
+
+The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes.
 
 ## Set-up
 
@@ -28,11 +44,15 @@ On a fresh machine with the tools below, two commands do everything.
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of requirements.txt, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
-| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring and tub-tie checks and `signoff run signoff/pump.toml` |
+| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks and `signoff run signoff/pump.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump, its benches and most of its cells are not built yet, so the run ends open.
 
-Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+
+Every KLayout run of the project goes through `python3 -m irolatch.klayout_run SCRIPT NAME=VALUE ...`, which gives the run a temporary folder of its own. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them afterwards, so two runs that share the folder can break each other.
+
+A test case that fails stays in the suite. Its row in signoff/pending starts with `miss:` and names it as `case tests/FILE.py::TEST`, and pytest then expects it to fail. A listed case that passes fails the run until its row leaves the list.
 
 ## Tools
 
