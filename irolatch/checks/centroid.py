@@ -3,7 +3,6 @@
 # Run as: python3 -m irolatch.checks.centroid FILE.gds --expect-capacitors N [--tolerance UM] [--cell NAME]
 # doc/checks.rst describes what counts as a unit, a label and the centre.
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -15,6 +14,7 @@ except ImportError as error:  # report the missing module as a failure, below
     KLAYOUT_ERROR = str(error)
 
 from irolatch import gds, kit
+from irolatch.checks.frame import Parser, counted, guarded, verdict
 
 TOLERANCE = 0.005       # um, one grid step
 
@@ -26,10 +26,6 @@ METALS = ("TopMetal1", "Metal5", "Metal4", "Metal3", "Metal2", "Metal1")
 
 def say(line):
     print(f"centroid: {line}", flush=True)
-
-
-def counted(number, noun):
-    return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
 @dataclass
@@ -211,17 +207,8 @@ def measure(path, cell_name):
     return sorted(capacitors.values(), key=lambda item: item.name), problems
 
 
-class Parser(argparse.ArgumentParser):
-    """Argument parser whose usage errors fail the check with exit 1."""
-
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        say(f"FAIL: {message}")
-        sys.exit(1)
-
-
 def parse(argv):
-    parser = Parser(prog="python3 -m irolatch.checks.centroid", description=__doc__.splitlines()[0])
+    parser = Parser(say, prog="python3 -m irolatch.checks.centroid", description=__doc__.splitlines()[0])
     parser.add_argument("file", metavar="FILE.gds", help="GDS file to check")
     parser.add_argument("--expect-capacitors", type=int, required=True, help="number of capacitors the cell must have")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE,
@@ -259,27 +246,14 @@ def run(arguments):
         worst = ranked[0]
         say(f"worst offset {worst.distance:.5f} um at {worst.name}, tolerance {tolerance:.5f} um")
 
-    for problem in problems:
-        say(f"failing: {problem}")
-    if problems:
-        more = f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""
-        say(f"FAIL: {problems[0]}{more}")
-        return 1
-    say(f"PASS: {counted(len(capacitors), 'capacitor')}, worst offset {worst.distance:.5f} um at {worst.name}, "
-        f"tolerance {tolerance:.5f} um")
-    return 0
+    passed = (f"PASS: {counted(len(capacitors), 'capacitor')}, worst offset {worst.distance:.5f} um at {worst.name}, "
+              f"tolerance {tolerance:.5f} um") if ranked else "PASS"
+    return verdict(say, problems, passed)
 
 
 def main(argv=None):
-    if db is None:
-        say(f"FAIL: the klayout Python module is missing ({KLAYOUT_ERROR})")
-        return 1
-    arguments = parse(sys.argv[1:] if argv is None else argv)
-    try:
-        return run(arguments)
-    except Exception as error:  # a crash must fail the check, never pass it
-        say(f"FAIL: the check crashed ({type(error).__name__}: {error})")
-        return 1
+    return guarded(say, lambda: run(parse(sys.argv[1:] if argv is None else argv)),
+                   None if db is not None else KLAYOUT_ERROR)
 
 
 if __name__ == "__main__":

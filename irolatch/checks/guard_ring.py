@@ -27,7 +27,6 @@ Run as: python3 -m irolatch.checks.guard_ring FILE.gds [FILE.gds ...]
         [--cell NAME] [--limit UM] [--expect-tubs N]
 """
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -39,6 +38,7 @@ except ImportError as error:  # report the missing module as a failure, below
     KLAYOUT_ERROR = str(error)
 
 from irolatch import gds, kit
+from irolatch.checks.frame import Parser, counted, guarded, verdict
 
 DISTANCE_LIMIT = 2.0    # um, nBuLay edge to the inner edge of its guard ring, at most
 NET_NAME = "VSS"
@@ -63,10 +63,6 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 def say(line):
     print(f"guard ring: {line}", flush=True)
-
-
-def counted(number, noun):
-    return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
 class CheckError(gds.GdsError):
@@ -240,17 +236,8 @@ def check_cell(path, cell_name):
     return tubs
 
 
-class Parser(argparse.ArgumentParser):
-    """Argument parser whose usage errors fail the check with exit 1."""
-
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        say(f"FAIL: {message}")
-        sys.exit(1)
-
-
 def parse(argv):
-    parser = Parser(prog="python3 -m irolatch.checks.guard_ring", description=__doc__.splitlines()[0])
+    parser = Parser(say, prog="python3 -m irolatch.checks.guard_ring", description=__doc__.splitlines()[0])
     parser.add_argument("files", nargs="+", metavar="FILE.gds", help="GDS files to check")
     parser.add_argument("--cell", help="cell to check, by default the single top cell")
     parser.add_argument("--limit", type=float, default=DISTANCE_LIMIT,
@@ -292,26 +279,12 @@ def run(arguments):
     else:
         say("worst distance none, no nBuLay region was checked")
 
-    for problem in problems:
-        say(f"failing: {problem}")
-    if problems:
-        more = f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""
-        say(f"FAIL: {problems[0]}{more}")
-        return 1
-    say("PASS")
-    return 0
+    return verdict(say, problems)
 
 
 def main(argv=None):
-    if db is None:
-        say(f"FAIL: the klayout Python module is missing ({KLAYOUT_ERROR})")
-        return 1
-    arguments = parse(sys.argv[1:] if argv is None else argv)
-    try:
-        return run(arguments)
-    except Exception as error:  # a crash must fail the check, never pass it
-        say(f"FAIL: the check crashed ({type(error).__name__}: {error})")
-        return 1
+    return guarded(say, lambda: run(parse(sys.argv[1:] if argv is None else argv)),
+                   None if db is not None else KLAYOUT_ERROR)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,8 @@ except ImportError as error:  # report the missing module as a failure, below
     db = None
     KLAYOUT_ERROR = str(error)
 
-from irolatch.checks.guard_ring import METALS, connect_stack, counted, flat_polygons, inner_point, read_cell
+from irolatch.checks.frame import counted, verdict
+from irolatch.checks.guard_ring import METALS, connect_stack, flat_polygons, inner_point, read_cell
 from irolatch.gds import GdsError
 
 STACK = ("nplus", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
@@ -105,13 +106,7 @@ def main(argv=None):
         problems.append(f"{arguments.file} has {counted(count, 'ring')}, {arguments.expect_tubs} expected")
     if count == 0 and arguments.expect_tubs is None:
         problems.append(f"{arguments.file} has no ring over nBuLay")
-    for problem in problems:
-        say(f"failing: {problem}")
-    if problems:
-        say(f"FAIL: {problems[0]}")
-        return 1
-    say("PASS")
-    return 0
+    return verdict(say, problems)
 
 
 if __name__ == "__main__":
