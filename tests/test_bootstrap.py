@@ -2,14 +2,13 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
-from irolatch import junctions, kit, klayout_run
+from irolatch import junctions, kit, klayout_run, spice
 from irolatch.primitives import bootstrap
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -187,34 +186,8 @@ def test_guard_ring_and_tub_tie(built, name):
 
 def run_ngspice(deck, folder):
     """Run one deck of tests/cases/bootstrap in a folder with the kit's set-up; return its output."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    spiceinit = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    assert os.path.isfile(spiceinit), f"the IHP SG13G2 ngspice set-up is missing: {spiceinit}"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    shutil.copy(os.path.join(CASES, deck), folder / deck)
-    # Set PDK here, since this machine's default PDK names another kit
-    environment = dict(os.environ, PDK_ROOT=root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     say(f"running ngspice on {deck} in {folder}")
-    result = subprocess.run([ngspice, "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,
-                            timeout=TIMEOUT)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    assert result.returncode == 0, f"ngspice failed on {deck}:\n{output[-3000:]}"
-    for line in output.splitlines():
-        assert not re.search(r"\berror\b", line, re.IGNORECASE), f"ngspice reported: {line}"
-    return output
-
-
-def measured(output, names):
-    """Read 'name = number' lines that ngspice printed."""
-    found = {}
-    for name in names:
-        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
-        assert match, f"ngspice printed no value of {name}"
-        found[name] = float(match.group(1))
-    return found
+    return spice.run(os.path.join(CASES, deck), str(folder))
 
 
 def test_junction_include_reaches_the_internal_nets(built, tmp_path):
@@ -233,7 +206,7 @@ def test_junction_include_reaches_the_internal_nets(built, tmp_path):
 def test_transient_swing(tmp_path):
     (tmp_path / "bootstrap.spice").write_text(bootstrap.netlist())
     output = run_ngspice("transient.cir", tmp_path)
-    levels = measured(output, ["out_high", "out_low", "outb_high", "outb_low"])
+    levels = spice.values(output, ["out_high", "out_low", "outb_high", "outb_low"])
     for name, value in levels.items():
         say(f"{name} = {value:.4f} V ({value / VIN:.3f} VIN)")
     limits = {

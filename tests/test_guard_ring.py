@@ -3,7 +3,6 @@
 import importlib.util
 import os
 import random
-import shutil
 import subprocess
 import sys
 
@@ -13,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
+from irolatch import klayout_run  # noqa: E402
 from irolatch.checks import guard_ring  # noqa: E402
 
 GENERATOR = os.path.join(ROOT, "tests", "cases", "guard_ring", "make_cases.py")
@@ -249,19 +249,11 @@ def test_generator_writes_every_case(tmp_path, capsys):
 
 
 def test_real_tub_passes(tmp_path):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH, so the real tub cannot be built"
-    kit_root = os.environ.get("PDK_ROOT")
-    assert kit_root, "PDK_ROOT is not set, so the real tub cannot be built"
-    technology = os.path.join(kit_root, "ihp-sg13g2", "libs.tech", "klayout")
-    assert os.path.isdir(technology), f"{technology} does not exist"
-
     # Build the tub with the kit's PCells
     folder = tmp_path / "gds"
-    environment = dict(os.environ, KLAYOUT_PATH=technology)
-    build = [klayout, "-zz", "-r", os.path.join(ROOT, "irolatch", "build.py"), "-rd", f"out={folder}", "-rd", "cells=tub"]
-    print(f"test: running {' '.join(build)}", flush=True)
-    result = subprocess.run(build, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=KLAYOUT_TIME)
+    print(f"test: building the tub into {folder}", flush=True)
+    result = klayout_run.run(os.path.join(ROOT, "irolatch", "build.py"), {"out": folder, "cells": "tub"},
+                             cwd=ROOT, timeout=KLAYOUT_TIME, capture=True)
     print(result.stdout + result.stderr, flush=True)
     assert result.returncode == 0, "the tub build failed"
     path = folder / "tub.gds"

@@ -1,10 +1,9 @@
 """Junction include on the extracted switch pair."""
 
 import os
-import shutil
 import subprocess
 
-from irolatch import junctions, library
+from irolatch import junctions, library, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -48,15 +47,7 @@ def test_include_reaches_the_extracted_nets(tmp_path):
             nodes += words[:-1]
 
     print("running ngspice with the include")
-    deck = tmp_path / "attach.cir"
-    deck.write_text(DECK.format(netlist=netlist, include=include))
-    shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
-                tmp_path / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=300, env=environment)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
+    output = spice.run(DECK.format(netlist=netlist, include=include), str(tmp_path / "run"))
     own = [line.split()[0] for line in include.read_text().splitlines() if line.startswith("X")]
     floating = junctions.unattached(output, nodes, own)
     print(f"junction nodes {sorted(set(nodes))}, touched by nothing else: {floating}")

@@ -2,15 +2,13 @@
 
 import os
 import random
-import re
-import shutil
 import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
-from irolatch import junctions
+from irolatch import junctions, klayout_run, spice
 from irolatch.primitives import tub
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -70,48 +68,10 @@ def fixture_claims(annulus=False):
     return claims
 
 
-def require_ngspice():
-    path = shutil.which("ngspice")
-    assert path, "ngspice is not on PATH"
-    return path
-
-
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    assert os.path.isfile(path), f"the IHP SG13G2 ngspice set-up is missing: {path}"
-    return path
-
-
 def run_ngspice(deck, folder, kit=False):
-    """Run one deck in its own folder and return its output."""
-    ngspice = require_ngspice()
-    shutil.copy(os.path.join(CASES, deck), folder / deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    if kit:
-        # Copy the kit's .spiceinit, which finds the models through $PDK_ROOT/$PDK.
-        # Set PDK here, since this machine's default PDK names another kit.
-        shutil.copy(kit_spiceinit(), folder / ".spiceinit")
-        env["PDK"] = "ihp-sg13g2"
+    """Run one deck of tests/cases/junctions in its own folder and return its output."""
     say(f"running ngspice on {deck} in {folder}")
-    result = subprocess.run([ngspice, "-b", deck], cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    assert result.returncode == 0, f"ngspice failed on {deck}:\n{output[-3000:]}"
-    for line in output.splitlines():
-        assert not re.search(r"\berror\b", line, re.IGNORECASE), f"ngspice reported: {line}"
-    return output
-
-
-def values(output, names):
-    """Read 'name = number' lines that ngspice printed."""
-    found = {}
-    for name in names:
-        match = re.search(rf"^{name} = ([-+0-9.eE]+)", output, re.MULTILINE)
-        assert match, f"ngspice printed no value of {name}"
-        found[name] = float(match.group(1))
-    return found
+    return spice.run(os.path.join(CASES, deck), str(folder), kit=kit)
 
 
 def test_rectangle_tub_measure(tmp_path):
@@ -234,7 +194,7 @@ def test_hand_calculation(tmp_path):
     (tmp_path / "junctions.spice").write_text(text)
     output = run_ngspice("junction_ac.cir", tmp_path, kit=True)
     names = [f"c_{part}_{bias}" for bias in (0, 1) for part in ("pwell", "tub", "nwell")]
-    simulated = values(output, names)
+    simulated = spice.values(output, names)
 
     def junction(cj, area, vj, mj, cjsw, perimeter, php, mjsw, bias):
         """Depletion capacitance in fF at a reverse bias in V."""
@@ -281,7 +241,7 @@ def test_hand_calculation(tmp_path):
 
 def test_hierarchy_deck(tmp_path):
     output = run_ngspice("hierarchy.cir", tmp_path)
-    found = values(output, ["phase_n1", "phase_m1", "port_a"])
+    found = spice.values(output, ["phase_n1", "phase_m1", "port_a"])
     # 1 kohm || 1 kohm is 500 ohm at n1 and at m1, so each pF gives -2 pi f R C = -3.1416e-3 rad
     one = -2 * 3.141593 * 1e6 * 500 * 1e-12
     say(f"phase at xdut.n1 {found['phase_n1']:.4e}, at xdut.x1.m1 {found['phase_m1']:.4e}, one pF {one:.4e}")
@@ -305,14 +265,9 @@ def test_bind():
 
 
 def test_real_tub(tmp_path):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
     say("building the tub with klayout")
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout"))
-    result = subprocess.run([klayout, "-zz", "-r", "irolatch/build.py", "-rd", f"out={tmp_path}", "-rd", "cells=tub"],
-                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=TIMEOUT)
+    result = klayout_run.run(os.path.join(ROOT, "irolatch", "build.py"), {"out": tmp_path, "cells": "tub"},
+                             cwd=ROOT, timeout=TIMEOUT, capture=True)
     assert result.returncode == 0 and "build: wrote" in result.stdout, result.stdout + result.stderr
     gds = tmp_path / "tub.gds"
 

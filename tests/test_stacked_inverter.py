@@ -2,12 +2,10 @@
 
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from irolatch import junctions, kit, klayout_run
+from irolatch import junctions, kit, klayout_run, spice
 from irolatch.checks import guard_ring, tub_tie
 from irolatch.primitives import stacked_inverter as si
 
@@ -186,31 +184,10 @@ def test_layout_labels_ports_and_checks(pump_gds, name):
 
 
 def test_tied_stage_inverts_at_tt(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    spiceinit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    assert os.path.isfile(spiceinit), f"the IHP SG13G2 ngspice set-up is missing: {spiceinit}"
-
     # Write the deck with the netlist of the pump-size tied stage
     (tmp_path / "stage.spice").write_text(si.library_cells()["stacked_inverter_tied"].netlist())
-    (tmp_path / "dc.cir").write_text(DC_DECK)
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
-
-    # Set PDK here, since the kit's .spiceinit finds the models through $PDK_ROOT/$PDK
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     say(f"running ngspice in {tmp_path}")
-    run = subprocess.run([ngspice, "-b", "dc.cir"], cwd=tmp_path, env=environment, capture_output=True, text=True,
-                         timeout=300)
-    output = run.stdout + run.stderr
-    (tmp_path / "ngspice.log").write_text(output)
-    assert run.returncode == 0, output[-3000:]
-    for line in output.splitlines():
-        assert not re.search(r"\berror\b", line, re.IGNORECASE), f"ngspice reported: {line}"
-    found = {}
-    for name in ("y_low", "y_high"):
-        match = re.search(rf"^{name} = ([-+0-9.eE]+)", output, re.MULTILINE)
-        assert match, f"ngspice printed no value of {name}"
-        found[name] = float(match.group(1))
+    found = spice.values(spice.run(DC_DECK, str(tmp_path)), ["y_low", "y_high"])
     say(f"VIN = 0.4 V, tt 27 C: Y = {found['y_low']:.7f} V at A = 0, Y = {found['y_high']:.3e} V at A = 0.4 V")
     assert found["y_low"] > 0.36
     assert found["y_high"] < 0.04
