@@ -40,10 +40,12 @@ isolbox on every tub).
      - High
      - The last stage of each tapered buffer is a bootstrap cell, so the
        gates of the final drivers swing near 2 VIN.
-     - A schematic bench of the clock path at ss 0 C and ff 75 C in the
-       sizing study, then the input_power_fast_hot and load_output rows.
-       Comes with the buffers and the pump, pending rows
-       ``unbuilt:cell:bootstrap``, ``unbuilt:cell:buffers`` and
+     - The bootstrap cell is drawn. Its transient test
+       (tests/test_bootstrap.py) misses at the reference paper's 103 fF and
+       stays as the listed miss ``miss:bootstrap_swing``. Then a schematic
+       bench of the clock path at ss 0 C and ff 75 C in the sizing study,
+       and the input_power_fast_hot and load_output rows. Comes with the
+       buffers and the pump, pending rows ``unbuilt:cell:buffers`` and
        ``pump:spec:*``.
    * - O2, B2, L2
      - With dynamic body bias each ring node carries a tub and an n-well
@@ -71,10 +73,12 @@ isolbox on every tub).
      - Medium
      - A device whose gate swings beyond the rails has its body tied to its
        source. No forward body bias exceeds VIN.
-     - The terminal-voltage bench and the input_power_fast_hot row. Comes
-       with the bootstrap cell and the pump, pending rows
-       ``unbuilt:cell:bootstrap``, ``unbuilt:cell:pump`` and
-       ``pump:spec:*``.
+     - The bootstrap cell ties the n-well of PB1 and PB2 to T1 and the
+       p-well of NB1 and NB3 to T2, the sources of the devices whose gates
+       swing beyond the rails (tests/test_bootstrap.py checks the netlist).
+       The terminal-voltage bench and the input_power_fast_hot row come with
+       the clock generator and the pump, pending rows
+       ``unbuilt:cell:buffers``, ``unbuilt:cell:pump`` and ``pump:spec:*``.
    * - L5
      - EN driven from VOUT, which reaches about 1.58 V at ff 0 C with no
        load, puts the enable stage above the 1.2 V nominal supply of sg13_lv
