@@ -138,11 +138,27 @@ a net named as the port in lower case, such as ``vout`` and ``vss``.
 
    * - Cell
      - Junctions
-   * - tub, tub_min
+   * - tub and its size list
      - one isolbox from the p-well B to the ring ISO and the substrate VSS
-   * - cts_pair, cts_pair_min
+   * - cts_pair and its size list
      - two isolboxes on the inner nets bn1 and bn2, the ring VOUT and VSS,
        and two plain n-wells on wp1 and wp2 to VSS
+   * - stacked_inverter_tied
+     - one plain n-well on VIN to VSS
+   * - stacked_inverter_dynamic
+     - one isolbox from the p-well A to the ring VIN and VSS, and one plain
+       n-well on A to VSS
+   * - stacked_inverter_static
+     - one isolbox from the p-well BN to the ring VIN and VSS, and one plain
+       n-well on BP to VSS
+   * - bootstrap
+     - one isolbox from the inner p-well t2 to the ring VIN and VSS, and two
+       plain n-wells, on the inner net t1 and on VIN, to VSS
+   * - cap_array
+     - none, since the array has no well. Its include holds only the title
+
+The size lists of stacked_inverter, bootstrap and cap_array carry the same
+junctions as the cell at the pump's sizes.
 
 ``tests/test_junction_attach.py`` extracts cts_pair with ``signoff extract``,
 loads the include beside it in ngspice and checks with ``unattached`` that every
@@ -188,7 +204,7 @@ A layout generator such as ``cts_pair`` can give its claims as
 
    * - Call
      - Returns
-   * - ``generate(gds, cell, claims, prefix=None, report=None)``
+   * - ``generate(gds, cell, claims, prefix=None, report=None, bare=False)``
      - the include text and its ``Junction`` objects
    * - ``read(gds, cell)`` then ``measure(layout, cell)``
      - the ``Region`` objects, with ``area``, ``perimeter``, ``inner_area``,
@@ -261,8 +277,10 @@ The generator writes nothing and names each fault when any of these holds.
      - the nodes would go to the wrong model pins
    * - a missing, empty or unreadable GDS, or no such cell
      - nothing can be measured
-   * - a cell with no NWell and no nBuLay
-     - an include would be empty, which usually means a wrong file or layer
+   * - a cell with no NWell and no nBuLay, unless ``bare=True``
+     - an include would be empty, which usually means a wrong file or layer.
+       ``make junctions`` passes ``bare=True`` for a cell that claims no
+       region, such as cap_array
    * - an NWell over nBuLay that is no single closed tub
      - the generator supports one p-well per tub
    * - nBuLay under no NWell, or joining two NWell polygons
