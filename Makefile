@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py)
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid unit signoff test clean
+.PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid size-review unit signoff test clean
 
 all: requirements gds netlists junctions
 
@@ -68,6 +68,12 @@ centroid: gds
 	for cell in $$($(PYTHON) -m irolatch.library names); do \
 		case $$cell in cap_array*) $(PYTHON) -m irolatch.checks.centroid build/gds/$$cell.gds --expect-capacitors 6 || exit 1;; esac; \
 	done
+
+# Score the generators on random sizes; gates nothing
+SEED ?= 1
+COUNT ?= 4
+size-review: requirements
+	$(PYTHON) -m irolatch.size_review --seed $(SEED) --count $(COUNT)
 
 # Run the own tests
 unit: all

@@ -1,6 +1,6 @@
 """Build the library cells."""
 
-# Run as: klayout -zz -r irolatch/build.py -rd out=build/gds [-rd cells=tub,cts_pair]
+# Run as: python3 -m irolatch.klayout_run irolatch/build.py out=build/gds [cells=tub,cts_pair] [review=SEED,COUNT]
 
 import os
 import sys
@@ -17,13 +17,21 @@ from irolatch import library  # noqa: E402
 def main():
     out = globals().get("out") or os.environ.get("IROLATCH_GDS", "build/gds")
     wanted = globals().get("cells")
-    names = wanted.split(",") if wanted else list(library.CELLS)
+    review = globals().get("review")
+    if review:
+        from irolatch import size_review
+
+        seed, count = (int(word) for word in review.split(","))
+        cells = size_review.draw(seed, count)[0]
+    else:
+        cells = library.CELLS
+    names = wanted.split(",") if wanted else list(cells)
     os.makedirs(out, exist_ok=True)
     for name in names:
         print(f"build: drawing {name}", flush=True)
         layout = db.Layout()
         layout.technology_name = "sg13g2"
-        cell = library.CELLS[name].layout(layout)
+        cell = cells[name].layout(layout)
         path = os.path.join(out, f"{name}.gds")
         layout.write(path)
         box = cell.dbbox()

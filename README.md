@@ -50,6 +50,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 
 Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
+`make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed (run of `python3 -m irolatch.size_review --seed 20261224 --count 4` on this commit).
+
 Every KLayout run of the project goes through `python3 -m irolatch.klayout_run SCRIPT NAME=VALUE ...`, which gives the run a temporary folder of its own. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them afterwards, so two runs that share the folder can break each other.
 
 A test case that fails stays in the suite. Its row in signoff/pending starts with `miss:` and names it as `case tests/FILE.py::TEST`, and pytest then expects it to fail. A listed case that passes fails the run until its row leaves the list.
