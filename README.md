@@ -16,6 +16,8 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 
 In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
+At the reference paper's 103 fF the bootstrap cell falls short of its own transient test. With 10 ns input edges and 20 fF loads at tt 27 C, OUT reaches 0.520 V against 0.64 V and OUTB falls to -0.113 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). The sizing study sets its sizes.
+
 Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded range of each parameter and refuses the rest with a clear error. The library keeps each primitive drawn at a fixed list of sizes beside the pump's sizes, so that DRC and LVS hold the whole range on every run. Each list holds the two ends of the range and a few uneven sizes. For the switches it also holds the eight random sizes (seed 20261223) on which the generators once broke the grid rules.
 
 | Primitive | Accepted range | Listed cells |
@@ -23,7 +25,7 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 | tub, cts_pair | channel 0.13 to 1.0 um, 1 to 16 fingers of 0.5 to 10 um, auxiliary device 0.3 to 5 um | tub_min, tub_max, tub_size1 to tub_size8, and the same for cts_pair |
 | stacked_inverter | each width 0.3 to 5 um, channel 0.13 to 1.0 um, each body option | stacked_inverter_OPTION_min, _max, _size1 to _size3 |
 | bootstrap | capacitor sides 2.4 to 75 um, widths 0.3 to 10 um, channel 0.13 to 1.0 um | bootstrap_min, bootstrap_max, bootstrap_size1 to bootstrap_size3 |
-| cap_array | see doc/checks.rst | cap_array_min, cap_array_max, cap_array_size1 and up |
+| cap_array | units 7.2 to 40 um wide and 3.0 to 40 um long, 2 to 8 units of each capacitor (an even number) | cap_array_min, cap_array_max, cap_array_size1 to cap_array_size3 |
 
 ![tub](doc/pictures/tub.png)
 
