@@ -1,6 +1,5 @@
 """Tests of the common-centroid check."""
 
-import importlib.util
 import os
 import random
 import subprocess
@@ -15,28 +14,19 @@ if ROOT not in sys.path:
 from irolatch import klayout_run  # noqa: E402
 from irolatch.checks import centroid  # noqa: E402
 
+import check_cases  # noqa: E402
+
 GENERATOR = os.path.join(ROOT, "tests", "cases", "centroid", "make_cases.py")
 KLAYOUT_TIME = 300    # s, build of the real array
 CHECK_TIME = 120      # s, one run of the check as a command
 
 
-def load_cases():
-    spec = importlib.util.spec_from_file_location("centroid_cases", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cases = load_cases()
+cases = check_cases.load("centroid")
 
 
 def check(capsys, *arguments):
     """Run the check in this process and return its exit code and output."""
-    print(f"test: centroid {' '.join(str(argument) for argument in arguments)}", flush=True)
-    code = centroid.main([str(argument) for argument in arguments])
-    output = capsys.readouterr().out
-    print(output, flush=True)
-    return code, output
+    return check_cases.run(centroid.main, "centroid", capsys, *arguments)
 
 
 def check_case(capsys, tmp_path, name, *arguments):

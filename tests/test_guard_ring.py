@@ -1,6 +1,5 @@
 """Tests of the guard-ring geometry check."""
 
-import importlib.util
 import os
 import random
 import subprocess
@@ -15,28 +14,19 @@ if ROOT not in sys.path:
 from irolatch import klayout_run  # noqa: E402
 from irolatch.checks import guard_ring  # noqa: E402
 
+import check_cases  # noqa: E402
+
 GENERATOR = os.path.join(ROOT, "tests", "cases", "guard_ring", "make_cases.py")
 KLAYOUT_TIME = 300    # s, build of the real tub
 CHECK_TIME = 120      # s, one run of the check as a command
 
 
-def load_cases():
-    spec = importlib.util.spec_from_file_location("guard_ring_cases", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cases = load_cases()
+cases = check_cases.load("guard_ring")
 
 
 def check(capsys, *arguments):
     """Run the check in this process and return its exit code and output."""
-    print(f"test: guard_ring {' '.join(str(argument) for argument in arguments)}", flush=True)
-    code = guard_ring.main([str(argument) for argument in arguments])
-    output = capsys.readouterr().out
-    print(output, flush=True)
-    return code, output
+    return check_cases.run(guard_ring.main, "guard_ring", capsys, *arguments)
 
 
 def last_line(output):

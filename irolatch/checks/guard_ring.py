@@ -43,19 +43,6 @@ from irolatch.checks.frame import Parser, counted, guarded, verdict
 DISTANCE_LIMIT = 2.0    # um, nBuLay edge to the inner edge of its guard ring, at most
 NET_NAME = "VSS"
 
-# Add the upper metals, which kit.LAYERS does not list
-LAYERS = dict(kit.LAYERS)
-LAYERS.update({
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Metal4.pin": (50, 2),
-    "Metal4.text": (50, 25),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "Metal5.pin": (67, 2),
-    "Metal5.text": (67, 25),
-})
-
 # Stack the conductors from the p+ Activ up, each touching the next
 STACK = ("pplus", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
@@ -104,14 +91,14 @@ read_cell = gds.read_cell
 
 def flat_polygons(layout, cell, name):
     """All shapes of one layer in the cell and below it, merged."""
-    return gds.flat(layout, cell, LAYERS[name])
+    return gds.flat(layout, cell, kit.LAYERS[name])
 
 
 def top_labels(layout, cell, metal):
     """Texts on the text and pin layers of one metal, in the cell itself only."""
     texts = db.Texts()
     for name in (metal + ".text", metal + ".pin"):
-        index = layout.find_layer(*LAYERS[name])
+        index = layout.find_layer(*kit.LAYERS[name])
         if index is None:
             continue
         for shape in cell.shapes(index).each(db.Shapes.STexts):
