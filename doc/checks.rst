@@ -87,8 +87,8 @@ units are drawn on the 5 nm grid, so the ideal offset is zero, and the default
 tolerance is one grid step. The check prints one line per capacitor and names
 the worst one in its last line. It fails on a unit that reaches no label or
 two, on a label that reaches no unit, and on a capacitor count other than
-``--expect-capacitors``. Every cap_array library cell measures 0.00000 um in
-the ``make centroid`` run on this commit.
+``--expect-capacitors``. Every cap_array library cell measured 0.00000 um in
+the ``make centroid`` step of the .ci/run of commit 550ea2e on a clean clone.
 
 Kit LVS
 -------

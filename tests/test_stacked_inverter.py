@@ -78,8 +78,11 @@ def test_rejects_bad_parameters(changes, words):
 @pytest.mark.parametrize("body", si.BODIES)
 def test_accepts_the_range_ends(body):
     say(f"accepting the range ends, body {body}")
-    stage(nmos_w=0.3, pmos_w=0.3, length=0.13, body=body)
-    stage(nmos_w=5.0, pmos_w=5.0, length=1.0, body=body)
+    smallest = stage(nmos_w=0.3, pmos_w=0.3, length=0.13, body=body)
+    largest = stage(nmos_w=5.0, pmos_w=5.0, length=1.0, body=body)
+    assert (smallest.nmos_w, smallest.pmos_w, smallest.length) == (si.MIN_WIDTH, si.MIN_WIDTH, si.MIN_LENGTH)
+    assert (largest.nmos_w, largest.pmos_w, largest.length) == (si.MAX_WIDTH, si.MAX_WIDTH, si.MAX_LENGTH)
+    assert smallest.body == largest.body == body
 
 
 @pytest.mark.parametrize("body, nmos_body, pmos_body, ports", [

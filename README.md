@@ -52,7 +52,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 
 Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
-`make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed (run of `python3 -m irolatch.size_review --seed 20261224 --count 4` on this commit).
+`make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed, and with seed 20261225 and twelve sizes each, 60 of 60 passed (runs of `python3 -m irolatch.size_review` on commit ee811ee, whose generators are the ones here).
 
 Every KLayout run of the project goes through `python3 -m irolatch.klayout_run SCRIPT NAME=VALUE ...`, which gives the run a temporary folder of its own. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them afterwards, so two runs that share the folder can break each other.
 
