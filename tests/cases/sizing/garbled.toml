@@ -1,0 +1,3 @@
+# Specification cut off mid-table
+[[spec]
+name = "load_output"
