@@ -11,9 +11,9 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py)
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid size-review unit signoff test clean
+.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid size-review unit signoff test clean
 
-all: requirements gds netlists junctions
+all: requirements sizes gds netlists junctions
 
 # Install the Python packages that the project imports
 requirements: build/requirements.stamp
@@ -21,6 +21,11 @@ requirements: build/requirements.stamp
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
+
+# Size the pump into build/sizes.py. The build never writes irolatch/sizes.py:
+# copy build/sizes.py over it when the sizes are meant to change
+sizes: requirements
+	$(PYTHON) -m irolatch.sizing build/sizes.py
 
 # Draw every library cell
 gds: build/gds/stamp

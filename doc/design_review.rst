@@ -40,13 +40,13 @@ isolbox on every tub).
      - High
      - The last stage of each tapered buffer is a bootstrap cell, so the
        gates of the final drivers swing near 2 VIN.
-     - The bootstrap cell is drawn. Its transient test
-       (tests/test_bootstrap.py) misses at the reference paper's 103 fF and
-       stays as the listed miss ``miss:bootstrap_swing``. Then a schematic
-       bench of the clock path at ss 0 C and ff 75 C in the sizing study,
-       and the input_power_fast_hot and load_output rows. Comes with the
-       buffers and the pump, pending rows ``unbuilt:cell:buffers`` and
-       ``pump:spec:*``.
+     - The clock-path bench (``python3 -m irolatch.clock_study path``)
+       drives the pump through a bootstrap last stage at ss 0 C, tt 27 C and
+       ff 75 C and meets its swing, duty, edge, output and power targets
+       (doc/clock_study.rst). The cell's own transient test with 20 fF loads
+       stays as the listed miss ``miss:bootstrap_swing``. Then the
+       input_power_fast_hot and load_output rows, with the buffers and the
+       pump, pending rows ``unbuilt:cell:buffers`` and ``pump:spec:*``.
    * - O2, B2, L2
      - With dynamic body bias each ring node carries a tub and an n-well
        junction of a few femtofarads. At 3 fF per node a minimum ring at
@@ -62,9 +62,10 @@ isolbox on every tub).
      - The junction include, with a test that compares its capacitance at
        one bias with a calculation from the isolbox model, and fclk_mhz
        above 0.8 MHz at ss 0 C. Comes with the benches and the ring, pending
-       rows ``pump:spec:*`` and ``unbuilt:cell:ring_oscillator``. The same
-       tub capacitance enters the bulk-divider ratio alpha, pending row
-       ``unbuilt:sizing:alpha``.
+       rows ``pump:spec:*`` and ``unbuilt:cell:ring_oscillator``. The clock
+       study ran every body option with the drawn junctions and chose tied
+       bodies on 0.5 um channels (doc/clock_study.rst). The tub capacitance
+       enters alpha in doc/sizing.rst.
    * - O5
      - A body tied to a gate that swings to 2 VIN forward-biases the source
        junction by about 0.8 V. In a 1 um NMOS the body current rose from
@@ -154,9 +155,11 @@ isolbox on every tub).
      - The design is not slowed to catch it. The patch cuts the CTS widths
        only, the sizing code predicts the settling time of the faulted pump,
        and if the run confirms it the entry stays as a listed miss.
-     - The cts_tenth_settling fault entry and its recorded result. Comes
-       with the planted faults and the sizing code, pending rows
-       ``unbuilt:fault:cts_tenth_settling`` and ``pump:faults:*``.
+     - The sizing predicts 70.4 us for the pump with CTS widths cut to a
+       tenth at ss 0 C and 1.65 MHz, and the ideal-clock pump took 85.7 us
+       (doc/sizing.rst), so the settling row will not catch the fault. The
+       cts_tenth_settling fault entry comes with the planted faults, pending
+       rows ``unbuilt:fault:cts_tenth_settling`` and ``pump:faults:*``.
    * - B1
      - One deck serves all seven corners, so a fixed 300 us startup run at
        ff 75 C spans 20,000 to 24,000 clock periods, about 2,600 CPU
@@ -180,8 +183,11 @@ isolbox on every tub).
      - One switched capacitance of at most 1.2 pF, bootstrap capacitors
        included, serves both power rows. fclk_mhz stays below 60 MHz at
        ff 75 C.
-     - The sizing prediction of power compared with the steady bench at
-       tt 27 C and ff 75 C. Comes with the sizing code and the pump, pending
+     - The clock-path bench draws 0.98 uW at tt 27 C and 3.17 uW at
+       ff 75 C, where the whole pump switches 1.18 pF per period, inside the
+       1.2 pF budget (doc/clock_study.rst). The ring runs at 16.7 MHz at
+       ff 75 C. The sizing's power prediction is compared with the ideal-clock
+       pump (doc/sizing.rst). The steady bench comes with the pump, pending
        row ``pump:spec:*``.
    * - S1
      - With EN high to run, an unpowered burst controller holds the pump
@@ -239,9 +245,10 @@ isolbox on every tub).
        either limit) with 1.5 times current margin, mainly by wider
        switches. The clock rows take the swing that the sizing assumed, and
        the power at ff 75 C is checked again with the wider switches.
-     - The sizing's worst-clock case and its simulation, then the
-       load_output row. Comes with the sizing code and the pump, pending rows
-       ``unbuilt:sizing:dickson`` and ``pump:spec:*``.
+     - The sizing's worst-clock case held 1.212 V at 0.484 MHz, 0.38 V swing
+       and duty 0.45 and 0.55 (tests/test_sizing_predictions.py), with 1.5 um
+       and 15 um switches of 0.35 um and 0.26 um. Then the load_output row,
+       with the pump, pending row ``pump:spec:*``.
    * - R2
      - With CTS widths cut to a tenth, the load run at ss 0 C fell to 0.33 V
        in 10 periods and ngspice aborted at 14.8 us with 'timestep too small'
@@ -253,10 +260,11 @@ isolbox on every tub).
        before the tubs forward-bias. The tub ring net (VOUT or the stage's
        own output) is chosen from a start-up and an overload run. The
        model's limit is a known gap of the flow.
-     - A test in which the pump with CTS widths at a tenth prints a failing
-       load figure at ss 0 C without an abort. Comes with the load bench and
-       the sizing code, pending rows ``pump:spec:*``,
-       ``unbuilt:fault:cts_tenth_output`` and ``unbuilt:sizing:dickson``.
+     - The tub rings are on VOUT, chosen from the start-up and overload runs
+       of ``python3 -m irolatch.ideal_pump study c`` (doc/sizing.rst). A test
+       in which the pump with CTS widths at a tenth prints a failing load
+       figure at ss 0 C without an abort comes with the load bench, pending
+       rows ``pump:spec:*`` and ``unbuilt:fault:cts_tenth_output``.
    * - R3
      - The ring spreads 64 to 79 times from ss 0 C to ff 75 C, not 50. A rerun
        of the plan's static-forward-biased ring gave 1.47 MHz and 93.8 MHz,
@@ -270,9 +278,12 @@ isolbox on every tub).
        devices may take a static bias from the rails, and the window's lower
        bound drops through R1's sizing until it exceeds the spread with
        margin.
-     - The clock study and the clock generator's frequency rows at all
-       corners. Comes with the sizing code and the ring, pending rows
-       ``unbuilt:sizing:dickson`` and ``unbuilt:cell:ring_oscillator``.
+     - The clock study found the spread to follow the channel length. A
+       tied ring of 0.5 um devices with its STOP NOR, CLKOUT buffer and the
+       path runs at 1.675 MHz and 16.73 MHz, a spread of 10, inside the
+       sizing's window of 0.484 MHz to 105 MHz (doc/clock_study.rst). The
+       clock generator's frequency rows come with the ring, pending row
+       ``unbuilt:cell:ring_oscillator``.
    * - R4
      - If the build regenerates the committed sizes file, [[rebuilt]]
        compares it with itself, and in a fault's copy the build overwrites
@@ -281,8 +292,8 @@ isolbox on every tub).
      - ``make sizes`` writes build/sizes.py and [[rebuilt]] compares it with
        the committed irolatch/sizes.py. The build of layouts and netlists
        never regenerates sizes.
-     - [[rebuilt]] and the CTS fault entries. Comes with the sizing code,
-       pending rows ``unbuilt:sizing:dickson``,
+     - [[rebuilt]] compares build/sizes.py with irolatch/sizes.py. The CTS
+       fault entries come with the planted faults, pending rows
        ``unbuilt:fault:cts_tenth_output`` and
        ``unbuilt:fault:cts_tenth_settling``.
    * - R5

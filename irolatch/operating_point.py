@@ -17,8 +17,9 @@ OUTPUTS = ("cgb", "cgg", "csb", "cdb", "cgs", "cgd", "cgsol", "cgdol", "cjs", "c
 class Device:
     """One kit MOSFET at one bias, its nodes relative to the body."""
 
-    def __init__(self, name, kind, w, l, ng, gate, drain, source, body):
+    def __init__(self, name, kind, w, l, ng, gate, drain, source, body, outputs=OUTPUTS):
         self.name = name
+        self.outputs = outputs
         self.kind = kind
         self.w, self.l, self.ng = w, l, ng
         self.bias = {"g": gate, "d": drain, "s": source, "b": body}
@@ -41,7 +42,7 @@ class Device:
         return f"n.x{self.name}.n{self.model}".lower()
 
 
-def off_devices(kind, w, l, ng, aux_w, aux_l, vin):
+def off_devices(kind, w, l, ng, aux_w, aux_l, vin, prefix=""):
     """Switch and auxiliary device just after turn-off, as eq. (3) of the reference paper sees them.
 
     The body holds the level of the lower terminal of the on state, the gate has
@@ -53,39 +54,39 @@ def off_devices(kind, w, l, ng, aux_w, aux_l, vin):
         low, high = vin, 0.0
     return [
         # Switch: p-side terminal on the drain, q-side terminal on the source
-        Device(f"{kind}sw_off", kind, w, l, ng, gate=low, drain=low, source=high, body=low),
+        Device(f"{prefix}{kind}sw_off", kind, w, l, ng, gate=low, drain=low, source=high, body=low),
         # Auxiliary: body-side terminal on its drain, q-side terminal on its source
-        Device(f"{kind}aux_off", kind, aux_w, aux_l, 1, gate=low, drain=low, source=high, body=low),
+        Device(f"{prefix}{kind}aux_off", kind, aux_w, aux_l, 1, gate=low, drain=low, source=high, body=low),
     ]
 
 
-def on_devices(kind, w, l, ng, aux_w, aux_l, vin):
+def on_devices(kind, w, l, ng, aux_w, aux_l, vin, prefix=""):
     """Switch and auxiliary device conducting with a gate drive of VIN."""
     if kind == "n":
-        return [Device(f"{kind}sw_on", kind, w, l, ng, gate=vin, drain=VDS_ON, source=0.0, body=0.0),
-                Device(f"{kind}aux_on", kind, aux_w, aux_l, 1, gate=vin, drain=VDS_ON, source=0.0, body=0.0)]
-    return [Device(f"{kind}sw_on", kind, w, l, ng, gate=0.0, drain=vin - VDS_ON, source=vin, body=vin),
-            Device(f"{kind}aux_on", kind, aux_w, aux_l, 1, gate=0.0, drain=vin - VDS_ON, source=vin, body=vin)]
+        return [Device(f"{prefix}{kind}sw_on", kind, w, l, ng, gate=vin, drain=VDS_ON, source=0.0, body=0.0),
+                Device(f"{prefix}{kind}aux_on", kind, aux_w, aux_l, 1, gate=vin, drain=VDS_ON, source=0.0, body=0.0)]
+    return [Device(f"{prefix}{kind}sw_on", kind, w, l, ng, gate=0.0, drain=vin - VDS_ON, source=vin, body=vin),
+            Device(f"{prefix}{kind}aux_on", kind, aux_w, aux_l, 1, gate=0.0, drain=vin - VDS_ON, source=vin, body=vin)]
 
 
-def current_devices(kind, w, l, ng, gates, vin, prefix="i"):
+def current_devices(kind, w, l, ng, gates, vin, prefix=""):
     """Switch with its body on its source, saturated, at each gate drive in gates."""
     devices = []
     for index, drive in enumerate(gates):
         if kind == "n":
-            devices.append(Device(f"{kind}{prefix}{index}", kind, w, l, ng, gate=drive, drain=VDS_SATURATED,
-                                  source=0.0, body=0.0))
+            devices.append(Device(f"{prefix}{kind}cur{index}", kind, w, l, ng, gate=drive, drain=VDS_SATURATED,
+                                  source=0.0, body=0.0, outputs=("ids",)))
         else:
-            devices.append(Device(f"{kind}{prefix}{index}", kind, w, l, ng, gate=vin - drive,
-                                  drain=vin - VDS_SATURATED, source=vin, body=vin))
+            devices.append(Device(f"{prefix}{kind}cur{index}", kind, w, l, ng, gate=vin - drive,
+                                  drain=vin - VDS_SATURATED, source=vin, body=vin, outputs=("ids",)))
     return devices
 
 
 def leak_device(kind, w, l, ng, vin, name):
     """Switch held off with VIN across it."""
     if kind == "n":
-        return Device(name, kind, w, l, ng, gate=0.0, drain=vin, source=0.0, body=0.0)
-    return Device(name, kind, w, l, ng, gate=vin, drain=0.0, source=vin, body=vin)
+        return Device(name, kind, w, l, ng, gate=0.0, drain=vin, source=0.0, body=0.0, outputs=("ids",))
+    return Device(name, kind, w, l, ng, gate=vin, drain=0.0, source=vin, body=vin, outputs=("ids",))
 
 
 def deck(corner_name, devices):
@@ -95,20 +96,20 @@ def deck(corner_name, devices):
     for device in devices:
         lines += device.lines()
     lines += [".control", "set num_threads=1", "op"]
+    # Print a device's outputs in one command, since thousands of commands are slow
     for device in devices:
-        for output in OUTPUTS:
-            lines.append(f"print @{device.instance()}[{output}]")
+        lines.append("print " + " ".join(f"@{device.instance()}[{output}]" for output in device.outputs))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read(output, devices):
     """The printed outputs of every device, as {device: {output: value}}."""
-    names = [f"@{device.instance()}[{name}]" for device in devices for name in OUTPUTS]
+    names = [f"@{device.instance()}[{name}]" for device in devices for name in device.outputs]
     found = spice.values(output, names)
     result = {}
     for device in devices:
-        values = {name: found[f"@{device.instance()}[{name}]"] for name in OUTPUTS}
+        values = {name: found[f"@{device.instance()}[{name}]"] for name in device.outputs}
         for name, value in values.items():
             if not math.isfinite(value):
                 raise spice.SimulationError(f"{device.name} {name} is not a number: {value}")
@@ -121,6 +122,8 @@ def summarise(values):
 
     PSP103 keeps the intrinsic charge terms, the overlaps and the junctions
     apart, so each terminal pair adds them up here."""
+    if set(values) == {"ids"}:
+        return {"ids": abs(values["ids"])}
     return {
         "cgb": values["cgb"],
         "cgg": values["cgg"] + values["cgsol"] + values["cgdol"],

@@ -6,7 +6,8 @@ import shutil
 import subprocess
 
 TIMEOUT = 900           # s, the longest any one run may take
-VALUE = r"^\s*{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = r"^\s*(\S+)\s*=\s*(" + NUMBER + r")(?![\w.])"
 
 
 class SimulationError(RuntimeError):
@@ -60,11 +61,17 @@ def run(deck, folder, kit=True, timeout=TIMEOUT):
 
 
 def values(output, names):
-    """Read the 'name = number' lines that a run printed, one for each name."""
+    """Read the 'name = number' lines that a run printed, one for each name.
+
+    Read every such line once, since a search for each of thousands of names
+    through a long log is slow, and keep the last value of a name printed twice."""
+    printed = {}
+    for match in re.finditer(LINE, output, re.MULTILINE):
+        printed[match.group(1).lower()] = match.group(2)
     found = {}
     for name in names:
-        matches = re.findall(VALUE.format(name=re.escape(name)), output, re.MULTILINE | re.IGNORECASE)
-        if not matches:
+        text = printed.get(name.lower())
+        if text is None:
             raise SimulationError(f"ngspice printed no value of {name}")
-        found[name] = float(matches[-1])
+        found[name] = float(text)
     return found

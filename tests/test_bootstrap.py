@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from irolatch import junctions, kit, klayout_run, spice
+from irolatch import junctions, kit, klayout_run, sizes, spice
 from irolatch.primitives import bootstrap
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -57,7 +57,8 @@ def test_rejects_bad_parameters(field, value, words):
 def test_accepts_the_range_ends_and_the_pump_sizes():
     say("accepting the pump sizes and every size of the size list")
     pump = bootstrap.Bootstrap()
-    assert (pump.cap_w, pump.cap_l, pump.nmos_w, pump.pmos_w, pump.length) == (8.3, 8.3, 1.0, 1.0, 0.13)
+    assert (pump.cap_w, pump.cap_l, pump.nmos_w, pump.pmos_w, pump.length) == (
+        sizes.BOOT_CAP_W, sizes.BOOT_CAP_L, sizes.BOOT_NMOS_W, sizes.BOOT_PMOS_W, sizes.BOOT_LENGTH)
     for suffix, size in bootstrap.SIZE_LIST.items():
         say(f"accepting bootstrap_{suffix} {size}")
         bootstrap.Bootstrap(*size)
@@ -79,8 +80,9 @@ def test_netlist_devices_and_connections():
     assert sorted(body) == ["XCB1", "XCB2", "XNB1", "XNB2", "XNB3", "XPB1", "XPB2", "XPB3"]
 
     # Check plates, top plate first
-    assert body["XCB1"] == ["T1", "IN", "cap_cmim", "w=8.3u", "l=8.3u"]
-    assert body["XCB2"] == ["T2", "IN", "cap_cmim", "w=8.3u", "l=8.3u"]
+    cap = [f"w={sizes.BOOT_CAP_W:g}u", f"l={sizes.BOOT_CAP_L:g}u"]
+    assert body["XCB1"] == ["T1", "IN", "cap_cmim"] + cap
+    assert body["XCB2"] == ["T2", "IN", "cap_cmim"] + cap
 
     # Check drain, gate, source and body of every device
     expected = {
@@ -94,7 +96,8 @@ def test_netlist_devices_and_connections():
     for device, nets in expected.items():
         say(f"{device}: {' '.join(body[device])}")
         assert tuple(body[device][:5]) == nets, device
-        assert body[device][5:] == ["w=1u", "l=0.13u", "ng=1"], device
+        width = sizes.BOOT_NMOS_W if nets[4] == "sg13_lv_nmos" else sizes.BOOT_PMOS_W
+        assert body[device][5:] == [f"w={width:g}u", f"l={sizes.BOOT_LENGTH:g}u", "ng=1"], device
 
 
 def test_netlist_takes_each_width_by_kind():
@@ -119,9 +122,13 @@ def test_netlist_carries_no_multiplier():
 def test_library_cells():
     cells = bootstrap.library_cells()
     say(f"library cells {sorted(cells)}")
-    assert sorted(cells) == ["bootstrap", "bootstrap_max", "bootstrap_min", "bootstrap_size1",
+    assert sorted(cells) == ["bootstrap", "bootstrap_final", "bootstrap_max", "bootstrap_min", "bootstrap_size1",
                              "bootstrap_size2", "bootstrap_size3"]
-    assert [name for name, cell in cells.items() if cell.picture] == ["bootstrap"]
+    assert [name for name, cell in cells.items() if cell.picture] == ["bootstrap", "bootstrap_final"]
+    say("checking that the last-stage cell takes the FINAL sizes")
+    text = cells["bootstrap_final"].netlist()
+    assert f"w={sizes.FINAL_CAP_W:g}u l={sizes.FINAL_CAP_L:g}u" in text
+    assert f"w={sizes.FINAL_BOOT_W:g}u l={sizes.FINAL_BOOT_LENGTH:g}u" in text
     for cell in cells.values():
         assert cell.ports == ("IN", "INB", "OUT", "OUTB", "VIN", "VSS")
         assert (cell.tubs, cell.ring_net) == (1, "VIN")

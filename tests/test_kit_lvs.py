@@ -2,7 +2,7 @@
 
 import os
 
-from irolatch import kit_lvs
+from irolatch import kit_lvs, sizes
 
 PASS_LOG = "| Outcome          | Comparison mode: PASS (netlists match).                      |"
 FAIL_LOG = "| Outcome          | Comparison mode: FAIL (netlists do not match).               |"
@@ -53,8 +53,11 @@ def test_real_cells_match(built_gds, tmp_path):
 
 
 def test_wrong_auxiliary_width_fails(built_gds, tmp_path):
-    print("comparing the tub with a schematic whose auxiliary device is 2 um")
-    text = schematic().replace("XMAUX B G TIE B sg13_lv_nmos w=1u", "XMAUX B G TIE B sg13_lv_nmos w=2u")
+    wrong = sizes.AUX_NMOS_W * 2
+    print(f"comparing the tub with a schematic whose auxiliary device is {wrong:g} um")
+    text = schematic().replace(f"XMAUX B G TIE B sg13_lv_nmos w={sizes.AUX_NMOS_W:g}u",
+                               f"XMAUX B G TIE B sg13_lv_nmos w={wrong:g}u")
+    assert text != schematic()
     passed, reason = kit_lvs.run_cell("tub", str(built_gds / "tub.gds"), text, str(tmp_path / "tub"))
     assert not passed, reason
 

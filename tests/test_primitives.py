@@ -2,7 +2,7 @@
 
 import pytest
 
-from irolatch import kit
+from irolatch import kit, sizes
 from irolatch.primitives import cts_pair, tub
 from irolatch.primitives import switch as sw
 from irolatch.primitives.switch import Switch
@@ -74,15 +74,17 @@ def riser_ends(core):
 def test_switch_accepts_the_pump_sizes():
     print("accepting the pump sizes")
     assert switch().finger == 5.0
-    assert tub.default_switch().w == 10.0
+    pump = tub.default_switch()
+    assert (pump.w, pump.l, pump.ng) == (sizes.CTS_NMOS_W, sizes.CTS_NMOS_L, sizes.CTS_NMOS_NG)
 
 
 def test_tub_netlist_ties_the_bulk_through_the_auxiliary_device():
     print("writing the tub netlist")
     lines = tub.netlist().splitlines()
     assert lines[0] == ".subckt tub D G S TIE B ISO VSS"
-    assert lines[1] == "XMSW D G S B sg13_lv_nmos w=10u l=0.13u ng=2"
-    assert lines[2] == "XMAUX B G TIE B sg13_lv_nmos w=1u l=0.13u ng=1"
+    w, l, ng, aux = sizes.CTS_NMOS_W, sizes.CTS_NMOS_L, sizes.CTS_NMOS_NG, sizes.AUX_NMOS_W
+    assert lines[1] == f"XMSW D G S B sg13_lv_nmos w={w:g}u l={l:g}u ng={ng}"
+    assert lines[2] == f"XMAUX B G TIE B sg13_lv_nmos w={aux:g}u l={l:g}u ng=1"
     assert lines[-1] == ".ends tub"
 
 

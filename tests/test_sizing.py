@@ -16,24 +16,24 @@ def say(message):
     print(f"test_sizing: {message}", flush=True)
 
 
-def stub_corner(n_per_um=20e-9, p_per_um=15e-9, slope=0.032, cap=1.35e-12, parasitic=40e-15):
-    """A corner with made-up currents and capacitances, for the model's hand checks."""
+def stub_corner(n_current=600e-9, p_current=450e-9, slope=0.032, cap=1.35e-12, parasitic=60e-15):
+    """A corner with made-up currents and capacitances, for the model's hand checks.
+
+    The currents are the switches' saturated currents at the lowest swing. The
+    parasitic splits as node_parasitic adds it: 2 x 2 x cgs of four devices
+    across P and Q, and cgd + cgb + csb of the same four to nodes that hold still."""
     corner = sizing.Corner("ss_0")
     corner.unit_cap = cap / sizing.CAP_UNITS
-    low = sizing.VIN * sizing.SWING_MIN
-    for kind, per_um in (("n", n_per_um), ("p", p_per_um)):
-        corner.current[kind] = {
-            sizing.VIN: per_um * math.exp((sizing.VIN - low) / slope),
-            low: per_um,
-            low - 0.02: per_um * math.exp(-0.02 / slope),
-        }
-        corner.leak[kind] = 1e-14
-    # Spread the parasitic over the eight device entries that node_parasitic adds
-    share = (parasitic - sizing.WIRE) / 8
+    drives = sizing.drives()
+    for kind, current in (("n", n_current), ("p", p_current)):
+        for index, drive in enumerate(drives):
+            corner.devices[f"{kind}cur{index}"] = {"ids": current * math.exp((drive - drives[1]) / slope)}
+        corner.devices[f"{kind}leak"] = {"ids": 1e-12}
+    share = (parasitic - sizing.WIRE) / 4
     for name in ("nsw", "naux", "psw", "paux"):
         for state in ("on", "off"):
-            corner.devices[f"{name}_{state}"] = {"cgg": share, "csb": share if state == "off" else 0.0,
-                                                 "cgb": 1e-15, "cdb": 3e-15}
+            corner.devices[f"{name}_{state}"] = {"cgs": share / 5, "cgd": share / 5, "cgb": share / 5,
+                                                 "csb": share / 5, "cdb": 3e-15, "cgg": share}
     corner.junctions = {"tub": 40e-15, "well": 20e-15}
     return corner
 
@@ -56,21 +56,24 @@ def test_limits_refuse_a_bad_specification(case):
 
 def test_node_parasitic_adds_its_parts():
     say("adding the node parasitic from its parts")
-    corner = stub_corner(parasitic=40e-15)
-    assert sizing.node_parasitic(corner) == pytest.approx(40e-15)
+    corner = stub_corner(parasitic=60e-15)
+    # Per device, off state only: 4 x cgs + cgd + cgb + csb = 7 shares of a fifth
+    share = (60e-15 - sizing.WIRE) / 4
+    assert sizing.node_parasitic(corner) == pytest.approx(4 * 7 * share / 5 + sizing.WIRE)
 
 
-def test_output_equation_by_hand():
+def test_output_equation_against_a_hand_calculation():
     say("checking eq. (1) against a hand calculation")
-    corner = stub_corner(cap=1.35e-12, parasitic=40e-15)
-    # 0.40 + 3 x 0.40 x 1.35 / 1.39 - 3 x 100 nA / (2 x 1 MHz x 1.39 pF)
-    hand = 0.40 + 3 * 0.40 * 1.35 / 1.39 - 3 * 100e-9 / (2 * 1e6 * 1.39e-12)
+    corner = stub_corner(cap=1.35e-12)
+    cp = sizing.node_parasitic(corner)
+    # 0.40 + 3 x 0.40 x C / (C + Cp) - 3 x 100 nA / (2 x 1 MHz x (C + Cp))
+    hand = 0.40 + 3 * 0.40 * 1.35e-12 / (1.35e-12 + cp) - 3 * 100e-9 / (2 * 1e6 * (1.35e-12 + cp))
     assert sizing.output(corner, 1e6, 0.40) == pytest.approx(hand, rel=1e-9)
-    assert sizing.output(corner, 1e6, 0.40, load=0.0) == pytest.approx(0.40 + 1.2 * 1.35 / 1.39, rel=1e-9)
+    assert sizing.output(corner, 1e6, 0.40, load=0.0) == pytest.approx(0.40 + 1.2 * 1.35e-12 / (1.35e-12 + cp))
 
 
-def test_required_current_by_hand():
-    say("checking the weak-inversion transfer requirement by hand")
+def test_required_current_against_a_hand_calculation():
+    say("checking the weak-inversion transfer requirement against a hand calculation")
     corner = stub_corner(cap=1.35e-12, slope=0.032)
     # x = 100 nA / (2 x 0.8 MHz x 1.35 pF) = 46.3 mV, u = exp(x / 32 mV)
     x = 100e-9 / (2 * 0.8e6 * 1.35e-12)
@@ -84,24 +87,24 @@ def test_required_current_by_hand():
 @pytest.mark.parametrize("stronger", ["n", "p"])
 def test_current_margin_takes_the_weaker_switch(stronger):
     say(f"taking the weaker switch when the {stronger} switch is the stronger")
-    strong, weak = 40e-9, 10e-9
-    corner = stub_corner(n_per_um=strong if stronger == "n" else weak, p_per_um=weak if stronger == "n" else strong)
-    margin = sizing.current_margin(corner, 1e6, 10, 10, sizing.VIN * sizing.SWING_MIN)
+    strong, weak = 400e-9, 100e-9
+    corner = stub_corner(n_current=strong if stronger == "n" else weak, p_current=weak if stronger == "n" else strong)
+    margin = sizing.current_margin(corner, 1e6, sizing.VIN * sizing.SWING_MIN)
     drive = sizing.coupled_swing(corner, sizing.VIN * sizing.SWING_MIN)
     weaker = "p" if stronger == "n" else "n"
-    expected = corner.on_current(weaker, 10, drive) / sizing.required_current(corner, 1e6, weaker)
+    expected = corner.on_current(weaker, drive) / sizing.required_current(corner, 1e6, weaker)
     assert margin == pytest.approx(expected, rel=1e-9)
 
 
 def test_lowest_frequency_sits_just_at_the_margin():
     say("finding the lowest clock of the load row and checking just past it")
     corner = stub_corner()
-    low, binds = sizing.lowest_frequency(corner, 30, 30, 1.0)
+    low, binds = sizing.lowest_frequency(corner, 1.0)
     assert binds in ("switch current", "output equation")
     swing = sizing.VIN * sizing.SWING_MIN
     if binds == "switch current":
-        assert sizing.current_margin(corner, low, 30, 30, swing) >= sizing.CURRENT_MARGIN
-        assert sizing.current_margin(corner, low * 0.99, 30, 30, swing) < sizing.CURRENT_MARGIN
+        assert sizing.current_margin(corner, low, swing) >= sizing.CURRENT_MARGIN
+        assert sizing.current_margin(corner, low * 0.99, swing) < sizing.CURRENT_MARGIN
     else:
         assert sizing.output(corner, low, swing) >= 1.0
         assert sizing.output(corner, low * 0.99, swing) < 1.0
@@ -109,8 +112,8 @@ def test_lowest_frequency_sits_just_at_the_margin():
 
 def test_lowest_frequency_reports_no_frequency():
     say("reporting no frequency when the switches can never carry the load")
-    corner = stub_corner(n_per_um=1e-12, p_per_um=1e-12)
-    low, binds = sizing.lowest_frequency(corner, 10, 10, 1.0)
+    corner = stub_corner(n_current=1e-12, p_current=1e-12)
+    low, binds = sizing.lowest_frequency(corner, 1.0)
     assert low == math.inf and "no frequency" in binds
 
 
@@ -144,11 +147,11 @@ def test_pick_refuses_nothing_to_pick():
         sizing.pick([candidate(20, 0.0)], 60.0)
 
 
-def test_alpha_by_hand():
-    say("checking alpha of eq. (5) and the bulk step by hand")
+def test_alpha_against_a_hand_calculation():
+    say("checking alpha of eq. (5) and the bulk step against a hand calculation")
     corner = stub_corner()
     corner.devices["nsw_off"].update(csb=2e-15, cgb=1e-15, cdb=3e-15)
-    corner.devices["naux_off"].update(csb=0.5e-15, cgb=0.1e-15)
+    corner.devices["naux_off"].update(csb=0.5e-15, cgb=0.1e-15, cdb=0.2e-15)
     parts = sizing.alpha(corner, "n")
     assert parts["alpha"] == pytest.approx((2.5 + 40) / (1.1 + 3), rel=1e-9)
     step = sizing.bulk_step(parts, 0.4, -0.4)
@@ -158,35 +161,52 @@ def test_alpha_by_hand():
 def test_settling_model_final_value_and_sense():
     say("settling model: final value near the no-load output, slower with weaker switches")
     corner = stub_corner()
-    intact, final = sizing.settling(corner, 1e6, 30, 30)
+    intact, final = sizing.settling(corner, 1e6)
     assert final == pytest.approx(sizing.output(corner, 1e6, sizing.VIN, load=0.0), abs=0.01)
-    tenth, _ = sizing.settling(corner, 1e6, 3, 3)
+    weak = stub_corner(n_current=60e-9, p_current=45e-9)
+    tenth, _ = sizing.settling(weak, 1e6)
     assert tenth > intact > 0
 
 
 def test_switch_fingers_and_auxiliary():
     say("drawing switches in fingers of at most 5 um with a tenth-width auxiliary device")
     for width, fingers, aux in ((10, 2, 1.0), (15, 3, 1.5), (30, 6, 3.0), (2.5, 1, 0.3), (80, 16, 5.0)):
-        switch = sizing.switch("p", width)
-        assert (switch.ng, switch.aux_w) == (fingers, aux), width
+        switch = sizing.switch("p", width, 0.26)
+        assert (switch.ng, switch.aux_w, switch.l, switch.aux_l) == (fingers, aux, 0.26, 0.26), width
     with pytest.raises(sizing.SizingError):
         sizing.switch("n", 0.3)
 
 
 def test_render_writes_a_generated_file(tmp_path):
     say("rendering a sizes file and reading it back")
-    chosen = sizing.Candidate(sizing.switch("n", 15), sizing.switch("p", 30), {}, 0.6e6, "switch current", 100e6, 166)
+    chosen = sizing.Candidate(sizing.switch("n", 15, 0.35), sizing.switch("p", 30, 0.26), {}, 0.6e6, "switch current",
+                              100e6, 166)
     clock = sizing.Clock({"ss_0": 1e6, "tt_27": 10e6, "ff_75": 60e6}, {}, {})
     design = {"tub_ring": "OUT", "clock_sizes": [("RING_LENGTH", 0.13, "channel length, um")]}
     text = sizing.render(chosen, clock, design, (0.6e6, 100e6), {"vout_v_tt_27": 1.55})
     assert text.startswith('"""Pump sizes."""\n\n# Generated by `make sizes`')
     space = {}
     exec(compile(text, "sizes.py", "exec"), space)
-    assert (space["CTS_NMOS_W"], space["CTS_PMOS_NG"], space["TUB_RING"]) == (15, 6, "OUT")
+    assert (space["CTS_NMOS_W"], space["CTS_NMOS_L"], space["CTS_PMOS_NG"], space["TUB_RING"]) == (15, 0.35, 6, "OUT")
     assert space["CLOCK_LOW_HZ"] == 0.6e6 and space["PREDICTIONS"]["vout_v_tt_27"] == 1.55
 
 
 def test_unknown_corner_fails():
     say("refusing a corner that the specification does not have")
     with pytest.raises(KeyError):
-        sizing.characterise("nokit_0", "/nonexistent")
+        sizing.measure("nokit_0", {"a": (sizing.switch("n", 1.0), sizing.switch("p", 10.0))}, "/nonexistent")
+
+
+def test_slope_refuses_a_current_that_does_not_rise():
+    say("refusing switch currents that fall with the gate drive")
+    corner = stub_corner()
+    corner.devices["pcur2"]["ids"] = corner.devices["pcur1"]["ids"] * 2
+    with pytest.raises(sizing.SizingError):
+        corner.slope("p")
+
+
+def test_cut_keeps_fingers_and_auxiliary():
+    say("cutting a switch to a tenth of its width only")
+    part = sizing.switch("p", 10.0, 0.26)
+    tenth = sizing.cut(part, 0.1)
+    assert (tenth.w, tenth.ng, tenth.aux_w, tenth.l, tenth.model) == (1.0, 2, 1.0, 0.26, "sg13_lv_pmos")

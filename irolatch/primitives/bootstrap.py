@@ -461,8 +461,11 @@ SIZE_LIST = {
 
 
 def library_cells():
-    """The cell at the pump's sizes and at every size of the size list."""
-    cells = {"bootstrap": library_cell("bootstrap", Bootstrap(), picture=True)}
+    """The driver's cell and the buffers' last-stage cell at the pump's sizes, and every size of the size list."""
+    final = Bootstrap(sizes.FINAL_CAP_W, sizes.FINAL_CAP_L, sizes.FINAL_BOOT_W, sizes.FINAL_BOOT_W,
+                      sizes.FINAL_BOOT_LENGTH)
+    cells = {"bootstrap": library_cell("bootstrap", Bootstrap(), picture=True),
+             "bootstrap_final": library_cell("bootstrap_final", final, picture=True)}
     for suffix, size in SIZE_LIST.items():
         cells[f"bootstrap_{suffix}"] = library_cell(f"bootstrap_{suffix}", Bootstrap(*size))
     return cells

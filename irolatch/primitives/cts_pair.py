@@ -31,7 +31,7 @@ BOTTOM_BUSES = ("P", "Q")
 def default_switches():
     """The NMOS and PMOS switches at the pump's sizes."""
     nmos = tub.default_switch()
-    pmos = sw.Switch("p", sizes.CTS_PMOS_W, sizes.LENGTH, sizes.CTS_PMOS_NG, sizes.AUX_PMOS_W, sizes.LENGTH)
+    pmos = sw.Switch("p", sizes.CTS_PMOS_W, sizes.CTS_PMOS_L, sizes.CTS_PMOS_NG, sizes.AUX_PMOS_W, sizes.CTS_PMOS_L)
     return nmos, pmos
 
 

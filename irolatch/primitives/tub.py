@@ -19,7 +19,7 @@ PORTS = ("D", "G", "S", "TIE", "B", "ISO", "VSS")
 
 def default_switch():
     """The NMOS switch at the pump's sizes."""
-    return sw.Switch("n", sizes.CTS_NMOS_W, sizes.LENGTH, sizes.CTS_NMOS_NG, sizes.AUX_NMOS_W, sizes.LENGTH)
+    return sw.Switch("n", sizes.CTS_NMOS_W, sizes.CTS_NMOS_L, sizes.CTS_NMOS_NG, sizes.AUX_NMOS_W, sizes.CTS_NMOS_L)
 
 
 def grow(box, amount):

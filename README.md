@@ -2,21 +2,21 @@
 
 Irolatch is a Python library of IHP SG13G2 layout primitives. Its first block is a self-starting three-stage latched charge pump that lifts a 0.40 V photovoltaic cell to a rail near 1.2 V, with no inductor and no external kick. The pump follows "A Self-Start-Up Sub-Threshold DC/DC Boost Converter Using Bootstrap Driver for Self-Powered Sensor Nodes" (Sections 2.1 to 2.3), recomputed for SG13G2.
 
-Each primitive is a Python generator that draws with klayout.db and the kit's SG13_dev PCells, and a netlist writer that gives the SPICE subcircuit of the same parameters without reading the layout. The sizes live in one file, `irolatch/sizes.py`, which every generator and writer reads.
+Each primitive is a Python generator that draws with klayout.db and the kit's SG13_dev PCells, and a netlist writer that gives the SPICE subcircuit of the same parameters without reading the layout. The sizes live in one file, `irolatch/sizes.py`, which every generator and writer reads. The sizing code writes that file (see Sizing below).
 
 ## Cells
 
 | Cell | Contents | Ports |
 |---|---|---|
-| tub | One NMOS charge-transfer switch (10 um, 2 fingers) and its 1 um auxiliary bulk-tie NMOS, alone in a p-well isolated by nBuLay and an NWell ring with an n+ tap, inside a p+ guard ring | D, G, S, TIE, B, ISO, VSS |
-| cts_pair | The four switches of one latched stage. Two NMOS switches, each in its own tub, and two PMOS switches, each in its own n-well, with the four auxiliary devices that tie each bulk to the stage node | IN, OUT, P, Q, VOUT, VSS |
-| stacked_inverter_tied, _dynamic, _static | One stage of the ring oscillator, two series NMOS and two series PMOS (0.3 um and 0.6 um) with all gates on A. The option sets the bodies. Tied puts them on the rails. Dynamic puts both NMOS in one tub with the p-well on A and the PMOS n-well on A. Static puts the p-well on BN and the n-well on BP | A, Y, VIN, VSS, and BN, BP for static |
-| bootstrap | Two 103 fF cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter | IN, INB, OUT, OUTB, VIN, VSS |
+| tub | One NMOS charge-transfer switch (1.5 um of 0.35 um, 1 finger) and its 0.3 um auxiliary bulk-tie NMOS, alone in a p-well isolated by nBuLay and an NWell ring with an n+ tap, inside a p+ guard ring | D, G, S, TIE, B, ISO, VSS |
+| cts_pair | The four switches of one latched stage. Two NMOS switches, each in its own tub, and two PMOS switches (15 um of 0.26 um, 3 fingers, 1.5 um auxiliary), each in its own n-well, with the four auxiliary devices that tie each bulk to the stage node | IN, OUT, P, Q, VOUT, VSS |
+| stacked_inverter_tied, _dynamic, _static | One stage of the ring oscillator, two series NMOS and two series PMOS (0.3 um and 1.2 um of 0.5 um) with all gates on A. The option sets the bodies. Tied puts them on the rails, and the ring uses it. Dynamic puts both NMOS in one tub with the p-well on A and the PMOS n-well on A. Static puts the p-well on BN and the n-well on BP | A, Y, VIN, VSS, and BN, BP for static |
+| bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter. bootstrap is the driver behind the ring (2.5 x 2.5 um capacitors), bootstrap_final the last stage of each tapered buffer (4 x 4 um) | IN, INB, OUT, OUTB, VIN, VSS |
 | cap_array | The six pumping capacitors (stages 1 to 3, branches P and Q) as one common-centroid array of equal cap_cmim units, each capacitor with its own pair of plates | P1 to P3, Q1 to Q3 (top plates), P1_BOTTOM to Q3_BOTTOM |
 
 In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
-At the reference paper's 103 fF the bootstrap cell falls short of its own transient test. With 10 ns input edges and 20 fF loads at tt 27 C, OUT reaches 0.520 V against 0.64 V and OUTB falls to -0.113 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). The sizing study sets its sizes.
+The bootstrap cell at the pump's sizes falls short of its own transient test, which loads it with 20 fF, several times the gates that it drives in the clock path. With 10 ns input edges at tt 27 C, OUT reaches 0.216 V against 0.64 V and OUTB falls only to 0.109 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). In the clock path the same cell meets the path's swing, duty and edge targets at ss 0 C, tt 27 C and ff 75 C (doc/clock_study.rst).
 
 Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded range of each parameter and refuses the rest with a clear error. The library keeps each primitive drawn at a fixed list of sizes beside the pump's sizes, so that DRC and LVS hold the whole range on every run. Each list holds the two ends of the range and a few uneven sizes. For the switches it also holds the eight random sizes (seed 20261223) on which the generators once broke the grid rules.
 
@@ -24,20 +24,36 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 |---|---|---|
 | tub, cts_pair | channel 0.13 to 1.0 um, 1 to 16 fingers of 0.5 to 10 um, auxiliary device 0.3 to 5 um | tub_min, tub_max, tub_size1 to tub_size8, and the same for cts_pair |
 | stacked_inverter | each width 0.3 to 5 um, channel 0.13 to 1.0 um, each body option | stacked_inverter_OPTION_min, _max, _size1 to _size3 |
-| bootstrap | capacitor sides 2.4 to 75 um, widths 0.3 to 10 um, channel 0.13 to 1.0 um | bootstrap_min, bootstrap_max, bootstrap_size1 to bootstrap_size3 |
+| bootstrap | capacitor sides 2.4 to 75 um, widths 0.3 to 10 um, channel 0.13 to 1.0 um | bootstrap_final, bootstrap_min, bootstrap_max, bootstrap_size1 to bootstrap_size3 |
 | cap_array | units 7.2 to 40 um wide and 3.0 to 40 um long, 2 to 8 units of each capacitor (an even number) | cap_array_min, cap_array_max, cap_array_size1 to cap_array_size3 |
 
 ![tub](doc/pictures/tub.png)
 
 ![cts_pair](doc/pictures/cts_pair.png)
 
-![stacked_inverter_dynamic](doc/pictures/stacked_inverter_dynamic.png)
+![stacked_inverter_tied](doc/pictures/stacked_inverter_tied.png)
 
 ![bootstrap](doc/pictures/bootstrap.png)
+
+![bootstrap_final](doc/pictures/bootstrap_final.png)
 
 ![cap_array](doc/pictures/cap_array.png)
 
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes.
+
+## Sizing
+
+`make sizes` runs `python3 -m irolatch.sizing build/sizes.py`. It measures the switches' operating points at ss 0 C, tt 27 C and ff 75 C, chooses the switch widths and lengths whose frequency window, from the lowest clock of the 100 nA row at ss 0 C to the highest clock of the 15 uW row at ff 75 C, is widest, predicts the pump's figures and writes them with the sizes into build/sizes.py. The build never writes irolatch/sizes.py. To change the sizes, copy build/sizes.py over it and run `make cells`. Signoff's rebuilt check fails while the two differ.
+
+| Figure | Value | Made by |
+|---|---|---|
+| window | 0.484 MHz to 105 MHz | `make sizes` |
+| ring, ss 0 C, tt 27 C, ff 75 C | 1.675, 6.766, 16.73 MHz | `python3 -m irolatch.clock_study path --jobs 3` |
+| input power of the pump with its clock path, tt 27 C and ff 75 C | 0.980 uW and 3.17 uW | `python3 -m irolatch.clock_study path --jobs 3` |
+| lowest clock swing and duty that the sizing assumes | 0.38 V, 0.45 to 0.55 | `make sizes` |
+| output at the worst clock, ss 0 C, 100 nA | 1.212 V | `python3 -m pytest -s tests/test_sizing_predictions.py` |
+
+doc/sizing.rst explains the equations, alpha, the window and every prediction with the simulation that it was compared with. doc/clock_study.rst holds the clock path.
 
 ## Set-up
 
@@ -45,7 +61,7 @@ On a fresh machine with the tools below, two commands do everything.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages of requirements.txt, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
+| `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
 | `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks and `signoff run signoff/pump.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump, its benches and most of its cells are not built yet, so the run ends open.
@@ -79,4 +95,6 @@ Every package the design needs is served by the registries here, so none is repl
 | doc/design_review.rst | the findings of the design review of the plan and the second review, with the test that covers each |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
 | doc/checks.rst | the own layout checks, guard ring and tub tie, and the KLayout LVS run |
+| doc/sizing.rst | the sizing code, its equations, the frequency window and its predictions against simulation |
+| doc/clock_study.rst | the clock path at schematic level, its body options, sizes and figures at three corners |
 | signoff/pending | everything that is not met or not built yet |
