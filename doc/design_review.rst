@@ -155,8 +155,8 @@ isolbox on every tub).
      - The design is not slowed to catch it. The patch cuts the CTS widths
        only, the sizing code predicts the settling time of the faulted pump,
        and if the run confirms it the entry stays as a listed miss.
-     - The sizing predicts 70.4 us for the pump with CTS widths cut to a
-       tenth at ss 0 C and 1.65 MHz, and the ideal-clock pump took 85.7 us
+     - The sizing predicts 70.5 us for the pump with CTS widths cut to a
+       tenth at ss 0 C and 1.68 MHz, and the ideal-clock pump took 85.5 us
        (doc/sizing.rst), so the settling row will not catch the fault. The
        cts_tenth_settling fault entry comes with the planted faults, pending
        rows ``unbuilt:fault:cts_tenth_settling`` and ``pump:faults:*``.
