@@ -6,12 +6,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py)
+SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.py)
 # Every KLayout run goes through irolatch.klayout_run, which gives it a private
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid size-review unit signoff test clean
+.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid terminal-voltage size-review unit signoff test clean
 
 all: requirements sizes gds netlists junctions
 
@@ -74,6 +74,10 @@ centroid: gds
 		case $$cell in cap_array*) $(PYTHON) -m irolatch.checks.centroid build/gds/$$cell.gds --expect-capacitors 6 || exit 1;; esac; \
 	done
 
+# Judge the voltage across every MOS device of the clock path and pump at ff 0 C
+terminal-voltage: requirements
+	$(PYTHON) -m irolatch.checks.terminal_voltage bench --jobs 2
+
 # Score the generators on random sizes; gates nothing
 SEED ?= 1
 COUNT ?= 4
@@ -87,7 +91,7 @@ unit: all
 signoff: all
 	signoff run signoff/pump.toml
 
-test: unit kit-lvs guard-ring tub-tie centroid signoff
+test: unit kit-lvs guard-ring tub-tie centroid terminal-voltage signoff
 
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
-Own layout checks
-=================
+Own checks
+==========
 
 Signoff runs the kit's DRC, Magic and Netgen LVS and extraction on every
-library cell. Four checks of the project's own run beside it in ``make test``,
+library cell. Five checks of the project's own run beside it in ``make test``,
 because signoff cannot see what they look at. Each prints its progress and
-ends with a line ``PASS`` or ``FAIL: reason``, and each fails on a missing,
-empty or unreadable GDS.
+ends with a line ``PASS`` or ``FAIL: reason``. Each layout check fails on a
+missing, empty or unreadable GDS.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +32,10 @@ empty or unreadable GDS.
      - every cell matches its netlist in the kit's KLayout LVS deck, in its
        strict port mode
      - signoff's LVS is Magic and Netgen only
+   * - Terminal voltage, ``make terminal-voltage``
+     - no MOS device of the clock path or the pump sees more than 1.32 V
+       across two terminals at ff 0 C
+     - signoff does not judge voltages across devices
 
 Guard ring
 ----------
@@ -107,6 +111,56 @@ subcircuit left as it is. It compares two cells at a time. The deck exits 0 even
 
 The tub is drawn without the isolbox marker and text. The deck still puts the
 NMOS bulk on the tub's p-well net, and both cells match in strict port mode.
+
+Terminal voltage
+----------------
+
+Signoff does not judge the voltage across a device, so the project's own
+bench does. It runs the clock path of doc/clock_study.rst into the pump at
+ff 0 C with VIN at 0.40 V, STOP at VSS and no load, once from the operating
+point with VIN on and once from the pump's two-thirds start, for 150 periods
+of the ring each, and judges every MOS device of the clock path and the pump.
+
+.. code-block:: sh
+
+   make terminal-voltage
+   python3 -m irolatch.checks.terminal_voltage NETLIST TABLE --start T0 --stop T1 --limit 1.32
+
+The bench flattens the deck's netlist, reads the ngspice wrdata table of
+every node, and takes for each device the largest difference between any two
+of its four terminals over the whole clock periods of the run. The limit is
+1.32 V, the 1.2 V nominal supply of the sg13_lv devices plus 10%. A missing
+node, a missing or garbled table, an unread netlist line or an empty window
+fails the run.
+
+.. list-table:: ``make terminal-voltage``, ff 0 C
+   :header-rows: 1
+
+   * - Case
+     - Ring
+     - VOUT
+     - Worst device
+     - Terminals
+     - Voltage
+   * - start-up
+     - 12.00 MHz
+     - 1.534 V
+     - NB2 of the phase-A last-stage bootstrap cell
+     - drain and source
+     - 0.641 V
+   * - steady
+     - 11.96 MHz
+     - 1.534 V
+     - the same
+     - drain and source
+     - 0.639 V
+
+The worst figures sit in the last-stage bootstrap cells and the final pairs,
+whose gates the cells lift to about 1.6 VIN. The pump's worst is 0.42 V. The
+check's peak agrees with a hand figure of 2 VIN at a bootstrap cell with
+20 um capacitors at tt 27 C, 0.787 V against 0.800 V
+(tests/test_terminal_voltage.py). The bench runs the schematic path. The
+extracted clock generator comes with its block.
 
 Planted faults
 --------------

@@ -45,8 +45,9 @@ isolbox on every tub).
        ff 75 C and meets its swing, duty, edge, output and power targets
        (doc/clock_study.rst). The cell's own transient test with 20 fF loads
        stays as the listed miss ``miss:bootstrap_swing``. Then the
-       input_power_fast_hot and load_output rows, with the buffers and the
-       pump, pending rows ``unbuilt:cell:buffers`` and ``pump:spec:*``.
+       input_power_fast_hot and load_output rows, with the pump, pending rows
+       ``unbuilt:cell:pump`` and ``pump:spec:*``. The buffers block draws
+       the bootstrap last stage (tests/test_buffers.py).
    * - O2, B2, L2
      - With dynamic body bias each ring node carries a tub and an n-well
        junction of a few femtofarads. At 3 fF per node a minimum ring at
@@ -61,8 +62,9 @@ isolbox on every tub).
        bias of the ring with the junctions in place.
      - The junction include, with a test that compares its capacitance at
        one bias with a calculation from the isolbox model, and fclk_mhz
-       above 0.8 MHz at ss 0 C. Comes with the benches and the ring, pending
-       rows ``pump:spec:*`` and ``unbuilt:cell:ring_oscillator``. The clock
+       above 0.8 MHz at ss 0 C. Comes with the benches and the clock
+       generator block, pending rows ``pump:spec:*`` and
+       ``unbuilt:cell:pump``. The clock
        study ran every body option with the drawn junctions and chose tied
        bodies on 0.5 um channels (doc/clock_study.rst). The tub capacitance
        enters alpha in doc/sizing.rst.
@@ -77,9 +79,13 @@ isolbox on every tub).
      - The bootstrap cell ties the n-well of PB1 and PB2 to T1 and the
        p-well of NB1 and NB3 to T2, the sources of the devices whose gates
        swing beyond the rails (tests/test_bootstrap.py checks the netlist).
-       The terminal-voltage bench and the input_power_fast_hot row come with
-       the clock generator and the pump, pending rows
-       ``unbuilt:cell:buffers``, ``unbuilt:cell:pump`` and ``pump:spec:*``.
+       The final pair and the phase generator's first stage keep their
+       bodies on their sources too. ``make terminal-voltage`` runs the clock
+       path into the pump at ff 0 C and finds 0.641 V at most across two
+       terminals of any device, against 1.32 V (doc/checks.rst). The bench on
+       the extracted clock generator and the input_power_fast_hot row come
+       with the clock generator block and the pump, pending rows
+       ``unbuilt:cell:pump`` and ``pump:spec:*``.
    * - L5
      - EN driven from VOUT, which reaches about 1.58 V at ff 0 C with no
        load, puts the enable stage above the 1.2 V nominal supply of sg13_lv
@@ -88,9 +94,11 @@ isolbox on every tub).
      - Medium
      - The ring's control input, now STOP (case S1), is a logic level in the
        VIN domain. No body is tied to it.
-     - The terminal-voltage bench at ff 0 C with no load. Comes with the
-       ring and the pump, pending rows ``unbuilt:cell:ring_oscillator`` and
-       ``unbuilt:cell:pump``.
+     - ``make terminal-voltage`` at ff 0 C with no load and STOP at VSS
+       finds 0.641 V at most across two terminals of any device of the clock
+       path and the pump, against 1.32 V (doc/checks.rst). The STOP devices
+       carry no body bias. The parked case with STOP high comes with the
+       clock generator block, pending row ``unbuilt:cell:pump``.
    * - L1
      - With CLK and CLKB both parked low, nodes P and Q of every stage rest
        at the stage input and charge flows from VOUT back to VIN. Parked at
@@ -99,8 +107,10 @@ isolbox on every tub).
      - High
      - The ring stops at one fixed phase, with CLK low and CLKB high.
      - The parked-droop bench at 0 and 100 nA and the band of the regulation
-       co-simulation. Comes with the ring and the controller, pending rows
-       ``unbuilt:cell:ring_oscillator`` and ``unbuilt:bench:regulation``.
+       co-simulation. Comes with the clock generator block and the
+       controller, pending rows ``unbuilt:cell:pump`` and
+       ``unbuilt:bench:regulation``. The ring_oscillator block stops with R5
+       low when STOP is high (tests/test_ring_oscillator.py).
    * - P1
      - The first plan sampled the comparator on a slow clock. While the ring
        is stopped, a 1 pF output at 100 nA falls about 0.1 V per
@@ -209,9 +219,10 @@ isolbox on every tub).
      - A buffered CLKOUT port at VIN level, hung on the ring, in the layout
        and every view.
      - LVS of the pump with CLKOUT, and a co-simulation that reaches the
-       controller only through ports. Comes with the buffers and the pump,
-       pending rows ``unbuilt:cell:buffers``, ``unbuilt:cell:pump``,
-       ``unbuilt:view:symbol`` and ``unbuilt:view:lef``.
+       controller only through ports. The buffers block hangs CLKOUT on the
+       ring's R1 (tests/test_buffers.py). Comes with the pump, pending rows
+       ``unbuilt:cell:pump``, ``unbuilt:view:symbol`` and
+       ``unbuilt:view:lef``.
    * - S3
      - One clock lifts a 1 pF output by about a third of its gap to the
        no-load output, from 1.20 V to about 1.30 V, past the 1.26 V top of
@@ -282,8 +293,8 @@ isolbox on every tub).
        tied ring of 0.5 um devices with its STOP NOR, CLKOUT buffer and the
        path runs at 1.675 MHz and 16.73 MHz, a spread of 10, inside the
        sizing's window of 0.484 MHz to 105 MHz (doc/clock_study.rst). The
-       clock generator's frequency rows come with the ring, pending row
-       ``unbuilt:cell:ring_oscillator``.
+       clock generator's frequency rows come with the clock generator
+       block, pending row ``unbuilt:cell:pump``.
    * - R4
      - If the build regenerates the committed sizes file, [[rebuilt]]
        compares it with itself, and in a fault's copy the build overwrites

@@ -392,12 +392,12 @@ def build_ring(deck, ring, drive, body, phase_supply="vdrive"):
 
     # Place four stacked stages and the STOP NOR
     for index in range(4):
-        deck.inverter(f"stage{index + 1}", stage, nodes[index - 1], nodes[index], "vring", body_nets)
+        deck.inverter(f"ring{index + 1}", stage, nodes[index - 1], nodes[index], "vring", body_nets)
     nor = deck.subcircuit("stop_nor", stop_nor(ring, body))
     ports = {"A": nodes[3], "STOP": "stop", "Y": nodes[4], "VIN": "vring", "VSS": "vss", "BN": "vring", "BP": "vss"}
     order = ("A", "STOP", "Y", "VIN", "VSS") + (("BN", "BP") if body == "static" else ())
-    deck.lines.append(f"Xstage5 {' '.join(ports[port] for port in order)} {nor}")
-    deck.junctions += stop_nor_junctions(ring, body, "xstage5", ports)
+    deck.lines.append(f"Xring5 {' '.join(ports[port] for port in order)} {nor}")
+    deck.junctions += stop_nor_junctions(ring, body, "xring5", ports)
     if ring.node_cap > 0:
         deck.lines += [f"Cnode{index + 1} {node} vss {ring.node_cap:g}f" for index, node in enumerate(nodes)]
 
@@ -1019,8 +1019,9 @@ CHOSEN_DRIVE = Drive(input_pmos_w=2.2, input_taper=2.0, driver_cap=2.5, phase_nm
                      final_cap=4.0)
 
 # Bound each path run by this many periods of the chosen ring's own frequency,
-# measured by the ring study with the driver's input stage as its load
-RING_FREQUENCY = {"ss_0": 1.80e6, "tt_27": 7.2e6, "ff_75": 17.8e6}
+# measured by the ring study with the driver's input stage as its load, and at
+# ff_0 by `python3 -m irolatch.checks.terminal_voltage bench`
+RING_FREQUENCY = {"ss_0": 1.80e6, "tt_27": 7.2e6, "ff_75": 17.8e6, "ff_0": 11.96e6}
 NOLOAD_PERIODS = 150
 LOAD_PERIODS = 200
 STEPS_PER_PERIOD = 200

@@ -13,6 +13,7 @@ KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_CAPACITORS = ("cap_cmim",)
 PASS_LINE = "Comparison mode: PASS (netlists match)."
 OUTCOME = re.compile(r"Outcome\s*\|\s*(.*?)\s*\|")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def deck():
@@ -39,6 +40,30 @@ def to_cdl(text):
     return "\n".join(lines) + "\n"
 
 
+def hierarchical(cell, text):
+    """Whether the cell's subcircuit in the schematic text places another subcircuit of the text.
+
+    The deck's flat mode joins the labels of placed cells into the net names,
+    so a port net of a block that also carries a placed cell's label, such as
+    A,R1,Y, fails the deck's port check. Deep mode keeps each placed cell's
+    labels in its own circuit and compares the block cell by cell."""
+    names = {name.lower() for name in SUBCKT.findall(text)}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1] in "xX":
+            called = [word for word in words[1:] if "=" not in word]
+            if called and called[-1].lower() in names:
+                return True
+    return False
+
+
 def outcome(log_text):
     """Return (passed, outcome words) from the deck's summary."""
     found = OUTCOME.findall(log_text)
@@ -56,8 +81,9 @@ def run_cell(cell, gds, schematic_text, run_dir, python=None):
     cdl = os.path.join(run_dir, f"{cell}.cdl")
     with open(cdl, "w") as handle:
         handle.write(to_cdl(schematic_text))
+    mode = "deep" if hierarchical(cell, schematic_text) else "flat"
     command = [python or sys.executable, deck(), f"--layout={gds}", f"--netlist={cdl}",
-               f"--run_dir={run_dir}", f"--topcell={cell}"]
+               f"--run_dir={run_dir}", f"--topcell={cell}", f"--run_mode={mode}"]
     try:
         with klayout_run.private_tmpdir() as environment:
             result = subprocess.run(command, capture_output=True, text=True, timeout=900, env=environment)

@@ -1,15 +1,17 @@
-"""Library cells of every primitive."""
+"""Library cells of every primitive and block."""
 
 import argparse
 import os
 import sys
 
+from irolatch.blocks import buffers, clockgen, phase_generator, ring_oscillator
 from irolatch.primitives import bootstrap, cap_array, cts_pair, stacked_inverter, tub
 
 # Benches instantiate a cell as xdut, with each port on a net of the port's name in lower case
 BENCH_INSTANCE = "xdut"
 
-PRIMITIVES = (tub, cts_pair, stacked_inverter, bootstrap, cap_array)
+PRIMITIVES = (tub, cts_pair, stacked_inverter, bootstrap, cap_array, ring_oscillator, phase_generator, buffers,
+              clockgen)
 
 
 def collect(modules=PRIMITIVES):

@@ -90,3 +90,14 @@ def test_main_fails_when_one_of_two_cells_fails_in_either_order(built_gds, tmp_p
         assert code == 1
         assert "kit lvs: tub PASS" in text
         assert "kit lvs: FAIL: missing_cell" in text
+
+
+def test_hierarchical_finds_placed_subcircuits():
+    print("telling a block that places a subcircuit from a cell of kit devices")
+    text = (".subckt inner A Y VIN VSS\nXN1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1\n.ends inner\n"
+            ".subckt block A Y VIN VSS\nX1 A Y VIN VSS inner\n.ends block\n")
+    assert kit_lvs.hierarchical("block", text)
+    assert not kit_lvs.hierarchical("inner", text)
+    assert not kit_lvs.hierarchical("missing", text)
+    print("ignoring a call of a subcircuit that the text does not hold")
+    assert not kit_lvs.hierarchical("outer", ".subckt outer A B\nX1 A B nokit_cell\n.ends outer\n")

@@ -1,0 +1,1 @@
+"""Blocks placed from the primitives."""

@@ -13,6 +13,10 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 | stacked_inverter_tied, _dynamic, _static | One stage of the ring oscillator, two series NMOS and two series PMOS (0.3 um and 1.2 um of 0.5 um) with all gates on A. The option sets the bodies. Tied puts them on the rails, and the ring uses it. Dynamic puts both NMOS in one tub with the p-well on A and the PMOS n-well on A. Static puts the p-well on BN and the n-well on BP | A, Y, VIN, VSS, and BN, BP for static |
 | bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter. bootstrap is the driver behind the ring (2.5 x 2.5 um capacitors), bootstrap_final the last stage of each tapered buffer (4 x 4 um) | IN, INB, OUT, OUTB, VIN, VSS |
 | cap_array | The six pumping capacitors (stages 1 to 3, branches P and Q) as one common-centroid array of equal cap_cmim units, each capacitor with its own pair of plates | P1 to P3, Q1 to Q3 (top plates), P1_BOTTOM to Q3_BOTTOM |
+| stop_nor | The ring's NOR stage, a stacked inverter stage with a 0.3 um STOP NMOS to VSS and a 4.8 um STOP PMOS in series on the VIN side, 0.5 um channels, bodies on the rails | A, STOP, Y, VIN, VSS |
+| ring_oscillator | Block of four stacked_inverter_tied stages and stop_nor in a ring. STOP low runs it, STOP high stops it with R5 low and R1, R3 high | STOP, R1, R3, VIN, VSS |
+| phase_generator | Block of eight devices that turns the bootstrap driver's boosted pair GN and GP into the phases A and B with equal delay, through a split-gate inverter and an inverter on A and a split-gate inverter and an always-on transmission gate on B | GN, GP, A, B, VIN, VSS |
+| buffers | Block of the two clock chains, each two stacked inverters, a bootstrap_final cell and a final pair (2 um NMOS, 4 um PMOS of 0.13 um, bodies on their sources), and the CLKOUT buffer of two stacked inverters hung on the ring's R1. The three stage sizes that the library lacks are cells of their own, named stacked_inverter_tied_nW_pW_lL | A, B, R1, CLK, CLKB, CLKOUT, VIN, VSS |
 
 In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
@@ -26,6 +30,7 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 | stacked_inverter | each width 0.3 to 5 um, channel 0.13 to 1.0 um, each body option | stacked_inverter_OPTION_min, _max, _size1 to _size3 |
 | bootstrap | capacitor sides 2.4 to 75 um, widths 0.3 to 10 um, channel 0.13 to 1.0 um | bootstrap_final, bootstrap_min, bootstrap_max, bootstrap_size1 to bootstrap_size3 |
 | cap_array | units 7.2 to 40 um wide and 3.0 to 40 um long, 2 to 8 units of each capacitor (an even number) | cap_array_min, cap_array_max, cap_array_size1 to cap_array_size3 |
+| stop_nor, ring_oscillator, phase_generator, buffers | the pump's sizes only, so they accept no parameter | none |
 
 ![tub](doc/pictures/tub.png)
 
@@ -39,7 +44,13 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 
 ![cap_array](doc/pictures/cap_array.png)
 
-The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes.
+![ring_oscillator](doc/pictures/ring_oscillator.png)
+
+![phase_generator](doc/pictures/phase_generator.png)
+
+![buffers](doc/pictures/buffers.png)
+
+The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
 ## Sizing
 
@@ -62,9 +73,9 @@ On a fresh machine with the tools below, two commands do everything.
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
-| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks and `signoff run signoff/pump.toml` |
+| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks, the terminal-voltage bench and `signoff run signoff/pump.toml` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump, its benches and most of its cells are not built yet, so the run ends open.
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump, its clock generator block and its benches are not built yet, so the run ends open.
 
 Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
@@ -94,7 +105,7 @@ Every package the design needs is served by the registries here, so none is repl
 |---|---|
 | doc/design_review.rst | the findings of the design review of the plan and the second review, with the test that covers each |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
-| doc/checks.rst | the own layout checks, guard ring and tub tie, and the KLayout LVS run |
+| doc/checks.rst | the own checks: guard ring, tub tie, centroid, the KLayout LVS run and the terminal-voltage bench |
 | doc/sizing.rst | the sizing code, its equations, the frequency window and its predictions against simulation |
 | doc/clock_study.rst | the clock path at schematic level, its body options, sizes and figures at three corners |
 | signoff/pending | everything that is not met or not built yet |
