@@ -45,6 +45,7 @@ cells:
 # List the tub and well junctions for the benches
 junctions: gds
 	$(PYTHON) -m irolatch.library junctions build/junctions --gds build/gds
+	$(PYTHON) benches/clock_include.py --gds build/gds --out build/clock_bench
 
 # Render the pictures that the README shows
 pictures: gds

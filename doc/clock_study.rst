@@ -622,6 +622,103 @@ in a 120-period run. Changing the INB inverter's PMOS to 1.8 or 3.2 um
 skewed the clocks by 2.5 to 3.9% of the period and raised the total to
 1323 and 1237 fF.
 
+Extraction
+----------
+
+The clock path is built as the block clockgen (irolatch/blocks/clockgen.py)
+from ring_oscillator, the driver's input pair, the driver bootstrap cell,
+phase_generator and buffers. Its clock bench, benches/clock.sp, drives the
+three-stage pump with the block, attaches the junctions of the block and the
+pump by hierarchical name, and prints fclk_mhz, swing_pct, duty_clk_pct,
+duty_clkb_pct, cross_pct, pin_uw and parked. The rows clock_frequency,
+clock_swing, clock_duty, clock_duty_b and clock_parked of signoff/pump.toml
+hold it to the sizing's budgets at the seven corners.
+
+.. list-table:: clock rows, ``signoff sim`` on the schematic and ``signoff run signoff/pump.toml`` on the extracted block
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, ss_0 / tt_27 / ff_75
+     - Extracted, seven corners
+     - Row
+   * - fclk_mhz
+     - 1.675 / 6.767 / 16.73
+     - 1.40 to 15.3
+     - 0.484 to 105, met
+   * - swing_pct
+     - 99.6 / 99.7 / 97.0
+     - 64.4 to 86.9
+     - at least 95, missed
+   * - duty_clk_pct
+     - 49.8 / 51.5 / 53.9
+     - 60.1 to 64.7
+     - 45 to 55, missed
+   * - duty_clkb_pct
+     - 48.5 / 47.6 / 47.6
+     - 27.4 to 46.5
+     - 45 to 55, missed
+   * - pin_uw
+     - 0.228 / 0.985 / 3.18
+     - not judged
+     - no row
+   * - parked
+     - 1 / 1 / 1
+     - 1 at every corner
+     - at least 1, met
+
+The extracted block carries 8.8 fF and 9.3 fF of wiring on the driver's
+boosted outputs GN and GP, 7.8 fF to 8.9 fF on each last-stage cell's
+outputs, and about 4.9 fF on every bootstrap capacitor's plate node
+(build/signoff/pump/netlists/clockgen.spice). The driver's 2.5 um capacitors
+hold about 9 fF, so the wiring takes most of their boost, and the phase
+generator and the final pairs see weak gate drives.
+
+A schematic path run at tt_27 with that wiring added as capacitors
+(100 periods, ``path_deck`` with the capacitors inserted) lost its clock with
+the chosen sizes. With the 4 um and 6 um capacitors of the first working path
+the runs that kept a clock held levels within 25 mV of the rails, but the
+CLK duty left the 45% to 55% range at ff_75, or an edge stalled, in each
+sizing tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes with 4 um and 6 um capacitors, phase generator 1.0/2.0 um
+     - CLK / CLKB duty, ss_0
+     - tt_27
+     - ff_75
+   * - input PMOS 2.6 um, taper 3
+     - 0.497 / 0.536
+     - 0.517 / 0.526
+     - 0.574 / 0.474
+   * - input PMOS 2.4 um, taper 3
+     - 0.482 / 0.551
+     - not run
+     - 0.557 / 0.491
+   * - input PMOS 2.2 um, taper 2
+     - 0.540 / 0.491
+     - 0.553 / 0.491
+     - 0.583 / 0.465
+   * - input PMOS 2.6 um, taper 1.9
+     - 0.562 / 0.468
+     - 0.576 / 0.465
+     - 0.606 / 0.441
+   * - input PMOS 2.4 um, taper 2
+     - an edge never completed
+     - 0.562 / 0.481
+     - 0.593 / 0.454
+   * - input PMOS 1.8 um, taper 2
+     - 0.525 / 0.504
+     - 0.535 / 0.508
+     - an edge never completed
+
+The 4 um and 6 um capacitors also take the whole pump to about 1.58 pF per
+period at ff_75, over the 1.2 pF budget. The chosen sizes stay as they are,
+and the misses stand in signoff/pending under ``pump:spec:*``. The mend lies
+at the cause: shorter boosted nets in the clockgen floor plan (the driver
+beside the phase generator, each last-stage cell beside its final pair), and a
+phase generator whose two paths carry equal loads.
+
 Window
 ------
 

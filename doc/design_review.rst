@@ -47,7 +47,11 @@ isolbox on every tub).
        stays as the listed miss ``miss:bootstrap_swing``. Then the
        input_power_fast_hot and load_output rows, with the pump, pending rows
        ``unbuilt:cell:pump`` and ``pump:spec:*``. The buffers block draws
-       the bootstrap last stage (tests/test_buffers.py).
+       the bootstrap last stage (tests/test_buffers.py). On the extracted
+       clockgen block the clock_swing row misses, 64 to 87% against 95%,
+       because the wiring of the boosted nets takes the small capacitors'
+       boost (doc/clock_study.rst, Extraction), listed under
+       ``pump:spec:*``.
    * - O2, B2, L2
      - With dynamic body bias each ring node carries a tub and an n-well
        junction of a few femtofarads. At 3 fF per node a minimum ring at
@@ -62,9 +66,10 @@ isolbox on every tub).
        bias of the ring with the junctions in place.
      - The junction include, with a test that compares its capacitance at
        one bias with a calculation from the isolbox model, and fclk_mhz
-       above 0.8 MHz at ss 0 C. Comes with the benches and the clock
-       generator block, pending rows ``pump:spec:*`` and
-       ``unbuilt:cell:pump``. The clock
+       above 0.8 MHz at ss 0 C. The clock_frequency row of the clockgen
+       block, with its junctions attached, holds on the extracted block at
+       the seven corners (1.40 MHz at ss 0 C). The pump's benches come with
+       the pump, pending rows ``pump:spec:*`` and ``unbuilt:cell:pump``. The clock
        study ran every body option with the drawn junctions and chose tied
        bodies on 0.5 um channels (doc/clock_study.rst). The tub capacitance
        enters alpha in doc/sizing.rst.
@@ -109,8 +114,10 @@ isolbox on every tub).
      - The parked-droop bench at 0 and 100 nA and the band of the regulation
        co-simulation. Comes with the clock generator block and the
        controller, pending rows ``unbuilt:cell:pump`` and
-       ``unbuilt:bench:regulation``. The ring_oscillator block stops with R5
-       low when STOP is high (tests/test_ring_oscillator.py).
+       ``unbuilt:bench:regulation``. The clock_parked row of the clockgen
+       block holds on the extracted block at all seven corners: STOP high
+       parks CLK low and CLKB high within 5 periods and the clock returns
+       within 5 periods (benches/clock.sp).
    * - P1
      - The first plan sampled the comparator on a slow clock. While the ring
        is stopped, a 1 pF output at 100 nA falls about 0.1 V per
@@ -219,8 +226,9 @@ isolbox on every tub).
      - A buffered CLKOUT port at VIN level, hung on the ring, in the layout
        and every view.
      - LVS of the pump with CLKOUT, and a co-simulation that reaches the
-       controller only through ports. The buffers block hangs CLKOUT on the
-       ring's R1 (tests/test_buffers.py). Comes with the pump, pending rows
+       controller only through ports. The clockgen block carries CLKOUT as a
+       port, hung on the ring's R1 inside the buffers block, and passes LVS
+       with it (signoff run, kit LVS). Comes with the pump, pending rows
        ``unbuilt:cell:pump``, ``unbuilt:view:symbol`` and
        ``unbuilt:view:lef``.
    * - S3

@@ -64,6 +64,123 @@ def hierarchical(cell, text):
     return False
 
 
+def subcircuits(text):
+    """Subcircuits of the schematic text as {lower-case name: (ports, body lines)}."""
+    circuits = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            circuits[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            circuits[current][1].append(line)
+    return circuits
+
+
+def callee(line, circuits):
+    """The subcircuit of the text that a call line places, or None."""
+    words = line.split()
+    if not words or words[0][:1] not in "xX":
+        return None
+    plain = [word for word in words[1:] if "=" not in word]
+    if plain and plain[-1].lower() in circuits:
+        return plain[-1].lower()
+    return None
+
+
+def blocks(cell, circuits):
+    """Subcircuits below the cell that place subcircuits of their own, in lower case."""
+    found = set()
+    waiting = [cell.lower()]
+    while waiting:
+        name = waiting.pop()
+        for line in circuits.get(name, ((), []))[1]:
+            inner = callee(line, circuits)
+            if inner and any(callee(text, circuits) for text in circuits[inner][1]):
+                if inner not in found:
+                    found.add(inner)
+                    waiting.append(inner)
+    return found
+
+
+def inline(name, circuits, flatten):
+    """Body of one subcircuit with every call of a block in flatten replaced by the block's own body."""
+    lines = []
+    for line in circuits[name][1]:
+        inner = callee(line, circuits)
+        if inner not in flatten:
+            lines.append(line)
+            continue
+        words = line.split()
+        instance = words[0]
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        ports = dict(zip((port.lower() for port in circuits[inner][0]), nets))
+        for text in inline(inner, circuits, flatten):
+            parts = text.split()
+            last = max(index for index, word in enumerate(parts) if "=" not in word)
+            renamed = [parts[0][0] + instance[1:] + "_" + parts[0][1:]]
+            for index, word in enumerate(parts[1:], 1):
+                if index < last and "=" not in word:
+                    renamed.append(ports.get(word.lower(), f"{instance}_{word}"))
+                else:
+                    renamed.append(word)
+            lines.append(" ".join(renamed))
+    return lines
+
+
+def flatten_schematic(cell, text, flatten):
+    """The schematic text with the cell's calls of the blocks in flatten inlined."""
+    circuits = subcircuits(text)
+    out = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            out.append(line)
+            if inside:
+                out += inline(cell.lower(), circuits, flatten)
+        elif words and words[0].lower() == ".ends":
+            inside = False
+            out.append(line)
+        elif not inside:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def flatten_layout(gds, cell, flatten, path):
+    """Write the layout with the cell's instances of the blocks in flatten dissolved into it.
+
+    Drop the blocks' own labels first, since the cell labels its own ports and
+    a block label on a net of another name would join the two names."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(gds)
+    for child in layout.each_cell():
+        if child.name.lower() not in flatten:
+            continue
+        for index in layout.layer_indexes():
+            shapes = child.shapes(index)
+            texts = [shape for shape in shapes.each(db.Shapes.STexts)]
+            for shape in texts:
+                shapes.erase(shape)
+    top = layout.cell(cell)
+    while True:
+        placed = [instance for instance in top.each_inst() if instance.cell.name.lower() in flatten]
+        if not placed:
+            break
+        for instance in placed:
+            instance.flatten(1)
+    layout.write(path)
+
+
 def outcome(log_text):
     """Return (passed, outcome words) from the deck's summary."""
     found = OUTCOME.findall(log_text)
@@ -78,10 +195,20 @@ def run_cell(cell, gds, schematic_text, run_dir, python=None):
     if not os.path.isfile(gds):
         return False, f"missing layout {gds}"
     os.makedirs(run_dir, exist_ok=True)
+    mode = "deep" if hierarchical(cell, schematic_text) else "flat"
+
+    # Dissolve blocks below the cell that place cells of their own. Deep mode
+    # takes every tub's p-well up to the top cell, so a block between would
+    # carry a pin that its schematic lacks.
+    flatten = blocks(cell, subcircuits(schematic_text)) if mode == "deep" else set()
+    if flatten:
+        schematic_text = flatten_schematic(cell, schematic_text, flatten)
+        flat_gds = os.path.join(run_dir, f"{cell}.gds")
+        flatten_layout(gds, cell, flatten, flat_gds)
+        gds = flat_gds
     cdl = os.path.join(run_dir, f"{cell}.cdl")
     with open(cdl, "w") as handle:
         handle.write(to_cdl(schematic_text))
-    mode = "deep" if hierarchical(cell, schematic_text) else "flat"
     command = [python or sys.executable, deck(), f"--layout={gds}", f"--netlist={cdl}",
                f"--run_dir={run_dir}", f"--topcell={cell}", f"--run_mode={mode}"]
     try:

@@ -101,3 +101,21 @@ def test_hierarchical_finds_placed_subcircuits():
     assert not kit_lvs.hierarchical("missing", text)
     print("ignoring a call of a subcircuit that the text does not hold")
     assert not kit_lvs.hierarchical("outer", ".subckt outer A B\nX1 A B nokit_cell\n.ends outer\n")
+
+
+def test_blocks_below_a_cell_are_inlined():
+    print("inlining a block that places a cell of its own, and keeping a cell of kit devices")
+    text = (".subckt leaf A Y\nXN1 Y A 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n.ends leaf\n"
+            ".subckt block A Y\nX1 A MID leaf\nX2 MID Y leaf\n.ends block\n"
+            ".subckt top IN OUT\nXB IN OUT block\nXL OUT IN leaf\n.ends top\n")
+    circuits = kit_lvs.subcircuits(text)
+    assert sorted(circuits) == ["block", "leaf", "top"]
+    assert kit_lvs.blocks("top", circuits) == {"block"}
+    assert kit_lvs.blocks("block", circuits) == set()
+    flat = kit_lvs.flatten_schematic("top", text, {"block"})
+    body = flat.split(".subckt top IN OUT\n")[1].split(".ends top")[0].split("\n")
+    print(f"inlined body: {body}")
+    assert "XB_1 IN XB_MID leaf" in body
+    assert "XB_2 XB_MID OUT leaf" in body
+    assert "XL OUT IN leaf" in body
+    assert ".subckt block A Y" in flat

@@ -17,6 +17,7 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 | ring_oscillator | Block of four stacked_inverter_tied stages and stop_nor in a ring. STOP low runs it, STOP high stops it with R5 low and R1, R3 high | STOP, R1, R3, VIN, VSS |
 | phase_generator | Block of eight devices that turns the bootstrap driver's boosted pair GN and GP into the phases A and B with equal delay, through a split-gate inverter and an inverter on A and a split-gate inverter and an always-on transmission gate on B | GN, GP, A, B, VIN, VSS |
 | buffers | Block of the two clock chains, each two stacked inverters, a bootstrap_final cell and a final pair (2 um NMOS, 4 um PMOS of 0.13 um, bodies on their sources), and the CLKOUT buffer of two stacked inverters hung on the ring's R1. The three stage sizes that the library lacks are cells of their own, named stacked_inverter_tied_nW_pW_lL | A, B, R1, CLK, CLKB, CLKOUT, VIN, VSS |
+| clockgen | The clock generator. ring_oscillator, the bootstrap driver's input pair of two stacked inverters (0.6/2.2 um and 1.2/4.4 um of 0.5 um, cells of their own), the bootstrap driver cell, phase_generator and buffers, wired as one block on Metal1 to Metal4. STOP low runs the clocks, STOP high parks CLK low and CLKB high | VIN, STOP, CLK, CLKB, CLKOUT, VSS |
 
 In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
@@ -30,7 +31,7 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 | stacked_inverter | each width 0.3 to 5 um, channel 0.13 to 1.0 um, each body option | stacked_inverter_OPTION_min, _max, _size1 to _size3 |
 | bootstrap | capacitor sides 2.4 to 75 um, widths 0.3 to 10 um, channel 0.13 to 1.0 um | bootstrap_final, bootstrap_min, bootstrap_max, bootstrap_size1 to bootstrap_size3 |
 | cap_array | units 7.2 to 40 um wide and 3.0 to 40 um long, 2 to 8 units of each capacitor (an even number) | cap_array_min, cap_array_max, cap_array_size1 to cap_array_size3 |
-| stop_nor, ring_oscillator, phase_generator, buffers | the pump's sizes only, so they accept no parameter | none |
+| stop_nor, ring_oscillator, phase_generator, buffers, clockgen | the pump's sizes only, so they accept no parameter | none |
 
 ![tub](doc/pictures/tub.png)
 
@@ -49,6 +50,8 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 ![phase_generator](doc/pictures/phase_generator.png)
 
 ![buffers](doc/pictures/buffers.png)
+
+![clockgen](doc/pictures/clockgen.png)
 
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
@@ -75,7 +78,7 @@ On a fresh machine with the tools below, two commands do everything.
 | `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
 | `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks, the terminal-voltage bench and `signoff run signoff/pump.toml` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump, its clock generator block and its benches are not built yet, so the run ends open.
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump and its benches are not built yet, so the run ends open.
 
 Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
