@@ -12,7 +12,6 @@ from irolatch import corners, junctions, library, spice
 from irolatch.blocks import clockgen
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "clock_bench")
 GDS = os.path.join(ROOT, "build", "gds")
 OUT = os.path.join(ROOT, "build", "clock_bench")
 
@@ -144,7 +143,8 @@ def test_garbled_layout_fails(tmp_path):
     for name in os.listdir(GDS):
         if name.endswith(".gds"):
             shutil.copy(os.path.join(GDS, name), tmp_path / name)
-    shutil.copy(os.path.join(CASES, "garbled.gds"), tmp_path / "cts_pair.gds")
+    # Write the garbled layout here, since the project ignores *.gds files in git
+    (tmp_path / "cts_pair.gds").write_text("not a GDS file, a stand-in for one built layout\n")
     with pytest.raises(junctions.JunctionError):
         clock_include.include(str(tmp_path))
 

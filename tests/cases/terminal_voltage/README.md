@@ -1,6 +1,6 @@
 # Terminal-voltage test inputs
 
-These netlists and the table are written by hand for tests/test_terminal_voltage.py. The tests write their other tables from code, so that each value sits exactly where the case needs it.
+These netlists and the table are written for tests/test_terminal_voltage.py as they stand. The tests write their other tables from code, so that each value sits exactly where the case needs it.
 
 | File | Contents |
 |---|---|
