@@ -666,6 +666,35 @@ hold it to the sizing's budgets at the seven corners.
      - 1 at every corner
      - at least 1, met
 
+The clock generator's own power, the pin_uw of the bench, is VIN times the
+mean current of the block, which also carries the charge that the clocks
+deliver into the pump. Over VIN^2 f it gives the switched capacitance of the
+clock generator with the pump's share, which the sizing predicts as the
+path's 0.438 pF and 0.545 pF at tt_27 and ff_75 plus the pump's 0.338 pF
+and 0.345 pF.
+
+.. list-table:: power split, ``signoff sim`` on the schematic and ``signoff run`` on the extracted block
+   :header-rows: 1
+
+   * - Corner
+     - Predicted
+     - Schematic
+     - Extracted
+   * - tt_27
+     - 0.776 pF, 0.84 uW at 6.77 MHz
+     - 0.909 pF, 0.985 uW at 6.77 MHz
+     - 1.78 pF, 1.67 uW at 5.89 MHz
+   * - ff_75
+     - 0.890 pF, 2.38 uW at 16.7 MHz
+     - 1.19 pF, 3.18 uW at 16.7 MHz
+     - 2.02 pF, 4.93 uW at 15.3 MHz
+
+The extracted block draws about twice the schematic's charge per period,
+over the 1.2 pF budget at ff_75. The runs do not split that charge by part.
+The weak boost, which slows every edge of the final pairs, is the likely
+cause. The input power rows of the specification keep room (4.93 uW at
+ff_75 against 15 uW), but the budget is missed with the swing and duty rows.
+
 The extracted block carries 8.8 fF and 9.3 fF of wiring on the driver's
 boosted outputs GN and GP, 7.8 fF to 8.9 fF on each last-stage cell's
 outputs, and about 4.9 fF on every bootstrap capacitor's plate node
