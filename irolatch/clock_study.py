@@ -1,7 +1,6 @@
 """Clock-path study at schematic level."""
 
 import argparse
-import bisect
 import json
 import math
 import os
@@ -12,7 +11,6 @@ from dataclasses import asdict, dataclass
 
 from irolatch import corners, ideal_pump, junctions, kit, sizes, spice
 from irolatch.primitives import bootstrap, cap_array, cts_pair, tub
-from irolatch.primitives import switch as sw
 from irolatch.primitives import stacked_inverter as si
 
 VIN = corners.VIN
@@ -780,15 +778,8 @@ def time_above(times, values, level, start, end):
     return total
 
 
-def value_at(times, values, moment):
-    """A sampled waveform at one moment, by linear interpolation."""
-    index = bisect.bisect_left(times, moment)
-    if index == 0:
-        return values[0]
-    if index >= len(times):
-        return values[-1]
-    t0, t1 = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
+# Interpolate a sampled waveform as the ideal-clock pump bench does
+value_at = ideal_pump.value_at
 
 
 def last_periods(times, values, count, level=VIN / 2):

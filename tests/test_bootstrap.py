@@ -5,11 +5,12 @@ import re
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
 from irolatch import junctions, kit, klayout_run, sizes, spice
 from irolatch.primitives import bootstrap
+
+import check_cases
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -148,24 +149,9 @@ def built(tmp_path_factory):
 
 @pytest.mark.parametrize("name", list(bootstrap.library_cells()))
 def test_layout_lies_on_the_grid(built, name):
-    layout = db.Layout()
-    layout.read(str(built / f"{name}.gds"))
-    top = layout.top_cell()
-    box = top.bbox()
-    say(f"{name}: {box.width() * layout.dbu:.3f} x {box.height() * layout.dbu:.3f} um")
-    assert (box.left, box.bottom) == (0, 0)
-    step = kit.dbu(kit.GRID)
-    off = []
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_box() or shape.is_polygon() or shape.is_path():
-                polygon = shape.polygon.transformed(shapes.trans())
-                off += [(layout.get_info(index), point) for point in polygon.each_point_hull()
-                        if point.x % step or point.y % step]
-            shapes.next()
-    say(f"{name}: {len(off)} points off the {kit.GRID} um grid")
+    off, size, corner = check_cases.off_grid(built / f"{name}.gds")
+    say(f"{name}: {size[0]:.3f} x {size[1]:.3f} um, {len(off)} points off the {kit.GRID} um grid")
+    assert corner == (0, 0)
     assert off == []
 
 

@@ -7,10 +7,12 @@ import sys
 import klayout.db as db
 import pytest
 
-from irolatch import clock_study, junctions, kit, klayout_run, sizes, spice
+from irolatch import clock_study, junctions, kit, sizes, spice
 from irolatch.blocks import buffers
 from irolatch.primitives import bootstrap
 from irolatch.primitives import stacked_inverter as si
+
+import check_cases
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -124,39 +126,17 @@ def test_library_cells():
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """Draw the block and its own stages once."""
-    out = tmp_path_factory.mktemp("buffers_gds")
-    names = ",".join(buffers.library_cells())
-    say(f"drawing {names} into {out}")
-    result = klayout_run.run(os.path.join(ROOT, "irolatch", "build.py"), {"out": out, "cells": names},
-                             cwd=ROOT, timeout=TIMEOUT, capture=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return out
+    return check_cases.draw(list(buffers.library_cells()), tmp_path_factory.mktemp("buffers_gds"), TIMEOUT)
 
 
-def read_top(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
+read_top = check_cases.read_top
 
 
 @pytest.mark.parametrize("name", list(buffers.library_cells()))
 def test_layout_lies_on_the_grid(built, name):
-    layout, top = read_top(built / f"{name}.gds")
-    box = top.bbox()
-    say(f"{name}: {box.width() * layout.dbu:.3f} x {box.height() * layout.dbu:.3f} um")
-    assert (box.left, box.bottom) == (0, 0)
-    step = kit.dbu(kit.GRID)
-    off = []
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_box() or shape.is_polygon() or shape.is_path():
-                polygon = shape.polygon.transformed(shapes.trans())
-                off += [(layout.get_info(index), point) for point in polygon.each_point_hull()
-                        if point.x % step or point.y % step]
-            shapes.next()
-    say(f"{name}: {len(off)} points off the {kit.GRID} um grid")
+    off, size, corner = check_cases.off_grid(built / f"{name}.gds")
+    say(f"{name}: {size[0]:.3f} x {size[1]:.3f} um, {len(off)} points off the {kit.GRID} um grid")
+    assert corner == (0, 0)
     assert off == []
 
 

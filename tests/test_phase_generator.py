@@ -9,6 +9,8 @@ from irolatch import clock_study, junctions, kit, klayout_run, sizes, spice
 from irolatch.blocks import phase_generator
 from irolatch.checks import guard_ring
 
+import check_cases
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases", "phase_generator")
@@ -117,24 +119,9 @@ def built(tmp_path_factory):
 
 
 def test_layout_lies_on_the_grid(built):
-    layout = db.Layout()
-    layout.read(str(built))
-    top = layout.top_cell()
-    box = top.dbbox()
-    say(f"{CELL}: {box.width():.3f} x {box.height():.3f} um, lower-left at ({box.left:.3f}, {box.bottom:.3f})")
-    assert (round(box.left, 6), round(box.bottom, 6)) == (0.0, 0.0)
-    step = kit.dbu(kit.GRID)
-    off = []
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_box() or shape.is_polygon() or shape.is_path():
-                polygon = shape.polygon.transformed(shapes.trans())
-                off += [(layout.get_info(index), point) for point in polygon.each_point_hull()
-                        if point.x % step or point.y % step]
-            shapes.next()
-    say(f"{CELL}: {len(off)} points off the {kit.GRID} um grid")
+    off, size, corner = check_cases.off_grid(built)
+    say(f"{CELL}: {size[0]:.3f} x {size[1]:.3f} um, {len(off)} points off the {kit.GRID} um grid")
+    assert corner == (0, 0)
     assert off == []
 
 

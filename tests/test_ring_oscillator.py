@@ -9,6 +9,8 @@ from irolatch import clock_study, junctions, kit, klayout_run, sizes, spice
 from irolatch.blocks import ring_oscillator as ro
 from irolatch.primitives import stacked_inverter as si
 
+import check_cases
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases", "ring_oscillator")
@@ -144,16 +146,7 @@ def test_layout_origin_grid_and_labels(built, name):
     assert (round(box.left, 6), round(box.bottom, 6)) == (0.0, 0.0)
 
     # Check every point of every shape against the grid
-    step = kit.dbu(kit.GRID)
-    off = []
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_box() or shape.is_polygon() or shape.is_path():
-                polygon = shape.polygon.transformed(shapes.trans())
-                off += [point for point in polygon.each_point_hull() if point.x % step or point.y % step]
-            shapes.next()
+    off, _, _ = check_cases.off_grid(built / f"{name}.gds")
     say(f"{name}: {len(off)} points off the {kit.GRID} um grid")
     assert off == []
 

@@ -6,7 +6,6 @@ import os
 import pytest
 
 from irolatch import sizing
-from irolatch.primitives import switch as sw
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "sizing")

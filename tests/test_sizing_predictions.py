@@ -1,7 +1,5 @@
 """Sizing predictions against one simulation each."""
 
-import os
-
 import pytest
 
 from irolatch import corners, ideal_pump, sizes, sizing
