@@ -111,8 +111,10 @@ Q, and is the source of N1, P1 and theirs, whose gates sit on Q. P and Q
 swing in opposite directions, so those gate to source capacitances count
 twice. The gate to drain and gate to body parts and the q-side junctions on P
 go to nodes that hold still. The sizing takes every device in its off state,
-with 5 fF of wiring. The mean of the on and off states came out 50% above the
-swing division of a single-stage run, and the off state within 30%.
+with 5 fF of wiring. With the mean of the on and off states the pump's
+switched capacitance came out 45% above the ideal-clock pump's at tt_27 (with
+an earlier 10 um PMOS of 0.26 um), and with the off state it lies within 30%
+of the swing division of a single-stage run.
 
 The bulk divider alpha
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -215,9 +215,10 @@ def node_parasitic(corner):
     P, and the q-side junctions on P, go to nodes that hold still.
 
     Take every device in its off state. Each switch turns off or on during the
-    edge that divides the swing, and the off-state sum matched the swing division
-    of a single-stage run (tests/test_sizing_predictions.py), where the mean of the
-    on and off states came out 50% high."""
+    edge that divides the swing. With the mean of the on and off states the pump's
+    switched capacitance came out 45% above the ideal-clock pump's at tt 27 C (an
+    earlier 10 um PMOS of 0.26 um), and with the off state it lies within 30% of
+    the swing division of a single-stage run (tests/test_sizing_predictions.py)."""
     d = corner.devices
     across = 0.0
     still = 0.0
@@ -517,6 +518,12 @@ def pick(tried, spread):
     return chosen, f"not met: the window of {chosen.window:.3g} is below the {needed:.3g} needed"
 
 
+def margins(window, frequency):
+    """The ring's margins inside the window: its ss 0 C clock over the low end, the high end over its ff 75 C clock."""
+    low, high = window
+    return frequency["ss_0"] / low, high / frequency["ff_75"]
+
+
 def significant(value, digits=4):
     """A float rounded to a number of significant digits, for a stable sizes file."""
     if value == 0 or not math.isfinite(value):
@@ -661,9 +668,8 @@ def print_report(report):
         f"{high / 1e6:.3g} MHz (power row at ff 75 C), ratio {high / low:.3g}")
     say(f"ring spread from ss 0 C to ff 75 C: {report['spread']:.3g}, needed with margin "
         f"{report['spread'] * FREQUENCY_MARGIN ** 2:.3g}: {report['verdict']}")
-    frequency = report["clock"].frequency
-    say(f"ring at ss 0 C {frequency['ss_0'] / low:.3g} times the low end, at ff 75 C "
-        f"{high / frequency['ff_75']:.3g} times below the high end")
+    above, below = margins(report["window"], report["clock"].frequency)
+    say(f"ring at ss 0 C {above:.3g} times the low end, at ff 75 C {below:.3g} times below the high end")
     for key, value in report["predicted"].items():
         say(f"predicted {key} = {value:g}")
 

@@ -2,10 +2,11 @@
 
 import math
 import os
+import tomllib
 
 import pytest
 
-from irolatch import sizing
+from irolatch import sizes, sizing
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "sizing")
@@ -209,3 +210,39 @@ def test_cut_keeps_fingers_and_auxiliary():
     part = sizing.switch("p", 10.0, 0.26)
     tenth = sizing.cut(part, 0.1)
     assert (tenth.w, tenth.ng, tenth.aux_w, tenth.l, tenth.model) == (1.0, 2, 1.0, 0.26, "sg13_lv_pmos")
+
+
+@pytest.mark.parametrize("factor, holds", [(1.001, True), (0.999, False)])
+def test_margins_just_past_the_margin(factor, holds):
+    say(f"placing the ring {factor} times the margin inside each end of the window")
+    window = (1e6, 100e6)
+    frequency = {"ss_0": 1e6 * sizing.FREQUENCY_MARGIN * factor, "ff_75": 100e6 / sizing.FREQUENCY_MARGIN / factor}
+    above, below = sizing.margins(window, frequency)
+    assert (above >= sizing.FREQUENCY_MARGIN) == holds
+    assert (below >= sizing.FREQUENCY_MARGIN) == holds
+
+
+def test_committed_window_holds_the_ring():
+    window = (sizes.CLOCK_LOW_HZ, sizes.CLOCK_HIGH_HZ)
+    above, below = sizing.margins(window, sizing.CLOCK.frequency)
+    say(f"committed window {window[0] / 1e6:g} to {window[1] / 1e6:g} MHz, ring margins {above:.3g} and {below:.3g}")
+    assert above >= sizing.FREQUENCY_MARGIN and below >= sizing.FREQUENCY_MARGIN
+
+
+def test_clock_rows_take_the_sizing_bounds():
+    say("reading the clockgen rows of signoff/pump.toml against irolatch/sizes.py")
+    with open(os.path.join(sizing.ROOT, "signoff", "pump.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    expected = {
+        "clock_frequency": (sizes.CLOCK_LOW_HZ / 1e6, sizes.CLOCK_HIGH_HZ / 1e6),
+        "clock_swing": (100 * sizes.CLOCK_SWING_MIN / sizing.VIN, None),
+        "clock_duty": (100 * sizes.CLOCK_DUTY_MIN, 100 * sizes.CLOCK_DUTY_MAX),
+        "clock_duty_b": (100 * sizes.CLOCK_DUTY_MIN, 100 * sizes.CLOCK_DUTY_MAX),
+        "clock_parked": (1, None),
+    }
+    for name, (low, high) in expected.items():
+        row = rows[name]
+        say(f"{name}: min {row.get('min')} max {row.get('max')}, sizes give {low} and {high}")
+        assert row["cell"] == "clockgen"
+        assert row.get("min") == pytest.approx(low)
+        assert (row.get("max") is None) if high is None else row["max"] == pytest.approx(high)
