@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid terminal-voltage size-review unit signoff test clean
+.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid terminal-voltage terminal-voltage-extracted size-review unit signoff test clean
 
 all: requirements sizes gds netlists junctions
 
@@ -79,6 +79,10 @@ centroid: gds
 terminal-voltage: requirements
 	$(PYTHON) -m irolatch.checks.terminal_voltage bench --jobs 2
 
+# Judge the same voltages on the extracted clock generator and pump, from signoff's clock bench at ff 0 C
+terminal-voltage-extracted: requirements
+	$(PYTHON) -m irolatch.checks.terminal_voltage extracted
+
 # Score the generators on random sizes; gates nothing
 SEED ?= 1
 COUNT ?= 4
@@ -92,7 +96,7 @@ unit: all
 signoff: all
 	signoff run signoff/pump.toml
 
-test: unit kit-lvs guard-ring tub-tie centroid terminal-voltage signoff
+test: unit kit-lvs guard-ring tub-tie centroid terminal-voltage signoff terminal-voltage-extracted
 
 clean:
 	rm -rf build

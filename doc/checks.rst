@@ -32,9 +32,11 @@ missing, empty or unreadable GDS.
      - every cell matches its netlist in the kit's KLayout LVS deck, in its
        strict port mode
      - signoff's LVS is Magic and Netgen only
-   * - Terminal voltage, ``make terminal-voltage``
+   * - Terminal voltage, ``make terminal-voltage`` and
+       ``make terminal-voltage-extracted``
      - no MOS device of the clock path or the pump sees more than 1.32 V
-       across two terminals at ff 0 C
+       across two terminals at ff 0 C, on the schematic and on the extracted
+       clock generator
      - signoff does not judge voltages across devices
 
 Guard ring
@@ -143,24 +145,41 @@ fails the run.
      - Terminals
      - Voltage
    * - start-up
-     - 12.00 MHz
-     - 1.534 V
-     - NB2 of the phase-A last-stage bootstrap cell
-     - drain and source
-     - 0.641 V
+     - 12.01 MHz
+     - 1.512 V
+     - PB3 of the phase-A last-stage bootstrap cell
+     - source and drain
+     - 0.713 V
    * - steady
-     - 11.96 MHz
-     - 1.534 V
+     - 11.97 MHz
+     - 1.512 V
      - the same
-     - drain and source
-     - 0.639 V
+     - source and drain
+     - 0.713 V
 
 The worst figures sit in the last-stage bootstrap cells and the final pairs,
-whose gates the cells lift to about 1.6 VIN. The pump's worst is 0.42 V. The
-check's peak agrees with a hand figure of 2 VIN at a bootstrap cell with
-20 um capacitors at tt 27 C, 0.787 V against 0.800 V
-(tests/test_terminal_voltage.py). The bench runs the schematic path. The
-extracted clock generator comes with its block.
+whose gates the cells lift to about 1.7 VIN and drop to about -0.7 VIN. The
+pump's worst is 0.48 V. The check's peak agrees with a hand figure of 2 VIN
+at a bootstrap cell with 20 um capacitors at tt 27 C, 0.787 V against
+0.800 V (tests/test_terminal_voltage.py).
+
+``make terminal-voltage-extracted`` runs after signoff. It takes signoff's
+clock bench deck at ff 0 C, which holds the extracted clock generator and
+pump with their junctions, swaps its control block for a 60-period run that
+saves every MOS node, and judges the whole periods the same way. A missing
+deck fails it.
+
+.. list-table:: ``make terminal-voltage-extracted``, ff 0 C
+   :header-rows: 1
+
+   * - Clock
+     - Worst device
+     - Terminals
+     - Voltage
+   * - 10.69 MHz, 52 periods
+     - a final PMOS, VIN to its boosted gate node GP_A
+     - source and drain
+     - 0.679 V
 
 Planted faults
 --------------

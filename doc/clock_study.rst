@@ -386,11 +386,17 @@ Sizes
      - 0.6, 2.2 um, 2
      - two stacked inverters from r3 to the driver bootstrap, 0.5 um
    * - DRIVER_CAP, DRIVER_DEVICE_W, DRIVER_LENGTH
-     - 2.5 um, 0.5 um, 0.5 um
+     - 4.0 um, 0.5 um, 0.5 um
      - driver bootstrap, CB1 and CB2 side, NB and PB widths and length
-   * - PHASE_NMOS_W, PHASE_PMOS_W
-     - 0.6, 1.2 um
-     - phase generator, 0.13 um on the boosted gates, 0.5 um after
+   * - PHASE_FIRST_NMOS_W, PHASE_FIRST_PMOS_W
+     - 1.2, 2.4 um
+     - phase generator's split-gate inverters NA1, PA1, NB1, PB1, 0.13 um
+   * - PHASE_SECOND_NMOS_W, PHASE_SECOND_PMOS_W
+     - 0.3, 2.0 um
+     - path A's inverter NA2 and PA2, 0.5 um
+   * - PHASE_PASS_NMOS_W, PHASE_PASS_PMOS_W
+     - 1.2, 2.4 um
+     - path B's transmission gate NB2 and PB2, 0.5 um
    * - CELL_INB_NMOS_W, CELL_INB_PMOS_W
      - 0.6, 2.4 um
      - stacked inverter that gives the last cell's INB, 0.5 um
@@ -398,16 +404,18 @@ Sizes
      - 1.0, 4.0 um
      - stacked inverter that gives the last cell's IN, 0.5 um
    * - FINAL_CAP, FINAL_DEVICE_W, FINAL_LENGTH
-     - 4.0 um, 0.5 um, 0.5 um
+     - 6.0 um, 0.5 um, 0.5 um
      - last-stage bootstrap cell, CB1 and CB2 side, NB and PB widths and length
    * - FINAL_NMOS_W, FINAL_PMOS_W
-     - 2.0, 4.0 um
+     - 3.0, 4.0 um
      - final pair, 0.13 um
 
-The sizes file still holds the former INPUT_PMOS_W 2.6, INPUT_TAPER 3,
-BOOT_CAP_W and BOOT_CAP_L 4.0, PHASE_NMOS_W 1.0, PHASE_PMOS_W 2.0 and
-FINAL_CAP_W and FINAL_CAP_L 6.0. ``CHOSEN_DRIVE`` in
-``irolatch/clock_study.py`` holds the sizes above.
+These sizes were set on the extracted clock generator (Extraction, below).
+The results table, the attempts and the charge split that follow ran at the
+former sizes of attempt 2, DRIVER_CAP 2.5 um, every phase generator NMOS
+0.6 um and PMOS 1.2 um, FINAL_CAP 4.0 um and FINAL_NMOS_W 2.0 um, which met
+every target on the schematic and missed on the extracted block.
+``CHOSEN_DRIVE`` in ``irolatch/clock_study.py`` holds the sizes above.
 
 Results
 ~~~~~~~
@@ -519,7 +527,7 @@ takes name=value pairs of ``Drive`` fields:
 .. code-block:: sh
 
    python3 -m irolatch.clock_study path --jobs 3 --out build/clock_budget/attempt2 \
-       --drive final_cap=4,driver_cap=2.5,input_taper=2,phase_nmos_w=0.6,phase_pmos_w=1.2,input_pmos_w=2.2
+       --drive final_cap=4,driver_cap=2.5,input_taper=2,input_pmos_w=2.2
 
 Starting point
 ^^^^^^^^^^^^^^
@@ -634,126 +642,182 @@ duty_clkb_pct, cross_pct, pin_uw and parked. The rows clock_frequency,
 clock_swing, clock_duty, clock_duty_b and clock_parked of signoff/pump.toml
 hold it to the sizing's budgets at the seven corners.
 
-.. list-table:: clock rows, ``signoff sim`` on the schematic and ``signoff run signoff/pump.toml`` on the extracted block
+.. list-table:: clock rows on the extracted block, ``signoff run signoff/pump.toml``, seven corners
    :header-rows: 1
 
    * - Figure
-     - Schematic, ss_0 / tt_27 / ff_75
-     - Extracted, seven corners
+     - Former sizes
+     - Present sizes
      - Row
    * - fclk_mhz
-     - 1.675 / 6.767 / 16.73
      - 1.40 to 15.3
-     - 0.484 to 105, met
+     - 1.40 to 15.3
+     - 0.484 to 74.9, met
    * - swing_pct
-     - 99.6 / 99.7 / 97.0
      - 64.4 to 86.9
-     - at least 95, missed
+     - 97.5 to 99.8
+     - at least 95, met
    * - duty_clk_pct
-     - 49.8 / 51.5 / 53.9
      - 60.1 to 64.7
-     - 45 to 55, missed
+     - 49.6 to 53.2
+     - 45 to 55, met
    * - duty_clkb_pct
-     - 48.5 / 47.6 / 47.6
      - 27.4 to 46.5
-     - 45 to 55, missed
-   * - pin_uw
-     - 0.228 / 0.985 / 3.18
-     - not judged
-     - no row
+     - 46.7 to 48.4
+     - 45 to 55, met
    * - parked
-     - 1 / 1 / 1
+     - 1 at every corner
      - 1 at every corner
      - at least 1, met
 
+The present sizes meet every row at every corner. The closest figures are
+the CLK duty of 53.2% and the swing of 97.5% at ff_75, and the CLKB duty of
+46.7% at ff_0.
+
+Cause of the misses
+~~~~~~~~~~~~~~~~~~~
+
+At the former sizes the extracted block put 5 fF to 10 fF of wiring on
+every boosted and phase node: 8.8 fF on GN, 9.3 fF on GP, 7.6 fF on each of
+the phase generator's inner nodes A1 and B1, 9.6 fF and 9.8 fF on A and B,
+and 7.8 fF to 8.9 fF on each last-stage cell's outputs
+(build/signoff/pump/netlists/clockgen.spice). Most of it lies inside the
+bootstrap cell and the phase generator, whose Metal3 buses run the length of
+their rows, and not in the block's own wiring. A probe of the extracted
+block at the seven corners, the signoff deck with the internal nodes saved,
+showed three effects.
+
+- The driver's 2.5 um capacitors lifted GN only to 0.44 V to 0.47 V and GP
+  only to -0.03 V to -0.07 V, against 0.64 V and -0.20 V on the schematic.
+- Path B's transmission gate, with its gates on the rails, could not move
+  B's 10 fF. B settled at 31% of VIN at ss_0 and 68% at tt_27, while path
+  A's inverter settled fully but left A high for only 36% to 40% of the
+  period. The two phases came out skewed by 10% to 15% of the period.
+- The last-stage cells lifted the final gates to 0.58 V instead of 0.70 V,
+  so the final edges took most of a half period and the settled levels
+  missed.
+
+The mend was sized on the extracted netlist itself, with the widths and
+capacitor sides of the probe's deck changed in place and every corner rerun
+(scratch runs, not committed). Larger capacitors alone did not move the
+duty. The transmission gate and its driver had to grow together, and a
+lopsided inverter in path A centred the CLK duty. A 3 um final NMOS was
+needed for the swing at ff_75, where the CLKB fall began 20 mV early inside
+the settled window.
+
+.. list-table:: sizings tried on the extracted netlist, CLK / CLKB duty in %, lowest swing in %
+   :header-rows: 1
+
+   * - Sizes changed from the former ones
+     - ss_0
+     - tt_27
+     - ff_75
+   * - none
+     - 64.7 / 27.3, 75
+     - 62.6 / 44.3, 84
+     - 61.5 / 46.8, 77
+   * - PA2 2.0 um
+     - 60.6 / 30.8, 82
+     - 57.3 / 43.5, 85
+     - 58.1 / 46.3, 80
+   * - TG 1.2 / 2.4 um
+     - 65.4 / 22.1, 60
+     - 62.3 / 41.6, 83
+     - 61.4 / 45.4, 78
+   * - first stage and TG 1.2 / 2.4 um, PA2 2.0 um
+     - 57.7 / 40.2, 89
+     - 56.6 / 42.3, 85
+     - 58.0 / 45.6, 80
+   * - the same, driver capacitors 4 um
+     - 51.5 / 47.9, 91
+     - 54.4 / 47.5, 85
+     - 56.7 / 48.0, 78
+   * - the same, last-stage capacitors 6 um
+     - 52.3 / 48.5, 97
+     - 54.3 / 48.0, 95
+     - 56.4 / 48.2, 94
+   * - the same, NA2 0.3 um
+     - 49.9 / 47.7, 98
+     - 52.0 / 47.9, 96
+     - 53.6 / 48.1, 94
+   * - the same, final NMOS 3 um (chosen)
+     - 49.5 / 47.3, 98
+     - 51.4 / 47.0, 98
+     - 53.0 / 47.1, 97
+
+The chosen sizes went into ``CHOSEN_DRIVE``, the sizing code wrote them into
+the sizes file, every cell was regenerated, and the signoff run above judged
+the new extraction.
+
+Power split
+~~~~~~~~~~~
+
 The clock generator's own power, the pin_uw of the bench, is VIN times the
 mean current of the block, which also carries the charge that the clocks
-deliver into the pump. Over VIN^2 f it gives the switched capacitance of the
-clock generator with the pump's share, which the sizing predicts as the
-path's 0.438 pF and 0.545 pF at tt_27 and ff_75 plus the pump's 0.338 pF
-and 0.345 pF.
+deliver into the pump. Over VIN^2 f it gives the switched capacitance of
+the clock generator with the pump's share. The sizing predicts it from the
+path bench's switched capacitance and the pump's own.
 
-.. list-table:: power split, ``signoff sim`` on the schematic and ``signoff run`` on the extracted block
+.. list-table:: switched capacitance and power, present sizes
    :header-rows: 1
 
    * - Corner
-     - Predicted
-     - Schematic
-     - Extracted
+     - Predicted, ``make sizes``
+     - Schematic path, ``--out build/clock_budget/extracted_sizes``
+     - Extracted, ``signoff run signoff/pump.toml``
    * - tt_27
-     - 0.776 pF, 0.84 uW at 6.77 MHz
-     - 0.909 pF, 0.985 uW at 6.77 MHz
-     - 1.78 pF, 1.67 uW at 5.89 MHz
+     - 0.993 pF, 1.08 uW at 6.77 MHz
+     - 1.30 pF, 1.41 uW at 6.77 MHz
+     - 2.01 pF, 1.90 uW at 5.90 MHz
    * - ff_75
-     - 0.890 pF, 2.38 uW at 16.7 MHz
-     - 1.19 pF, 3.18 uW at 16.7 MHz
-     - 2.02 pF, 4.93 uW at 15.3 MHz
+     - 1.25 pF, 3.37 uW at 16.7 MHz
+     - 1.59 pF, 4.25 uW at 16.7 MHz
+     - 2.20 pF, 5.38 uW at 15.3 MHz
 
-The extracted block draws about twice the schematic's charge per period,
-over the 1.2 pF budget at ff_75. The runs do not split that charge by part.
-The weak boost, which slows every edge of the final pairs, is the likely
-cause. The input power rows of the specification keep room (4.93 uW at
-ff_75 against 15 uW), but the budget is missed with the swing and duty rows.
+The schematic path splits its charge at ff_75 as ring 96 fF, CLKOUT buffer
+16 fF, driver 127 fF, phase generator 152 fF, buffers 210 fF, last cells
+73 fF and final pairs 915 fF, of which the pump took 684 fF. The extracted
+bench does not split by part. In the probe above, the extracted block
+drew about 1.58 pF per period at ff_75 with the schematic pump and about
+2.25 pF with the extracted pump, so about 0.65 pF of the extracted figure
+comes from the pump's own extracted cells, whose capacitor array carries
+about 57 fF of wiring on each bottom plate.
 
-The extracted block carries 8.8 fF and 9.3 fF of wiring on the driver's
-boosted outputs GN and GP, 7.8 fF to 8.9 fF on each last-stage cell's
-outputs, and about 4.9 fF on every bootstrap capacitor's plate node
-(build/signoff/pump/netlists/clockgen.spice). The driver's 2.5 um capacitors
-hold about 9 fF, so the wiring takes most of their boost, and the phase
-generator and the final pairs see weak gate drives.
+The plan's budget of 1.2 pF at ff_75 (design review, finding B4) is missed
+by the prediction (1.25 pF), the schematic path (1.59 pF) and the extracted
+block (2.20 pF). The former sizes had met it on the schematic only (1.18 pF)
+and drew 2.02 pF on the extracted block. The sizes that meet the clock rows
+cost about 0.4 pF more on the schematic, and the budget is not eased. The
+miss is listed as ``miss:switched_budget``. The specification's power rows
+keep room, 1.90 uW against 5 uW at tt_27 and 5.38 uW against 15 uW at
+ff_75, but they are judged on the whole pump, which is not placed yet.
 
-A schematic path run at tt_27 with that wiring added as capacitors
-(100 periods, ``path_deck`` with the capacitors inserted) lost its clock with
-the chosen sizes. With the 4 um and 6 um capacitors of the first working path
-the runs that kept a clock held levels within 25 mV of the rails, but the
-CLK duty left the 45% to 55% range at ff_75, or an edge stalled, in each
-sizing tried:
+The path run at the present sizes misses two of the study's own targets
+and exits with 1: the total of 1589 fF at ff_75 against 1200 fF, and the
+CLK to CLKB skew of 0.0514 of the period at ss_0 with 100 nA against 0.05.
+The skew target is the study's and no row of signoff/pump.toml, and the
+extracted block's duty rows hold.
 
-.. list-table::
-   :header-rows: 1
+Terminal voltages
+~~~~~~~~~~~~~~~~~
 
-   * - Sizes with 4 um and 6 um capacitors, phase generator 1.0/2.0 um
-     - CLK / CLKB duty, ss_0
-     - tt_27
-     - ff_75
-   * - input PMOS 2.6 um, taper 3
-     - 0.497 / 0.536
-     - 0.517 / 0.526
-     - 0.574 / 0.474
-   * - input PMOS 2.4 um, taper 3
-     - 0.482 / 0.551
-     - not run
-     - 0.557 / 0.491
-   * - input PMOS 2.2 um, taper 2
-     - 0.540 / 0.491
-     - 0.553 / 0.491
-     - 0.583 / 0.465
-   * - input PMOS 2.6 um, taper 1.9
-     - 0.562 / 0.468
-     - 0.576 / 0.465
-     - 0.606 / 0.441
-   * - input PMOS 2.4 um, taper 2
-     - an edge never completed
-     - 0.562 / 0.481
-     - 0.593 / 0.454
-   * - input PMOS 1.8 um, taper 2
-     - 0.525 / 0.504
-     - 0.535 / 0.508
-     - an edge never completed
-
-The 4 um and 6 um capacitors also take the whole pump to about 1.58 pF per
-period at ff_75, over the 1.2 pF budget. The chosen sizes stay as they are,
-and the misses stand in signoff/pending under ``pump:spec:*``. The mend lies
-at the cause: shorter boosted nets in the clockgen floor plan (the driver
-beside the phase generator, each last-stage cell beside its final pair), and a
-phase generator whose two paths carry equal loads.
+``make terminal-voltage-extracted``
+(``python3 -m irolatch.checks.terminal_voltage extracted``) reruns
+signoff's ff_0 clock bench deck on the extracted clock generator and pump
+for 60 ring periods with every MOS node saved, and judges the largest
+voltage across two terminals of every device over the whole periods. It
+found 0.679 V across a final PMOS, from VIN to the boosted gate node GP_A at
+about -0.28 V, in 52 periods at 10.69 MHz, against 1.32 V. The largest in
+the pump's cells was 0.467 V, from the bench's start at two thirds of the
+ideal levels, which does not reach the steady state in 5 us.
 
 Window
 ------
 
 ``make sizes`` (``python3 -m irolatch.sizing build/sizes.py``) finds the
 window from the chosen pump switches, a 1.5 um NMOS of 0.35 um and a 15 um
-PMOS of 0.26 um, and the path's switched capacitance of the final run above.
+PMOS of 0.26 um, and the path's switched capacitance of the run at the
+present sizes, ``--out build/clock_budget/extracted_sizes``.
 doc/sizing.rst explains how.
 
 .. list-table::
@@ -765,25 +829,26 @@ doc/sizing.rst explains how.
        or 0.55 and 1.5 times current margin
      - 0.484 MHz
    * - highest clock of the 15 uW row at ff_75
-     - 105 MHz
+     - 74.9 MHz
    * - window ratio
-     - 217
+     - 155
    * - ring with its path, ss_0 and ff_75
-     - 1.675 MHz and 16.73 MHz
+     - 1.677 MHz and 16.73 MHz
    * - ring spread, and the spread times 1.25 squared
-     - 10.0 and 15.6
+     - 9.98 and 15.6
    * - ring over the low end at ss_0
-     - 3.46
+     - 3.47
    * - high end over the ring at ff_75
-     - 6.29
+     - 4.48
 
 The window exceeds the ring's spread with margin at both ends. The tied ring
 of 0.5 um devices is the chosen option: it spreads 10 times where every
 0.13 um option spread 62 to 163 times, it carries no tub, so it adds no
 junction to its nodes and no forward bias, and its STOP devices need no body
 bias. The pump sizing assumes the lowest swing of 0.38 V and the duty range of
-0.45 to 0.55. The path bench measured a swing of at least 0.966 VIN and duties of
-CLK and CLKB from 0.476 to 0.539 at the three corners.
+0.45 to 0.55. The path bench at the present sizes measured a settled swing of
+at least 0.990 VIN and duties of CLK and CLKB from 0.465 to 0.520 at the
+three corners, and the extracted block's rows above hold at all seven.
 
 Predictions
 -----------

@@ -48,10 +48,10 @@ isolbox on every tub).
        input_power_fast_hot and load_output rows, with the pump, pending rows
        ``unbuilt:cell:pump`` and ``pump:spec:*``. The buffers block draws
        the bootstrap last stage (tests/test_buffers.py). On the extracted
-       clockgen block the clock_swing row misses, 64 to 87% against 95%,
-       because the wiring of the boosted nets takes the small capacitors'
-       boost (doc/clock_study.rst, Extraction), listed under
-       ``pump:spec:*``.
+       clockgen block the clock_swing row holds at the seven corners, 97.5%
+       to 99.8% against 95% (``signoff run signoff/pump.toml``,
+       doc/clock_study.rst, Extraction), with 6 um last-stage capacitors and
+       a 3 um final NMOS.
    * - O2, B2, L2
      - With dynamic body bias each ring node carries a tub and an n-well
        junction of a few femtofarads. At 3 fF per node a minimum ring at
@@ -68,7 +68,8 @@ isolbox on every tub).
        one bias with a calculation from the isolbox model, and fclk_mhz
        above 0.8 MHz at ss 0 C. The clock_frequency row of the clockgen
        block, with its junctions attached, holds on the extracted block at
-       the seven corners (1.40 MHz at ss 0 C). The pump's benches come with
+       the seven corners (1.40 MHz at ss 0 C, 15.3 MHz at ff 75 C, inside
+       0.484 MHz to 74.9 MHz). The pump's benches come with
        the pump, pending rows ``pump:spec:*`` and ``unbuilt:cell:pump``. The clock
        study ran every body option with the drawn junctions and chose tied
        bodies on 0.5 um channels (doc/clock_study.rst). The tub capacitance
@@ -86,11 +87,13 @@ isolbox on every tub).
        swing beyond the rails (tests/test_bootstrap.py checks the netlist).
        The final pair and the phase generator's first stage keep their
        bodies on their sources too. ``make terminal-voltage`` runs the clock
-       path into the pump at ff 0 C and finds 0.641 V at most across two
-       terminals of any device, against 1.32 V (doc/checks.rst). The bench on
-       the extracted clock generator and the input_power_fast_hot row come
-       with the clock generator block and the pump, pending rows
-       ``unbuilt:cell:pump`` and ``pump:spec:*``.
+       path into the pump at ff 0 C and finds 0.713 V at most across two
+       terminals of any device, against 1.32 V (doc/checks.rst).
+       ``make terminal-voltage-extracted`` reruns signoff's ff 0 C clock
+       bench on the extracted clock generator and pump and finds 0.679 V
+       (doc/clock_study.rst, Extraction). The input_power_fast_hot row
+       comes with the pump, pending rows ``unbuilt:cell:pump`` and
+       ``pump:spec:*``.
    * - L5
      - EN driven from VOUT, which reaches about 1.58 V at ff 0 C with no
        load, puts the enable stage above the 1.2 V nominal supply of sg13_lv
@@ -100,10 +103,12 @@ isolbox on every tub).
      - The ring's control input, now STOP (case S1), is a logic level in the
        VIN domain. No body is tied to it.
      - ``make terminal-voltage`` at ff 0 C with no load and STOP at VSS
-       finds 0.641 V at most across two terminals of any device of the clock
+       finds 0.713 V at most across two terminals of any device of the clock
        path and the pump, against 1.32 V (doc/checks.rst). The STOP devices
-       carry no body bias. The parked case with STOP high comes with the
-       clock generator block, pending row ``unbuilt:cell:pump``.
+       carry no body bias. The clock_parked row judges STOP high on the
+       extracted clockgen block at the seven corners, and
+       ``make terminal-voltage-extracted`` finds 0.679 V at most in the
+       extracted clock generator at ff 0 C.
    * - L1
      - With CLK and CLKB both parked low, nodes P and Q of every stage rest
        at the stage input and charge flows from VOUT back to VIN. Parked at

@@ -237,14 +237,15 @@ The window
      - 0.484 MHz
      - the switches' current margin at 0.38 V and duty 0.45
    * - highest clock of the 15 uW row at ff_75
-     - 105 MHz
-     - 0.89 pF switched, of which the clock path's 0.545 pF
+     - 74.9 MHz
+     - 1.25 pF switched, of which the clock path's 0.904 pF
 
-The window spans a ratio of 217. The clock-path study's ring runs at 1.675,
-6.766 and 16.73 MHz at ss_0, tt_27 and ff_75 with the path and pump as load,
-a spread of 10.0. With 1.25 times margin at each end the window must exceed
-15.6, and the ring sits 3.46 times above the low end and 6.29 times below the
-high end. The sizes file carries the two bounds, the lowest swing of 0.38 V
+The window spans a ratio of 155. The clock-path study's ring runs at 1.677,
+6.772 and 16.73 MHz at ss_0, tt_27 and ff_75 with the path and pump as load,
+a spread of 9.98. With 1.25 times margin at each end the window must exceed
+15.6, and the ring sits 3.47 times above the low end and 4.48 times below the
+high end. The path's switched capacitance comes from the run at the sizes
+that the extracted clock generator needed (doc/clock_study.rst, Extraction). The sizes file carries the two bounds, the lowest swing of 0.38 V
 and the duty range of 0.45 to 0.55 as CLOCK_LOW_HZ, CLOCK_HIGH_HZ,
 CLOCK_SWING_MIN, CLOCK_DUTY_MIN and CLOCK_DUTY_MAX, for the clock generator's
 own rows.

@@ -97,8 +97,12 @@ class Drive:
     driver_cap: float = 4.0         # driver bootstrap, CB1 and CB2 side
     driver_device_w: float = 0.5    # driver bootstrap, NB and PB widths
     driver_length: float = 0.5      # driver bootstrap, device length
-    phase_nmos_w: float = 1.0       # phase generator, every NMOS
-    phase_pmos_w: float = 2.0       # phase generator, every PMOS
+    phase_first_nmos_w: float = 1.0     # phase generator, NA1 and NB1 on the boosted gates
+    phase_first_pmos_w: float = 2.0     # PA1 and PB1
+    phase_second_nmos_w: float = 1.0    # NA2, the inverter of path A
+    phase_second_pmos_w: float = 2.0    # PA2
+    phase_pass_nmos_w: float = 1.0      # NB2, the transmission gate of path B
+    phase_pass_pmos_w: float = 2.0      # PB2
     buffer_nmos_w: float = 1.0      # tapered buffer, first stage
     buffer_pmos_w: float = 2.0
     buffer_taper: float = 2.0       # each stage over the one before
@@ -136,6 +140,13 @@ class Drive:
 
     def cell_stage(self, body):
         return copies(self.cell_nmos_w, self.cell_pmos_w, self.logic_length, body)
+
+    def phase_widths(self):
+        """Width of each phase generator device by name, um."""
+        return {"NA1": self.phase_first_nmos_w, "PA1": self.phase_first_pmos_w,
+                "NA2": self.phase_second_nmos_w, "PA2": self.phase_second_pmos_w,
+                "NB1": self.phase_first_nmos_w, "PB1": self.phase_first_pmos_w,
+                "NB2": self.phase_pass_nmos_w, "PB2": self.phase_pass_pmos_w}
 
     def driver_bootstrap(self):
         w = self.driver_device_w
@@ -297,18 +308,18 @@ def phase_generator(drive, name="phase_generator"):
 
     Path A is a split-gate inverter and an inverter, path B a split-gate
     inverter and a transmission gate, so A follows IN and B follows INB."""
-    n, p, short, l = drive.phase_nmos_w, drive.phase_pmos_w, kit.MOS_MIN_L, drive.logic_length
+    w, short, l = drive.phase_widths(), kit.MOS_MIN_L, drive.logic_length
     nmos, pmos = kit.NMOS_MODEL, kit.PMOS_MODEL
     lines = [
         f".subckt {name} GN GP A B VIN VSS",
-        device("NA1", "A1", "GN", "VSS", "VSS", nmos, n, short),
-        device("PA1", "A1", "GP", "VIN", "VIN", pmos, p, short),
-        device("NA2", "A", "A1", "VSS", "VSS", nmos, n, l),
-        device("PA2", "A", "A1", "VIN", "VIN", pmos, p, l),
-        device("NB1", "B1", "GN", "VSS", "VSS", nmos, n, short),
-        device("PB1", "B1", "GP", "VIN", "VIN", pmos, p, short),
-        device("NB2", "B1", "VIN", "B", "VSS", nmos, n, l),
-        device("PB2", "B1", "VSS", "B", "VIN", pmos, p, l),
+        device("NA1", "A1", "GN", "VSS", "VSS", nmos, w["NA1"], short),
+        device("PA1", "A1", "GP", "VIN", "VIN", pmos, w["PA1"], short),
+        device("NA2", "A", "A1", "VSS", "VSS", nmos, w["NA2"], l),
+        device("PA2", "A", "A1", "VIN", "VIN", pmos, w["PA2"], l),
+        device("NB1", "B1", "GN", "VSS", "VSS", nmos, w["NB1"], short),
+        device("PB1", "B1", "GP", "VIN", "VIN", pmos, w["PB1"], short),
+        device("NB2", "B1", "VIN", "B", "VSS", nmos, w["NB2"], l),
+        device("PB2", "B1", "VSS", "B", "VIN", pmos, w["PB2"], l),
         f".ends {name}",
     ]
     return "\n".join(lines) + "\n"
@@ -413,8 +424,9 @@ def build_ring(deck, ring, drive, body, phase_supply="vdrive"):
     # Place phase generator
     generator = deck.subcircuit("phase_generator", phase_generator(drive))
     deck.lines.append(f"Xphase drive_out drive_outb phase_a phase_b {phase_supply} vss {generator}")
-    well = single_well(drive.phase_pmos_w, kit.MOS_MIN_L)
-    for index in range(4):
+    widths = drive.phase_widths()
+    for index, name in enumerate(("PA1", "PA2", "PB1", "PB2")):
+        well = single_well(widths[name], kit.MOS_MIN_L)
         deck.junctions.append(nwell_line(f"j_phase_well{index + 1}", {"NWell": phase_supply, "bn": "vss"}, well))
     deck.initial.update({node: VIN if index % 2 else 0.0 for index, node in enumerate(nodes[:4])})
     return "phase_a", "phase_b"
@@ -1004,10 +1016,15 @@ def run_ring(ring, path, body, corner, folder, attach=True):
 # The chosen ring and path
 CHOSEN_BODY = "tied"
 CHOSEN_RING = Ring(nmos_w=0.3, pmos_w=1.2, length=0.5, node_cap=0.0, stop_pmos_w=4.8)
-# Shrink the bootstrap capacitors, the input taper and the phase generator,
-# which brings Pin / (VIN^2 f) at ff_75 under the plan's 1.2 pF
-CHOSEN_DRIVE = Drive(input_pmos_w=2.2, input_taper=2.0, driver_cap=2.5, phase_nmos_w=0.6, phase_pmos_w=1.2,
-                     final_cap=4.0)
+# Size the bootstrap capacitors, the phase generator and the final NMOS on the
+# extracted clockgen, since its wiring of 5 fF to 10 fF on every boosted and
+# phase node skewed the duty and slowed the final edges at the schematic's
+# sizes (doc/clock_study.rst, Extraction). Path A's inverter is lopsided,
+# a 0.3 um NMOS under a 2.0 um PMOS, which centres the CLK duty.
+CHOSEN_DRIVE = Drive(input_pmos_w=2.2, input_taper=2.0, driver_cap=4.0,
+                     phase_first_nmos_w=1.2, phase_first_pmos_w=2.4, phase_second_nmos_w=0.3,
+                     phase_second_pmos_w=2.0, phase_pass_nmos_w=1.2, phase_pass_pmos_w=2.4,
+                     final_cap=6.0, final_nmos_w=3.0)
 
 # Bound each path run by this many periods of the chosen ring's own frequency,
 # measured by the ring study with the driver's input stage as its load, and at

@@ -88,6 +88,7 @@ RULES = {
     "V3.c": 0.005,   # Metal3 enclosure of Via3
     "M4.a": 0.20,    # Metal4 width
     "M4.b": 0.21,    # Metal4 space
+    "M4.e": 0.24,    # Metal4 space beside a line wider than 0.195 um over a run of 1 um
     "V4.a": 0.19,    # Via4 width
     "V4.b": 0.22,    # Via4 space
     "V4.c": 0.005,   # Metal4 enclosure of Via4

@@ -26,22 +26,26 @@ LOGIC_LENGTH = 0.5    # channel length of every VIN-level stage behind the ring,
 INPUT_NMOS_W = 0.6    # bootstrap driver's input pair, first stage NMOS, um
 INPUT_PMOS_W = 2.2    # its PMOS, which sets the CLK duty, um
 INPUT_TAPER = 2.0    # second input stage over the first
-BOOT_CAP_W = 2.5    # bootstrap driver's CB1 and CB2, cap_cmim width, um
-BOOT_CAP_L = 2.5    # their length, um
+BOOT_CAP_W = 4.0    # bootstrap driver's CB1 and CB2, cap_cmim width, um
+BOOT_CAP_L = 4.0    # their length, um
 BOOT_NMOS_W = 0.5    # NB1 to NB3, um
 BOOT_PMOS_W = 0.5    # PB1 to PB3, um
 BOOT_LENGTH = 0.5    # channel length of the six bootstrap devices, um
-PHASE_NMOS_W = 0.6    # phase generator, every NMOS, um
-PHASE_PMOS_W = 1.2    # phase generator, every PMOS, um
+PHASE_FIRST_NMOS_W = 1.2    # phase generator, NA1 and NB1 on the boosted gates, um
+PHASE_FIRST_PMOS_W = 2.4    # PA1 and PB1, um
+PHASE_SECOND_NMOS_W = 0.3    # NA2, the inverter of path A, um
+PHASE_SECOND_PMOS_W = 2.0    # PA2, um
+PHASE_PASS_NMOS_W = 1.2    # NB2, the transmission gate of path B, um
+PHASE_PASS_PMOS_W = 2.4    # PB2, um
 CELL_INB_NMOS_W = 0.6    # inverter that gives the last bootstrap cell's INB, um
 CELL_INB_PMOS_W = 2.4    # its PMOS, um
 CELL_IN_NMOS_W = 1.0    # inverter that gives the last bootstrap cell's IN, um
 CELL_IN_PMOS_W = 4.0    # its PMOS, um
-FINAL_CAP_W = 4.0    # last-stage bootstrap cell's CB1 and CB2, cap_cmim width, um
-FINAL_CAP_L = 4.0    # their length, um
+FINAL_CAP_W = 6.0    # last-stage bootstrap cell's CB1 and CB2, cap_cmim width, um
+FINAL_CAP_L = 6.0    # their length, um
 FINAL_BOOT_W = 0.5    # its NB and PB devices, um
 FINAL_BOOT_LENGTH = 0.5    # their channel length, um
-FINAL_NMOS_W = 2.0    # final driver NMOS, body on its source, um
+FINAL_NMOS_W = 3.0    # final driver NMOS, body on its source, um
 FINAL_PMOS_W = 4.0    # final driver PMOS, body on its source, um
 
 PUMP_CAP_UNIT_W = 15.8     # one cap_cmim unit, width, um
@@ -50,7 +54,7 @@ PUMP_CAP_UNITS = 4         # units of each capacitor
 
 # Clock that the sizing assumed, for the clock generator's own rows
 CLOCK_LOW_HZ = 484000.0     # lowest clock of the 100 nA row at ss 0 C
-CLOCK_HIGH_HZ = 105000000.0    # highest clock of the power row at ff 75 C
+CLOCK_HIGH_HZ = 74900000.0    # highest clock of the power row at ff 75 C
 CLOCK_SWING_MIN = 0.38      # lowest swing at the pumping capacitors, V
 CLOCK_DUTY_MIN = 0.45
 CLOCK_DUTY_MAX = 0.55
@@ -58,28 +62,28 @@ CLOCK_DUTY_MAX = 0.55
 # Predictions at these sizes, compared with simulations in tests/test_sizing.py
 PREDICTIONS = {
     'fclk_mhz_ss_0': 1.976,
-    'clock_mhz_ss_0': 1.675,
-    'switched_pf_ss_0': 0.6833,
+    'clock_mhz_ss_0': 1.677,
+    'switched_pf_ss_0': 0.843,
     'pump_switched_pf_ss_0': 0.3313,
     'fclk_mhz_tt_27': 7.484,
-    'clock_mhz_tt_27': 6.766,
-    'switched_pf_tt_27': 0.776,
+    'clock_mhz_tt_27': 6.772,
+    'switched_pf_tt_27': 0.9931,
     'pump_switched_pf_tt_27': 0.3376,
     'fclk_mhz_ff_75': 16.87,
     'clock_mhz_ff_75': 16.73,
-    'switched_pf_ff_75': 0.8894,
+    'switched_pf_ff_75': 1.249,
     'pump_switched_pf_ff_75': 0.3445,
-    'pin_uw_tt_27': 0.8407,
+    'pin_uw_tt_27': 1.077,
     'vout_v_tt_27': 1.555,
-    'pin_uw_ff_75': 2.406,
+    'pin_uw_ff_75': 3.369,
     'vout_v_ff_75': 1.558,
-    'pump_pin_uw_ff_75': 0.9477,
+    'pump_pin_uw_ff_75': 0.948,
     'noload_ideal_v_ss_0': 1.551,
     'load_vout_v_ss_0': 1.488,
     'worst_clock_vout_v_ss_0': 1.275,
     'worst_clock_margin_ss_0': 1.5,
-    'settle_us_ss_0': 9.552,
-    'settle_tenth_us_ss_0': 70.45,
+    'settle_us_ss_0': 9.541,
+    'settle_tenth_us_ss_0': 70.36,
     'settle_final_v_ss_0': 1.551,
     'alpha_n_ss_0': 12.07,
     'bulk_forward_mv_n_ss_0': -0.5379,

@@ -768,12 +768,13 @@ def stage_check(corner, nmos, pmos, frequency, folder):
 
 
 
-# Clock path, measured by `python3 -m irolatch.clock_study path --jobs 3` with the
-# path driving the three-stage pump at these switch sizes (doc/clock_study.rst).
+# Clock path, measured by `python3 -m irolatch.clock_study path --jobs 3 --out
+# build/clock_budget/extracted_sizes` with the path driving the three-stage
+# pump at these switch sizes (doc/clock_study.rst).
 # The path's switched capacitance is its VIN charge per period, less what the
 # pump takes, over VIN, so it holds the path's leakage as well.
-CLOCK = Clock(frequency={"ss_0": 1.675e6, "tt_27": 6.766e6, "ff_75": 16.729e6},
-              switched={"ss_0": 0.3520e-12, "tt_27": 0.4384e-12, "ff_75": 0.5449e-12},
+CLOCK = Clock(frequency={"ss_0": 1.677e6, "tt_27": 6.772e6, "ff_75": 16.734e6},
+              switched={"ss_0": 0.5117e-12, "tt_27": 0.6555e-12, "ff_75": 0.9043e-12},
               static={"ss_0": 0.0, "tt_27": 0.0, "ff_75": 0.0})
 
 # Tub rings on VOUT. With rings on each stage's output the start-up run from zero
@@ -804,8 +805,12 @@ def clock_sizes():
         ("BOOT_NMOS_W", drive.driver_device_w, "NB1 to NB3, um"),
         ("BOOT_PMOS_W", drive.driver_device_w, "PB1 to PB3, um"),
         ("BOOT_LENGTH", drive.driver_length, "channel length of the six bootstrap devices, um"),
-        ("PHASE_NMOS_W", drive.phase_nmos_w, "phase generator, every NMOS, um"),
-        ("PHASE_PMOS_W", drive.phase_pmos_w, "phase generator, every PMOS, um"),
+        ("PHASE_FIRST_NMOS_W", drive.phase_first_nmos_w, "phase generator, NA1 and NB1 on the boosted gates, um"),
+        ("PHASE_FIRST_PMOS_W", drive.phase_first_pmos_w, "PA1 and PB1, um"),
+        ("PHASE_SECOND_NMOS_W", drive.phase_second_nmos_w, "NA2, the inverter of path A, um"),
+        ("PHASE_SECOND_PMOS_W", drive.phase_second_pmos_w, "PA2, um"),
+        ("PHASE_PASS_NMOS_W", drive.phase_pass_nmos_w, "NB2, the transmission gate of path B, um"),
+        ("PHASE_PASS_PMOS_W", drive.phase_pass_pmos_w, "PB2, um"),
         ("CELL_INB_NMOS_W", drive.gate_nmos_w, "inverter that gives the last bootstrap cell's INB, um"),
         ("CELL_INB_PMOS_W", drive.gate_pmos_w, "its PMOS, um"),
         ("CELL_IN_NMOS_W", drive.cell_nmos_w, "inverter that gives the last bootstrap cell's IN, um"),

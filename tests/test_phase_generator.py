@@ -23,16 +23,15 @@ SKEW_LIMIT = 0.10           # delay difference of A and B as a fraction of a hal
 
 # Expected devices as (model, drain, gate, source, body, width, length)
 SHORT_LENGTH, LOGIC_LENGTH = kit.MOS_MIN_L, sizes.LOGIC_LENGTH
-NMOS_WIDTH, PMOS_WIDTH = sizes.PHASE_NMOS_W, sizes.PHASE_PMOS_W
 TOPOLOGY = {
-    "XNA1": ("sg13_lv_nmos", "A1", "GN", "VSS", "VSS", NMOS_WIDTH, SHORT_LENGTH),
-    "XPA1": ("sg13_lv_pmos", "A1", "GP", "VIN", "VIN", PMOS_WIDTH, SHORT_LENGTH),
-    "XNA2": ("sg13_lv_nmos", "A", "A1", "VSS", "VSS", NMOS_WIDTH, LOGIC_LENGTH),
-    "XPA2": ("sg13_lv_pmos", "A", "A1", "VIN", "VIN", PMOS_WIDTH, LOGIC_LENGTH),
-    "XNB1": ("sg13_lv_nmos", "B1", "GN", "VSS", "VSS", NMOS_WIDTH, SHORT_LENGTH),
-    "XPB1": ("sg13_lv_pmos", "B1", "GP", "VIN", "VIN", PMOS_WIDTH, SHORT_LENGTH),
-    "XNB2": ("sg13_lv_nmos", "B1", "VIN", "B", "VSS", NMOS_WIDTH, LOGIC_LENGTH),
-    "XPB2": ("sg13_lv_pmos", "B1", "VSS", "B", "VIN", PMOS_WIDTH, LOGIC_LENGTH),
+    "XNA1": ("sg13_lv_nmos", "A1", "GN", "VSS", "VSS", sizes.PHASE_FIRST_NMOS_W, SHORT_LENGTH),
+    "XPA1": ("sg13_lv_pmos", "A1", "GP", "VIN", "VIN", sizes.PHASE_FIRST_PMOS_W, SHORT_LENGTH),
+    "XNA2": ("sg13_lv_nmos", "A", "A1", "VSS", "VSS", sizes.PHASE_SECOND_NMOS_W, LOGIC_LENGTH),
+    "XPA2": ("sg13_lv_pmos", "A", "A1", "VIN", "VIN", sizes.PHASE_SECOND_PMOS_W, LOGIC_LENGTH),
+    "XNB1": ("sg13_lv_nmos", "B1", "GN", "VSS", "VSS", sizes.PHASE_FIRST_NMOS_W, SHORT_LENGTH),
+    "XPB1": ("sg13_lv_pmos", "B1", "GP", "VIN", "VIN", sizes.PHASE_FIRST_PMOS_W, SHORT_LENGTH),
+    "XNB2": ("sg13_lv_nmos", "B1", "VIN", "B", "VSS", sizes.PHASE_PASS_NMOS_W, LOGIC_LENGTH),
+    "XPB2": ("sg13_lv_pmos", "B1", "VSS", "B", "VIN", sizes.PHASE_PASS_PMOS_W, LOGIC_LENGTH),
 }
 
 # Layers that the block may not draw, since MIM sits over the clock generator later
@@ -67,8 +66,11 @@ def test_netlist_devices_and_connections():
 
 def test_netlist_matches_the_clock_study():
     say("comparing the netlist with the clock study's path deck")
-    drive = clock_study.Drive(logic_length=sizes.LOGIC_LENGTH, phase_nmos_w=sizes.PHASE_NMOS_W,
-                              phase_pmos_w=sizes.PHASE_PMOS_W)
+    drive = clock_study.Drive(logic_length=sizes.LOGIC_LENGTH,
+                              phase_first_nmos_w=sizes.PHASE_FIRST_NMOS_W, phase_first_pmos_w=sizes.PHASE_FIRST_PMOS_W,
+                              phase_second_nmos_w=sizes.PHASE_SECOND_NMOS_W,
+                              phase_second_pmos_w=sizes.PHASE_SECOND_PMOS_W,
+                              phase_pass_nmos_w=sizes.PHASE_PASS_NMOS_W, phase_pass_pmos_w=sizes.PHASE_PASS_PMOS_W)
     assert phase_generator.netlist() == clock_study.phase_generator(drive)
 
 

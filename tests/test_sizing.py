@@ -246,3 +246,12 @@ def test_clock_rows_take_the_sizing_bounds():
         assert row["cell"] == "clockgen"
         assert row.get("min") == pytest.approx(low)
         assert (row.get("max") is None) if high is None else row["max"] == pytest.approx(high)
+
+
+def test_predicted_switched_capacitance_within_the_budget():
+    from irolatch import clock_study
+
+    predicted = sizes.PREDICTIONS["switched_pf_ff_75"] * 1e-12
+    budget = clock_study.TOTAL_SWITCHED_MAX["ff_75"]
+    say(f"predicted switched capacitance at ff_75 {predicted * 1e12:.3f} pF against the plan's {budget * 1e12:.2f} pF")
+    assert predicted <= budget

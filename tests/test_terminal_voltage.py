@@ -243,3 +243,30 @@ def test_bootstrapped_node_matches_hand_calculation(tmp_path):
         assert peak.value == pytest.approx(hand, rel=0.10)
     say(f"worst {found[0].device.name}: {found[0].value:.4f} V across {found[0].pair}")
     assert found[0].value == pytest.approx(hand, rel=0.10)
+
+
+def test_extracted_without_deck_fails(tmp_path):
+    say("running the extracted bench on a deck that is not there")
+    missing = str(tmp_path / "run.sp")
+    assert terminal_voltage.extracted(["--deck", missing, "--out", str(tmp_path / "out")]) == 1
+
+
+def test_extracted_deck_needs_a_control_block():
+    say("swapping the control block of a deck that has none")
+    with pytest.raises(terminal_voltage.TerminalVoltageError, match="no .control"):
+        terminal_voltage.extracted_deck("* no control\nV1 a 0 0.4\n.end\n", 1e-6, 1e-9, ["a"])
+
+
+def test_extracted_deck_saves_every_probe():
+    say("swapping the control block for one that saves the probes")
+    text = terminal_voltage.extracted_deck("V1 a 0 0.4\n.control\ntran 1n 1u\n.endc\n.end\n", 2e-6, 1e-9, ["a", "b"])
+    assert "tran 1n 1u" not in text
+    assert "wrdata waves.txt v(clk) v(clkb) v(a) v(b)" in text
+    assert text.count(".control") == 1 and "set num_threads=1" in text
+
+
+def test_extracted_garbled_deck_fails(tmp_path):
+    say("running the extracted bench on a deck with an unread card")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* garbled\n.bogus card\nV1 a 0 0.4\n.control\ntran 1n 1u\n.endc\n.end\n")
+    assert terminal_voltage.extracted(["--deck", str(deck), "--out", str(tmp_path / "out")]) == 1

@@ -244,7 +244,10 @@ class Plan:
         vin_vias = sorted(self.bus_vias[("bottom", "VIN")])
         self.vss_drop = draw.snap((vss_vias[0] + vss_vias[1]) / 2)
         self.vin_drop = draw.snap((vin_vias[-2] + vin_vias[-1]) / 2)
-        self.inb_drop = draw.snap((self.in_stack_x + self.cell_x + cell.a_x) / 2)
+        cellb = self.pins["cellb"]
+        span = (self.cellb_x + cellb.y_x, self.cell_x + cell.a_x)
+        self.inb_drop = self.free_drop(draw.snap((self.in_stack_x + self.cell_x + cell.a_x) / 2), ("top", "INB"),
+                                       (self.in_stack_x, self.vss_drop, self.vin_drop), span)
         for x, key in ((self.vss_drop, ("bottom", "VSS")), (self.vin_drop, ("bottom", "VIN")),
                        (self.inb_drop, ("top", "INB")), (self.gate_n, ("top", "OUT")),
                        (self.gate_p, ("top", "OUTB"))):
@@ -258,6 +261,22 @@ class Plan:
             if not self.row + span[0] + STRIP_VIA <= self.clkout_y <= self.row + span[1] - STRIP_VIA:
                 raise RuntimeError(f"{NAME}: the {name} strip misses its Via2 at y = {self.clkout_y:.3f} um")
         self.right = round(self.clkout2_x + clkout.width, 6)
+
+    def free_drop(self, wanted, key, others, span):
+        """The via place on a bus nearest wanted, clear of the bus's own vias and of other Metal4 drops,
+        inside span where it can, since the wire that the drop lands on runs over span."""
+        _, low, high = self.bus[key]
+        vias = self.bus_vias.get(key, [])
+        gap = draw.snap(WIRE + 2 * 0.01 + kit.RULES["M4.e"] + kit.GRID)
+        candidates = [wanted, low + BUS_END, high - BUS_END] + [via + sign * VIA_CLEAR for via in vias for sign in (-1, 1)] \
+            + [other + sign * gap for other in others for sign in (-1, 1)]
+        fits = [draw.snap(x) for x in candidates
+                if low + BUS_END - 1e-9 <= x <= high - BUS_END + 1e-9
+                and all(abs(draw.snap(x) - via) >= VIA_CLEAR - 1e-9 for via in vias)
+                and all(abs(draw.snap(x) - other) >= gap - 1e-9 for other in others)]
+        if not fits:
+            raise RuntimeError(f"{NAME}: no free place on the {key[0]} {key[1]} bus for a drop")
+        return min(fits, key=lambda x: (not span[0] <= x <= span[1], abs(x - wanted), x))
 
     def check_bus(self, x, key):
         """Refuse a new via off a bus or too near one of its own vias."""
@@ -407,7 +426,7 @@ def draw_chain(canvas, plan, chain, subcells):
     cell_a = round(plan.cell_x + cell.a_x, 6)
     canvas.via(2, y_x, plan.inb_y, endcap="y")
     canvas.via(2, cell_a, plan.inb_y, endcap="y")
-    wire(canvas, y_x, cell_a, plan.inb_y)
+    wire(canvas, min(y_x, plan.inb_drop), max(cell_a, plan.inb_drop), plan.inb_y)
     drop(canvas, plan.inb_drop, plan.bus[("top", "INB")][0], plan.inb_y)
 
     # Run IN from CELL's Y down to the IN bus, over the bootstrap cell's own IN stack

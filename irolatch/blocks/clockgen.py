@@ -58,7 +58,7 @@ BUS_END = buffers.BUS_END
 REACH = 0.145           # via pad half length along its endcap
 STRAP_PITCH = 2.00      # column VIN strap to column VSS strap
 EXTENSION = 0.60        # bus extension beyond the end of a subcell's bus
-METAL4_SPACE = kit.RULES["M4.b"]
+METAL4_SPACE = kit.RULES["M4.e"]      # every Metal4 wire here is 0.3 um wide, so M4.e holds, not M4.b
 
 
 def input_stage(index):
@@ -134,13 +134,15 @@ class Part:
         return round(self.y + self.height, 6)
 
 
-def free_point(low, high, vias, side):
-    """The via centre on a bus from low to high nearest one end and clear of the bus's own vias."""
+def free_point(low, high, vias, side, avoid=(), gap=0.0):
+    """The via centre on a bus from low to high nearest one end, clear of the bus's own vias
+    and at least gap from every x in avoid."""
     candidates = [low + BUS_END] + [via + VIA_CLEAR for via in vias] + [via - VIA_CLEAR for via in vias] \
-        + [high - BUS_END]
+        + [x + gap for x in avoid] + [x - gap for x in avoid] + [high - BUS_END]
     fits = [draw.snap(x) for x in candidates
             if low + BUS_END - 1e-9 <= x <= high - BUS_END + 1e-9
-            and all(abs(x - via) >= VIA_CLEAR - 1e-9 for via in vias)]
+            and all(abs(x - via) >= VIA_CLEAR - 1e-9 for via in vias)
+            and all(abs(draw.snap(x) - other) >= gap - 1e-9 for other in avoid)]
     if not fits:
         raise RuntimeError(f"{NAME}: no free via place on the bus from {low:.3f} to {high:.3f} um")
     return min(fits) if side == "low" else max(fits)
@@ -232,12 +234,17 @@ class Plan:
         tap_a = free_point(la, ha, va, "high")
         tap_b = free_point(lb, hb, vb, "low")
 
+        # Raise phase generator where the driver, level with it, would reach below the row
+        gp_y = self.phase_bus("middle", "GP")[0]
+        outb_y = self.boot_bus("bottom", "OUTB")[0]
+        phase_y = draw.snap(max(self.row_y, self.row_y + outb_y - gp_y))
+
         # Place phase generator where the A and B wires come out equally long.
         # Mirrored, a tap at cell x lies at left + width - x.
         width = phase_size[0]
         xa, xb = self.input_x["A"], self.input_x["B"]
         left = draw.snap((xa + xb + yb - ya - 2 * width + tap_a + tap_b) / 2)
-        self.phase_part = Part(phase_size[0], phase_size[1], left, self.row_y, mirror=True)
+        self.phase_part = Part(phase_size[0], phase_size[1], left, phase_y, mirror=True)
         self.tap_a = self.phase_part.point(tap_a, ya)
         self.tap_b = self.phase_part.point(tap_b, yb)
         if not (xa < self.tap_a[0] and self.tap_a[0] + WIRE + METAL4_SPACE <= self.tap_b[0] and self.tap_b[0] < xb):
@@ -245,19 +252,21 @@ class Plan:
                                f" do not lie between the buffers' inputs in order")
 
         # Place driver mirrored right of it, its OUTB bus level with GP
-        gp_y = self.phase_bus("middle", "GP")[0]
-        outb_y = self.boot_bus("bottom", "OUTB")[0]
         x = self.phase_part.right + PHASE_GAP
-        self.boot_part = Part(boot_size[0], boot_size[1], x, self.row_y + gp_y - outb_y, mirror=True)
-        if self.boot_part.y < self.row_y:
+        self.boot_part = Part(boot_size[0], boot_size[1], x, phase_y + gp_y - outb_y, mirror=True)
+        if self.boot_part.y < self.row_y - 1e-6:
             raise RuntimeError(f"{NAME}: the driver bootstrap reaches into the channel")
 
         # Place ring right of the driver, and the input pair above the ring
         # with input 1's A strip straight above the ring's R3 port
         ring = self.ring
         self.ring_part = Part(ring.width, ring.height, self.boot_part.right + RING_GAP, self.row_y)
+        # Raise the input pair where its wires into the driver would cross the driver's bottom buses
         first, second = self.stage_pins
-        self.column_y = draw.snap(self.ring_part.top + INPUT_GAP)
+        middle = (max(first.y_range[0], second.a_range[0]) + min(first.y_range[1], second.a_range[1])) / 2
+        buses = max(self.boot_part.y + self.boot_bus("bottom", net)[0] for net in bootstrap.BOTTOM_BUSES)
+        floor = buses + bootstrap.BUS_WIDTH / 2 + SPACE + WIRE / 2
+        self.column_y = draw.snap(max(self.ring_part.top + INPUT_GAP, floor - middle + kit.GRID))
         r3 = self.ring_part.point(ring.port_x(2), 0.0)[0]
         x1 = draw.snap(r3 - first.a_x)
         x2 = draw.snap(x1 - second.width - INVERTER_GAP)
@@ -312,8 +321,12 @@ class Plan:
         sx = self.boot.shift[0]
         in_y = self.boot_bus("bottom", "IN")[0]
         self.in_drop = boot.point(round(self.boot.stack_x["IN"] + sx, 6), in_y)
+        # Take the INB drop nearest the bus's low end and clear of the IN drop,
+        # which a larger capacitor moves along the cell
         inb_y, low, high, vias = self.boot_bus("top", "INB")
-        self.inb_drop = boot.point(free_point(low, high, vias, "low"), inb_y)
+        in_x = round(self.boot.stack_x["IN"] + sx, 6)
+        clear = draw.snap(WIRE + 2 * 0.01 + METAL4_SPACE + kit.GRID)
+        self.inb_drop = boot.point(free_point(low, high, vias, "low", avoid=(in_x,), gap=clear), inb_y)
 
         # Run the input pair's wires at the height where both strips take a Via2
         first, second = self.stage_pins
@@ -324,6 +337,9 @@ class Plan:
         self.in_wire_y = draw.snap(self.inb_wire_y + SIGNAL_PITCH)
         self.r3_stack_y = draw.snap(min(y0 + first.a_range[1] - STRIP_VIA,
                                         self.inb_wire_y - WIRE / 2 - SPACE - STACK_PAD / 2))
+        top_buses = min(boot.y + self.boot_bus("top", net)[0] for net in bootstrap.TOP_BUSES)
+        if self.in_wire_y + WIRE / 2 + SPACE > top_buses - bootstrap.BUS_WIDTH / 2:
+            raise RuntimeError(f"{NAME}: the IN wire at y = {self.in_wire_y:.3f} um runs into the driver's top buses")
         for name, span, y in (("input 1 output", first.y_range, self.inb_wire_y),
                               ("input 2 input", second.a_range, self.inb_wire_y),
                               ("input 2 output", second.y_range, self.in_wire_y),
@@ -379,7 +395,7 @@ class Plan:
 
         # Drop VSS into the buffers' VSS rail between the INB drop and the final pair's tap
         plan = self.buffers
-        low = plan.inb_drop + VIA_CLEAR + WIRE
+        low = max(plan.inb_drop, plan.in_stack_x) + VIA_CLEAR + WIRE
         high = plan.ptap_x - EXTENSION
         self.buffer_vss_x = []
         for offset in plan.chains.values():
@@ -394,7 +410,7 @@ class Plan:
         self.trunk_span = (draw.snap(min(taps) - REACH), draw.snap(max(taps) + REACH))
 
     def check_metal4(self):
-        """Refuse two Metal4 wires of different nets that come closer than M4.b."""
+        """Refuse two Metal4 wires of different nets that come closer than M4.e."""
         reach = WIRE / 2 + 0.01
         for index, (net, x, y1, y2) in enumerate(self.metal4):
             for other, u, v1, v2 in self.metal4[index + 1:]:

@@ -70,9 +70,18 @@ def length(boosted):
     return kit.MOS_MIN_L if boosted else sizes.LOGIC_LENGTH
 
 
-def width(kind):
-    """Device width of one kind, um."""
-    return sizes.PHASE_NMOS_W if kind == "n" else sizes.PHASE_PMOS_W
+# Device widths by name, um
+WIDTHS = {
+    "NA1": sizes.PHASE_FIRST_NMOS_W, "PA1": sizes.PHASE_FIRST_PMOS_W,
+    "NA2": sizes.PHASE_SECOND_NMOS_W, "PA2": sizes.PHASE_SECOND_PMOS_W,
+    "NB1": sizes.PHASE_FIRST_NMOS_W, "PB1": sizes.PHASE_FIRST_PMOS_W,
+    "NB2": sizes.PHASE_PASS_NMOS_W, "PB2": sizes.PHASE_PASS_PMOS_W,
+}
+
+
+def widest(kind):
+    """Widest device of one kind, um, which sets the row's height."""
+    return max(w for name, w in WIDTHS.items() if DEVICES[name][0] == kind)
 
 
 def gate_x(x0, l):
@@ -88,7 +97,7 @@ class Plan:
     at pmos_origin, so its row coordinate v runs downwards from there."""
 
     def __init__(self):
-        nmos_width, pmos_width = width("n"), width("p")
+        nmos_width, pmos_width = widest("n"), widest("p")
         self.n_tap = max(nmos_width, TAP_HEIGHT)
         self.p_tap = max(pmos_width, TAP_HEIGHT)
 
@@ -97,8 +106,8 @@ class Plan:
         x = TAP + TAP_TO_DEVICE
         for nmos, pmos, boosted in COLUMNS:
             l = length(boosted)
-            self.devices[nmos] = ("n", x, nmos_width, l)
-            self.devices[pmos] = ("p", x, pmos_width, l)
+            self.devices[nmos] = ("n", x, WIDTHS[nmos], l)
+            self.devices[pmos] = ("p", x, WIDTHS[pmos], l)
             self.right = draw.snap(x + activ_width(l))
             x = draw.snap(self.right + DEVICE_GAP)
 
@@ -233,7 +242,7 @@ def draw_rows(canvas, plan):
     # Cover the PMOS row with one pSD, since the PCells' own implants leave 0.14 um slots between columns
     enclosure = kit.RULES["pSD.c"]
     first = min(x0 for kind, x0, _, _ in plan.devices.values() if kind == "p")
-    rows["p"].box("pSD", first - enclosure, -0.30, plan.right + enclosure, width("p") + 0.30)
+    rows["p"].box("pSD", first - enclosure, -0.30, plan.right + enclosure, widest("p") + 0.30)
     canvas.box("NWell", *plan.well)
 
 
@@ -290,7 +299,7 @@ def netlist(name=CELL):
     for device, (kind, drain, gate, source, body) in DEVICES.items():
         model = kit.NMOS_MODEL if kind == "n" else kit.PMOS_MODEL
         l = length(boosted[device])
-        lines.append(f"X{device} {drain} {gate} {source} {body} {model} w={width(kind):g}u l={l:g}u ng=1")
+        lines.append(f"X{device} {drain} {gate} {source} {body} {model} w={WIDTHS[device]:g}u l={l:g}u ng=1")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -641,12 +641,94 @@ def bench(argv):
     return 0
 
 
+# ---------------------------------------------------------------- extracted bench
+
+EXTRACTED_DECK = os.path.join("build", "signoff", "pump", "spec", "clock", BENCH_CORNER, "run.sp")
+EXTRACTED_OUT = os.path.join(BENCH_OUT, "extracted")
+EXTRACTED_PERIODS = 60  # periods of the ring's own frequency at ff_0, after the bench's own start from two thirds
+EXTRACTED_RING_HZ = 11.96e6   # the chosen ring at ff_0, as clock_study.RING_FREQUENCY holds it
+
+
+def extracted_deck(text, stop_time, step, probes):
+    """signoff's clock bench deck with its control block swapped for a run that saves every MOS node."""
+    head, marker, _ = text.partition(".control")
+    if not marker:
+        raise TerminalVoltageError("the clock bench deck has no .control block")
+    vectors = ["v(clk)", "v(clkb)"] + [f"v({node})" for node in probes]
+    control = [".control", "set num_threads=1", f"tran {step:.4g} {stop_time:.4g} 0 {step:.4g}",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+               f"wrdata waves.txt {' '.join(vectors)}", 'echo "done = 1"', ".endc", ".end"]
+    return head + "\n".join(control) + "\n"
+
+
+def extracted(argv):
+    """Run signoff's clock bench at ff_0 on the extracted clock generator and pump, and judge every MOS device."""
+    parser = argparse.ArgumentParser(prog="python3 -m irolatch.checks.terminal_voltage extracted",
+                                     description=extracted.__doc__)
+    parser.add_argument("--deck", default=EXTRACTED_DECK, help="the clock bench deck that signoff ran at ff_0")
+    parser.add_argument("--out", default=EXTRACTED_OUT, help="output folder")
+    parser.add_argument("--periods", type=int, default=EXTRACTED_PERIODS, help="bound of the run in ring periods")
+    parser.add_argument("--limit", type=float, default=LIMIT, help="largest voltage across two terminals, V")
+    args = parser.parse_args(argv)
+    if not os.path.isfile(args.deck):
+        say(f"FAIL, no clock bench deck at {args.deck}: run `signoff run signoff/pump.toml` first")
+        return 1
+
+    # Read the deck where signoff wrote it, since its cells.spice lies beside it
+    with open(args.deck, errors="replace") as handle:
+        text = handle.read()
+
+    # Drop the kit's own includes from what is judged, since they hold models and pads, no device of the design
+    kit_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    judged = "\n".join(line for line in text.splitlines()
+                       if not (line.lower().startswith(".include") and kit_root in line))
+    try:
+        nodes = flatten(args.deck, judged).nodes()
+    except TerminalVoltageError as error:
+        say(f"FAIL, {error}")
+        return 1
+    probes = [node for node in nodes if node not in (GROUND, "clk", "clkb")]
+    stop_time = args.periods / EXTRACTED_RING_HZ
+    step = 1 / EXTRACTED_RING_HZ / BENCH_STEPS
+    say(f"running {args.deck} for {args.periods} ring periods ({stop_time * 1e6:.3f} us),"
+        f" saving {counted(len(probes), 'node')}")
+    deck = extracted_deck(text, stop_time, step, probes)
+    deck = deck.replace(".include cells.spice", f".include {os.path.abspath(os.path.dirname(args.deck))}/cells.spice")
+    try:
+        output = spice.run(deck, args.out)
+        spice.values(output, ["done"])
+        table_path = os.path.join(args.out, "waves.txt")
+        table = read_table(table_path)
+        begin, end, count = whole_periods(table)
+        say(f"{counted(count, 'whole period')} of clk from {begin * 1e6:.4f} to {end * 1e6:.4f} us,"
+            f" {count / (end - begin) / 1e6:.3f} MHz")
+        found, problems = check(args.deck, table_path, begin, end, args.limit, text=judged)
+    except (spice.SimulationError, TerminalVoltageError) as error:
+        say(f"FAIL, {str(error).splitlines()[0]}")
+        return 1
+    by_block = {}
+    for peak in found:
+        block = "clock generator" if peak.device.cell == "clockgen" else "pump"
+        by_block.setdefault(block, peak)
+    for block, peak in sorted(by_block.items()):
+        say(f"worst in the {block}: {peak.device.name} {peak.pair} {peak.value:.4f} V")
+    summary = {"corner": BENCH_CORNER, "deck": args.deck, "periods": count, "window_us": (begin * 1e6, end * 1e6),
+               "limit": args.limit, "problems": problems,
+               "worst_by_block": {block: dict(device=p.device.name, pair=p.pair, volts=p.value, us=p.time * 1e6)
+                                  for block, p in by_block.items()}}
+    with open(os.path.join(args.out, "results.json"), "w") as handle:
+        json.dump(summary, handle, indent=1)
+    return verdict(found, problems, args.limit)
+
+
 # ---------------------------------------------------------------- command line
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "bench":
         return bench(argv[1:])
+    if argv and argv[0] == "extracted":
+        return extracted(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m irolatch.checks.terminal_voltage",
                                      description="Judge the largest voltage across two terminals of every MOS device.")
     parser.add_argument("netlist", metavar="NETLIST")

@@ -11,17 +11,17 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 | tub | One NMOS charge-transfer switch (1.5 um of 0.35 um, 1 finger) and its 0.3 um auxiliary bulk-tie NMOS, alone in a p-well isolated by nBuLay and an NWell ring with an n+ tap, inside a p+ guard ring | D, G, S, TIE, B, ISO, VSS |
 | cts_pair | The four switches of one latched stage. Two NMOS switches, each in its own tub, and two PMOS switches (15 um of 0.26 um, 3 fingers, 1.5 um auxiliary), each in its own n-well, with the four auxiliary devices that tie each bulk to the stage node | IN, OUT, P, Q, VOUT, VSS |
 | stacked_inverter_tied, _dynamic, _static | One stage of the ring oscillator, two series NMOS and two series PMOS (0.3 um and 1.2 um of 0.5 um) with all gates on A. The option sets the bodies. Tied puts them on the rails, and the ring uses it. Dynamic puts both NMOS in one tub with the p-well on A and the PMOS n-well on A. Static puts the p-well on BN and the n-well on BP | A, Y, VIN, VSS, and BN, BP for static |
-| bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter. bootstrap is the driver behind the ring (2.5 x 2.5 um capacitors), bootstrap_final the last stage of each tapered buffer (4 x 4 um) | IN, INB, OUT, OUTB, VIN, VSS |
+| bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter. bootstrap is the driver behind the ring (4 x 4 um capacitors), bootstrap_final the last stage of each tapered buffer (6 x 6 um) | IN, INB, OUT, OUTB, VIN, VSS |
 | cap_array | The six pumping capacitors (stages 1 to 3, branches P and Q) as one common-centroid array of equal cap_cmim units, each capacitor with its own pair of plates | P1 to P3, Q1 to Q3 (top plates), P1_BOTTOM to Q3_BOTTOM |
 | stop_nor | The ring's NOR stage, a stacked inverter stage with a 0.3 um STOP NMOS to VSS and a 4.8 um STOP PMOS in series on the VIN side, 0.5 um channels, bodies on the rails | A, STOP, Y, VIN, VSS |
 | ring_oscillator | Block of four stacked_inverter_tied stages and stop_nor in a ring. STOP low runs it, STOP high stops it with R5 low and R1, R3 high | STOP, R1, R3, VIN, VSS |
-| phase_generator | Block of eight devices that turns the bootstrap driver's boosted pair GN and GP into the phases A and B with equal delay, through a split-gate inverter and an inverter on A and a split-gate inverter and an always-on transmission gate on B | GN, GP, A, B, VIN, VSS |
-| buffers | Block of the two clock chains, each two stacked inverters, a bootstrap_final cell and a final pair (2 um NMOS, 4 um PMOS of 0.13 um, bodies on their sources), and the CLKOUT buffer of two stacked inverters hung on the ring's R1. The three stage sizes that the library lacks are cells of their own, named stacked_inverter_tied_nW_pW_lL | A, B, R1, CLK, CLKB, CLKOUT, VIN, VSS |
+| phase_generator | Block of eight devices that turns the bootstrap driver's boosted pair GN and GP into the phases A and B with equal delay, through a split-gate inverter and an inverter on A and a split-gate inverter and an always-on transmission gate on B. Path A's inverter has a 0.3 um NMOS under a 2.0 um PMOS, which centres the CLK duty on the extracted block | GN, GP, A, B, VIN, VSS |
+| buffers | Block of the two clock chains, each two stacked inverters, a bootstrap_final cell and a final pair (3 um NMOS, 4 um PMOS of 0.13 um, bodies on their sources), and the CLKOUT buffer of two stacked inverters hung on the ring's R1. The three stage sizes that the library lacks are cells of their own, named stacked_inverter_tied_nW_pW_lL | A, B, R1, CLK, CLKB, CLKOUT, VIN, VSS |
 | clockgen | The clock generator. ring_oscillator, the bootstrap driver's input pair of two stacked inverters (0.6/2.2 um and 1.2/4.4 um of 0.5 um, cells of their own), the bootstrap driver cell, phase_generator and buffers, wired as one block on Metal1 to Metal4. STOP low runs the clocks, STOP high parks CLK low and CLKB high | VIN, STOP, CLK, CLKB, CLKOUT, VSS |
 
 In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
-The bootstrap cell at the pump's sizes falls short of its own transient test, which loads it with 20 fF, several times the gates that it drives in the clock path. With 10 ns input edges at tt 27 C, OUT reaches 0.216 V against 0.64 V and OUTB falls only to 0.109 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). In the clock path the same cell meets the path's swing, duty and edge targets at ss 0 C, tt 27 C and ff 75 C (doc/clock_study.rst).
+The bootstrap cell at the pump's sizes falls short of its own transient test, which loads it with 20 fF, several times the gates that it drives in the clock path. With 10 ns input edges at tt 27 C, OUT reaches 0.291 V against 0.64 V and OUTB falls only to 0.101 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). In the clock path the same cell serves the extracted clock generator, which meets its swing and duty rows at the seven corners (doc/clock_study.rst, Extraction).
 
 Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded range of each parameter and refuses the rest with a clear error. The library keeps each primitive drawn at a fixed list of sizes beside the pump's sizes, so that DRC and LVS hold the whole range on every run. Each list holds the two ends of the range and a few uneven sizes. For the switches it also holds the eight random sizes (seed 20261223) on which the generators once broke the grid rules.
 
@@ -61,11 +61,12 @@ The pictures are rendered by `make pictures` from the built layouts of the cells
 
 | Figure | Value | Made by |
 |---|---|---|
-| window | 0.484 MHz to 105 MHz | `make sizes` |
-| ring, ss 0 C, tt 27 C, ff 75 C | 1.675, 6.766, 16.73 MHz | `python3 -m irolatch.clock_study path --jobs 3` |
-| input power of the pump with its clock path, tt 27 C and ff 75 C | 0.980 uW and 3.17 uW | `python3 -m irolatch.clock_study path --jobs 3` |
+| window | 0.484 MHz to 74.9 MHz | `make sizes` |
+| ring, ss 0 C, tt 27 C, ff 75 C | 1.677, 6.772, 16.73 MHz | `python3 -m irolatch.clock_study path --jobs 3` |
+| input power of the pump with its clock path, tt 27 C and ff 75 C | 1.41 uW and 4.25 uW | `python3 -m irolatch.clock_study path --jobs 3` |
 | lowest clock swing and duty that the sizing assumes | 0.38 V, 0.45 to 0.55 | `make sizes` |
 | output at the worst clock, ss 0 C, 100 nA | 1.212 V | `python3 -m pytest -s tests/test_sizing_predictions.py` |
+| clockgen on its extracted netlist, seven corners | 1.40 to 15.3 MHz, swing 97.5% to 99.8%, CLK and CLKB duty 46.7% to 53.2%, parked at every corner | `signoff run signoff/pump.toml` |
 
 doc/sizing.rst explains the equations, alpha, the window and every prediction with the simulation that it was compared with. doc/clock_study.rst holds the clock path.
 
@@ -76,7 +77,7 @@ On a fresh machine with the tools below, two commands do everything.
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
-| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks, the terminal-voltage bench and `signoff run signoff/pump.toml` |
+| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks, the terminal-voltage bench, `signoff run signoff/pump.toml` and the terminal-voltage bench on the extracted clock generator |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump and its benches are not built yet, so the run ends open.
 
