@@ -46,6 +46,7 @@ cells:
 junctions: gds
 	$(PYTHON) -m irolatch.library junctions build/junctions --gds build/gds
 	$(PYTHON) benches/clock_include.py --gds build/gds --out build/clock_bench
+	$(PYTHON) benches/pump_include.py --gds build/gds --out build/pump_bench
 
 # Render the pictures that the README shows
 pictures: gds

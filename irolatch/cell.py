@@ -10,7 +10,8 @@ class LibraryCell:
 
     tubs counts the isolated p-wells of the cell, each of which the guard-ring
     check expects inside a p+ ring, and ring_net names the label that the tub-tie
-    check expects on every tub ring."""
+    check expects on every tub ring. A block with rings on several nets gives
+    NET:COUNT items separated by commas, such as VOUT:6,VIN:3."""
 
     layout: Callable          # layout(klayout.db.Layout) -> top cell
     netlist: Callable         # () -> SPICE text of the cell and nothing else

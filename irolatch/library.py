@@ -4,14 +4,14 @@ import argparse
 import os
 import sys
 
-from irolatch.blocks import buffers, clockgen, phase_generator, ring_oscillator
+from irolatch.blocks import buffers, clockgen, phase_generator, pump, ring_oscillator
 from irolatch.primitives import bootstrap, cap_array, cts_pair, stacked_inverter, tub
 
 # Benches instantiate a cell as xdut, with each port on a net of the port's name in lower case
 BENCH_INSTANCE = "xdut"
 
 PRIMITIVES = (tub, cts_pair, stacked_inverter, bootstrap, cap_array, ring_oscillator, phase_generator, buffers,
-              clockgen)
+              clockgen, pump)
 
 
 def collect(modules=PRIMITIVES):

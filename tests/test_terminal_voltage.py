@@ -261,7 +261,7 @@ def test_extracted_deck_saves_every_probe():
     say("swapping the control block for one that saves the probes")
     text = terminal_voltage.extracted_deck("V1 a 0 0.4\n.control\ntran 1n 1u\n.endc\n.end\n", 2e-6, 1e-9, ["a", "b"])
     assert "tran 1n 1u" not in text
-    assert "wrdata waves.txt v(clk) v(clkb) v(a) v(b)" in text
+    assert "wrdata waves.txt v(clk) v(a) v(b)" in text
     assert text.count(".control") == 1 and "set num_threads=1" in text
 
 
@@ -270,3 +270,9 @@ def test_extracted_garbled_deck_fails(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text("* garbled\n.bogus card\nV1 a 0 0.4\n.control\ntran 1n 1u\n.endc\n.end\n")
     assert terminal_voltage.extracted(["--deck", str(deck), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_extracted_deck_counts_periods_on_another_clock():
+    say("saving CLKOUT first when it counts the periods")
+    text = terminal_voltage.extracted_deck("V1 a 0 0.4\n.control\n.endc\n", 2e-6, 1e-9, ["a", "clkout"], "clkout")
+    assert "wrdata waves.txt v(clkout) v(a)" in text

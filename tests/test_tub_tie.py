@@ -96,3 +96,39 @@ def test_real_cells_pass(built_gds):
         print(f"checking the real {cell}")
         path = os.path.join(str(built_gds), f"{cell}.gds")
         assert tub_tie.main([path, "--net", net, "--expect-tubs", str(count)]) == 0
+
+
+def write_named(path, names):
+    """Tied rings, one on each named net."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("top")
+    for index, name in enumerate(names):
+        draw_tub(cell, index * 10.0, True, name)
+    layout.write(str(path))
+    return str(path)
+
+
+def test_rings_on_two_nets_pass_with_their_counts(tmp_path):
+    print("checking rings on VOUT and VIN against VOUT:2,VIN:1")
+    path = write_named(tmp_path / "two.gds", ["VOUT", "VIN", "VOUT"])
+    assert tub_tie.main([path, "--net", "VOUT:2,VIN:1", "--expect-tubs", "3"]) == 0
+
+
+def test_rings_on_two_nets_fail_a_count_off_by_one(tmp_path):
+    for nets in ("VOUT:1,VIN:2", "VOUT:3,VIN:0"):
+        print(f"checking rings on VOUT, VIN and VOUT against {nets}")
+        path = write_named(tmp_path / "two.gds", ["VOUT", "VIN", "VOUT"])
+        assert tub_tie.main([path, "--net", nets, "--expect-tubs", "3"]) == 1
+
+
+def test_ring_on_an_unnamed_net_fails(tmp_path):
+    print("checking a ring on ISO against VOUT:1,VIN:1")
+    path = write_named(tmp_path / "two.gds", ["VOUT", "ISO"])
+    assert tub_tie.main([path, "--net", "VOUT:1,VIN:1", "--expect-tubs", "2"]) == 1
+
+
+def test_garbled_net_list_fails(tmp_path):
+    for nets in ("VOUT:x", ":2", "VOUT:2,,VIN:1"):
+        print(f"checking the garbled net list {nets!r}")
+        assert tub_tie.main([write(tmp_path / "tied.gds", [True]), "--net", nets]) == 1

@@ -649,12 +649,12 @@ EXTRACTED_PERIODS = 60  # periods of the ring's own frequency at ff_0, after the
 EXTRACTED_RING_HZ = 11.96e6   # the chosen ring at ff_0, as clock_study.RING_FREQUENCY holds it
 
 
-def extracted_deck(text, stop_time, step, probes):
-    """signoff's clock bench deck with its control block swapped for a run that saves every MOS node."""
+def extracted_deck(text, stop_time, step, probes, clock="clk"):
+    """signoff's bench deck with its control block swapped for a run that saves every MOS node."""
     head, marker, _ = text.partition(".control")
     if not marker:
         raise TerminalVoltageError("the clock bench deck has no .control block")
-    vectors = ["v(clk)", "v(clkb)"] + [f"v({node})" for node in probes]
+    vectors = [f"v({clock})"] + [f"v({node})" for node in probes if node != clock]
     control = [".control", "set num_threads=1", f"tran {step:.4g} {stop_time:.4g} 0 {step:.4g}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"wrdata waves.txt {' '.join(vectors)}", 'echo "done = 1"', ".endc", ".end"]
@@ -669,6 +669,7 @@ def extracted(argv):
     parser.add_argument("--out", default=EXTRACTED_OUT, help="output folder")
     parser.add_argument("--periods", type=int, default=EXTRACTED_PERIODS, help="bound of the run in ring periods")
     parser.add_argument("--limit", type=float, default=LIMIT, help="largest voltage across two terminals, V")
+    parser.add_argument("--clock", default="clk", help="node whose rises count the whole periods")
     args = parser.parse_args(argv)
     if not os.path.isfile(args.deck):
         say(f"FAIL, no clock bench deck at {args.deck}: run `signoff run signoff/pump.toml` first")
@@ -687,20 +688,20 @@ def extracted(argv):
     except TerminalVoltageError as error:
         say(f"FAIL, {error}")
         return 1
-    probes = [node for node in nodes if node not in (GROUND, "clk", "clkb")]
+    probes = [node for node in nodes if node not in (GROUND, args.clock)]
     stop_time = args.periods / EXTRACTED_RING_HZ
     step = 1 / EXTRACTED_RING_HZ / BENCH_STEPS
     say(f"running {args.deck} for {args.periods} ring periods ({stop_time * 1e6:.3f} us),"
         f" saving {counted(len(probes), 'node')}")
-    deck = extracted_deck(text, stop_time, step, probes)
+    deck = extracted_deck(text, stop_time, step, probes, args.clock)
     deck = deck.replace(".include cells.spice", f".include {os.path.abspath(os.path.dirname(args.deck))}/cells.spice")
     try:
         output = spice.run(deck, args.out)
         spice.values(output, ["done"])
         table_path = os.path.join(args.out, "waves.txt")
         table = read_table(table_path)
-        begin, end, count = whole_periods(table)
-        say(f"{counted(count, 'whole period')} of clk from {begin * 1e6:.4f} to {end * 1e6:.4f} us,"
+        begin, end, count = whole_periods(table, args.clock)
+        say(f"{counted(count, 'whole period')} of {args.clock} from {begin * 1e6:.4f} to {end * 1e6:.4f} us,"
             f" {count / (end - begin) / 1e6:.3f} MHz")
         found, problems = check(args.deck, table_path, begin, end, args.limit, text=judged)
     except (spice.SimulationError, TerminalVoltageError) as error:
@@ -708,7 +709,7 @@ def extracted(argv):
         return 1
     by_block = {}
     for peak in found:
-        block = "clock generator" if peak.device.cell == "clockgen" else "pump"
+        block = "clock generator" if peak.device.cell == "clockgen" or ".xclock" in peak.device.name else "pump"
         by_block.setdefault(block, peak)
     for block, peak in sorted(by_block.items()):
         say(f"worst in the {block}: {peak.device.name} {peak.pair} {peak.value:.4f} V")

@@ -7,7 +7,12 @@ tap in the ring up through Cont, Metal1 to Metal5 and their vias, and requires
 the tap of every ring over nBuLay to reach a label of the expected name in the
 cell itself.
 
-Run as: python3 -m irolatch.checks.tub_tie FILE.gds --net NAME [--cell NAME] [--expect-tubs N]
+A block whose tubs sit on more than one net names each net with its ring
+count, as in --net VOUT:6,VIN:3. Every ring must then reach one of the
+labels, and each net must tie exactly its count of rings.
+
+Run as: python3 -m irolatch.checks.tub_tie FILE.gds --net NAME[:COUNT][,NAME:COUNT ...] [--cell NAME]
+        [--expect-tubs N]
 """
 
 import argparse
@@ -42,8 +47,19 @@ def label_nets(extractor, layout, labels, polygons):
     return names
 
 
+def parse_nets(text):
+    """Ring nets as {name: count or None} from NAME or NAME:COUNT items separated by commas."""
+    nets = {}
+    for item in text.split(","):
+        name, colon, count = item.strip().partition(":")
+        if not name or (colon and not count.isdigit()):
+            raise ValueError(f"--net item {item!r} is not NAME or NAME:COUNT")
+        nets[name] = int(count) if colon else None
+    return nets
+
+
 def check(path, cell_name, expected):
-    """Return one line per ring and the list of problems."""
+    """Return the ring count, the list of problems and the rings tied to each expected net."""
     say(f"reading {path}")
     layout, cell = read_cell(path, cell_name)
     polygons = {name: flat_polygons(layout, cell, name) for name in STACK[1:]}
@@ -62,6 +78,7 @@ def check(path, cell_name, expected):
     # Find the net of every ring tap
     problems = []
     count = 0
+    tied = {net: 0 for net in expected}
     for number, ring in enumerate(sorted(rings.each(), key=lambda item: (item.bbox().left, item.bbox().bottom)), 1):
         count += 1
         taps = nplus & db.Region(ring)
@@ -75,15 +92,23 @@ def check(path, cell_name, expected):
             net = extractor.probe_net(nplus, db.DPoint(x * layout.dbu, y * layout.dbu))
             found.add(tuple(sorted(names.get(net.cluster_id, ()))) if net is not None else ())
         say(f"{path} ring {number}: tap labels {', '.join('/'.join(item) or 'none' for item in sorted(found))}")
-        if any(expected not in item for item in found):
-            problems.append(f"{path} ring {number} is not tied to a label {expected}")
+        nets = [net for net in expected if all(net in item for item in found)]
+        if not nets:
+            problems.append(f"{path} ring {number} is not tied to a label {' or '.join(expected)}")
+        for net in nets:
+            tied[net] += 1
+    for net, wanted in expected.items():
+        say(f"{path}: {counted(tied[net], 'ring')} tied to {net}")
+        if wanted is not None and tied[net] != wanted:
+            problems.append(f"{path} has {counted(tied[net], 'ring')} tied to {net}, {wanted} expected")
     return count, problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m irolatch.checks.tub_tie", description=__doc__.splitlines()[0])
     parser.add_argument("file", metavar="FILE.gds")
-    parser.add_argument("--net", required=True, help="label that every ring tap must reach")
+    parser.add_argument("--net", required=True,
+                        help="label that every ring tap must reach, or NAME:COUNT items separated by commas")
     parser.add_argument("--cell", help="cell to check, by default the single top cell")
     parser.add_argument("--expect-tubs", type=int, help="number of rings the cell must have")
     if db is None:
@@ -95,7 +120,12 @@ def main(argv=None):
         say("FAIL: bad arguments")
         return 1
     try:
-        count, problems = check(arguments.file, arguments.cell, arguments.net)
+        nets = parse_nets(arguments.net)
+    except ValueError as error:
+        say(f"FAIL: bad arguments ({error})")
+        return 1
+    try:
+        count, problems = check(arguments.file, arguments.cell, nets)
     except GdsError as error:
         problems = [str(error)]
         count = None

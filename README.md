@@ -18,8 +18,9 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 | phase_generator | Block of eight devices that turns the bootstrap driver's boosted pair GN and GP into the phases A and B with equal delay, through a split-gate inverter and an inverter on A and a split-gate inverter and an always-on transmission gate on B. Path A's inverter has a 0.3 um NMOS under a 2.0 um PMOS, which centres the CLK duty on the extracted block | GN, GP, A, B, VIN, VSS |
 | buffers | Block of the two clock chains, each two stacked inverters, a bootstrap_final cell and a final pair (3 um NMOS, 4 um PMOS of 0.13 um, bodies on their sources), and the CLKOUT buffer of two stacked inverters hung on the ring's R1. The three stage sizes that the library lacks are cells of their own, named stacked_inverter_tied_nW_pW_lL | A, B, R1, CLK, CLKB, CLKOUT, VIN, VSS |
 | clockgen | The clock generator. ring_oscillator, the bootstrap driver's input pair of two stacked inverters (0.6/2.2 um and 1.2/4.4 um of 0.5 um, cells of their own), the bootstrap driver cell, phase_generator and buffers, wired as one block on Metal1 to Metal4. STOP low runs the clocks, STOP high parks CLK low and CLKB high | VIN, STOP, CLK, CLKB, CLKOUT, VSS |
+| pump | The charge pump. Three cts_pair stages in series from VIN to VOUT under cap_array, and clockgen beside the array. CLK drives the bottom plates of P1, Q2 and P3, CLKB those of Q1, P2 and Q3, through wires of equal length | VIN, VOUT, STOP, CLKOUT, VSS |
 
-In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
+In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. The pump therefore holds tub rings on two nets, six on VOUT in its stages and three on VIN in the clock generator's bootstrap cells. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
 The bootstrap cell at the pump's sizes falls short of its own transient test, which loads it with 20 fF, several times the gates that it drives in the clock path. With 10 ns input edges at tt 27 C, OUT reaches 0.291 V against 0.64 V and OUTB falls only to 0.101 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). In the clock path the same cell serves the extracted clock generator, which meets its swing and duty rows at the seven corners (doc/clock_study.rst, Extraction).
 
@@ -31,7 +32,7 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 | stacked_inverter | each width 0.3 to 5 um, channel 0.13 to 1.0 um, each body option | stacked_inverter_OPTION_min, _max, _size1 to _size3 |
 | bootstrap | capacitor sides 2.4 to 75 um, widths 0.3 to 10 um, channel 0.13 to 1.0 um | bootstrap_final, bootstrap_min, bootstrap_max, bootstrap_size1 to bootstrap_size3 |
 | cap_array | units 7.2 to 40 um wide and 3.0 to 40 um long, 2 to 8 units of each capacitor (an even number) | cap_array_min, cap_array_max, cap_array_size1 to cap_array_size3 |
-| stop_nor, ring_oscillator, phase_generator, buffers, clockgen | the pump's sizes only, so they accept no parameter | none |
+| stop_nor, ring_oscillator, phase_generator, buffers, clockgen, pump | the pump's sizes only, so they accept no parameter | none |
 
 ![tub](doc/pictures/tub.png)
 
@@ -52,6 +53,24 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 ![buffers](doc/pictures/buffers.png)
 
 ![clockgen](doc/pictures/clockgen.png)
+
+![pump](doc/pictures/pump.png)
+
+The pump is 176.445 um by 83.8 um, which signoff's area figure gives as 14,786 um2 (`signoff run` on the pump alone, --only drc,lvs,pex). That meets the specification's area row of 15,000 um2 and misses its stretch row of 10,000 um2, because the array stays off the clock generator, whose bootstrap cells draw MIM of their own.
+
+The specification's rows on the extracted pump, from `signoff run` of signoff/pump.toml with the benches that signoff/pump_benches.toml adds (doc/benches.rst). CI does not run these benches yet, since they take about 30 minutes on 8 cores.
+
+| Row | Limit | Worst of seven corners |
+|---|---|---|
+| no-load output | at least 1.20 V | 1.399 V at ss 0 C |
+| no-load output, 40-sample Monte Carlo at ss 0 C and ff 75 C | at least 1.12 V | 1.367 V |
+| settling to 90% | at most 300 us | 33.8 us at ss 0 C |
+| self-start | 1 | 1 at every corner |
+| output at 100 nA | at least 1.00 V | 1.297 V at ss 0 C |
+| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.99 uW, 5.62 uW |
+| area | 15,000 um2 | 14,786 um2 |
+| ripple at 100 nA (stretch) | 10 mV | 83.7 mV, missed |
+| efficiency at 100 nA (stretch) | 30% | 2.48% at ff 75 C, missed |
 
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
@@ -111,5 +130,6 @@ Every package the design needs is served by the registries here, so none is repl
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
 | doc/checks.rst | the own checks: guard ring, tub tie, centroid, the KLayout LVS run and the terminal-voltage bench |
 | doc/sizing.rst | the sizing code, its equations, the frequency window and its predictions against simulation |
+| doc/benches.rst | the pump's specification benches, how to run them, and their figures on the extracted pump at every corner |
 | doc/clock_study.rst | the clock path at schematic level, its body options, sizes and figures at three corners |
 | signoff/pending | everything that is not met or not built yet |
