@@ -54,8 +54,8 @@ Results
 
 Every figure comes from ``signoff run signoff/pump.toml`` with the three
 ``[[bench]]`` tables that signoff/pump_benches.toml now adds, on the
-extracted pump (``parasitics = "rc"``), commit 9512783 plus the pump block
-and these benches (build/signoff/pump/spec/values.csv).
+extracted pump (``parasitics = "rc"``), run on the working tree that was
+then committed as 863db73 (build/signoff/pump/spec/values.csv).
 
 .. list-table::
    :header-rows: 1

@@ -692,7 +692,7 @@ showed three effects.
 - Path B's transmission gate, with its gates on the rails, could not move
   B's 10 fF. B settled at 31% of VIN at ss_0 and 68% at tt_27, while path
   A's inverter settled fully but left A high for only 36% to 40% of the
-  period. The two phases came out skewed by 10% to 15% of the period.
+  period. A's duty lay 13 to 17 points under B's at ss_0 and tt_27.
 - The last-stage cells lifted the final gates to 0.58 V instead of 0.70 V,
   so the final edges took most of a half period and the settled levels
   missed.
@@ -702,8 +702,8 @@ capacitor sides of the probe's deck changed in place and every corner rerun
 (scratch runs, not committed). Larger capacitors alone did not move the
 duty. The transmission gate and its driver had to grow together, and a
 lopsided inverter in path A centred the CLK duty. A 3 um final NMOS was
-needed for the swing at ff_75, where the CLKB fall began 20 mV early inside
-the settled window.
+needed for the swing at ff_75, where CLKB had already fallen about 17 mV
+inside the settled window before its fall.
 
 .. list-table:: sizings tried on the extracted netlist, CLK / CLKB duty in %, lowest swing in %
    :header-rows: 1
@@ -719,7 +719,7 @@ the settled window.
    * - PA2 2.0 um
      - 60.6 / 30.8, 82
      - 57.3 / 43.5, 85
-     - 58.1 / 46.3, 80
+     - 58.1 / 46.3, 79
    * - TG 1.2 / 2.4 um
      - 65.4 / 22.1, 60
      - 62.3 / 41.6, 83

@@ -20,3 +20,12 @@ class LibraryCell:
     tubs: int = 0
     ring_net: str = ""
     picture: bool = False     # rendered by make pictures; the pump-size cells only
+
+
+def block_netlist(name, ports, instances):
+    """SPICE subcircuit of a block whose parts are all calls of library cells, from (instance, cell, ports)."""
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for instance, cell, nets in instances:
+        lines.append(f"{instance} {' '.join(nets)} {cell}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

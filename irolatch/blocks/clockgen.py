@@ -27,7 +27,7 @@ import klayout.db as db
 
 from irolatch import draw, junctions, kit, sizes
 from irolatch.blocks import buffers, phase_generator, ring_oscillator
-from irolatch.cell import LibraryCell
+from irolatch.cell import LibraryCell, block_netlist
 from irolatch.primitives import bootstrap
 from irolatch.primitives import stacked_inverter as si
 
@@ -94,11 +94,7 @@ def instances():
 
 def netlist(name=NAME):
     """SPICE subcircuit of the block, with every part as a call of its library cell."""
-    lines = [f".subckt {name} {' '.join(PORTS)}"]
-    for instance, cell, ports in instances():
-        lines.append(f"{instance} {' '.join(ports)} {cell}")
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+    return block_netlist(name, PORTS, instances())
 
 
 # ---------------------------------------------------------------- parts

@@ -36,7 +36,7 @@ import klayout.db as db
 from irolatch import draw, junctions, kit
 from irolatch.blocks import buffers, clockgen
 from irolatch.blocks.clockgen import read_pins
-from irolatch.cell import LibraryCell
+from irolatch.cell import LibraryCell, block_netlist
 from irolatch.primitives import bootstrap, cap_array, cts_pair
 from irolatch.primitives import switch as sw
 
@@ -71,11 +71,7 @@ def instances():
 
 def netlist(name=NAME):
     """SPICE subcircuit of the block, with every part as a call of its library cell."""
-    lines = [f".subckt {name} {' '.join(PORTS)}"]
-    for instance, cell, ports in instances():
-        lines.append(f"{instance} {' '.join(ports)} {cell}")
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+    return block_netlist(name, PORTS, instances())
 
 
 # Block wiring, um
