@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid terminal-voltage terminal-voltage-extracted size-review unit signoff test clean
+.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted runtime size-review unit signoff checks test clean
 
 all: requirements sizes gds netlists junctions
 
@@ -76,6 +76,10 @@ centroid: gds
 		case $$cell in cap_array*) $(PYTHON) -m irolatch.checks.centroid build/gds/$$cell.gds --expect-capacitors 6 || exit 1;; esac; \
 	done
 
+# Run the kit's antenna deck on the pump
+antenna: gds
+	$(PYTHON) -m irolatch.checks.antenna build/gds/pump.gds --topcell pump
+
 # Judge the voltage across every MOS device of the clock path and pump at ff 0 C
 terminal-voltage: requirements
 	$(PYTHON) -m irolatch.checks.terminal_voltage bench --jobs 2
@@ -83,6 +87,12 @@ terminal-voltage: requirements
 # Judge the same voltages on the extracted clock generator and pump, from signoff's clock bench at ff 0 C
 terminal-voltage-extracted: requirements
 	$(PYTHON) -m irolatch.checks.terminal_voltage extracted
+	$(PYTHON) -m irolatch.checks.terminal_voltage extracted --deck build/signoff/pump/spec/steady/ff_0/run.sp \
+		--clock clkout --out build/terminal_voltage/extracted_pump
+
+# Print the run-time table of signoff's bench runs, for doc/runtime.rst
+runtime: requirements
+	$(PYTHON) -m irolatch.runtime --out build/runtime.rst
 
 # Score the generators on random sizes; gates nothing
 SEED ?= 1
@@ -97,7 +107,13 @@ unit: all
 signoff: all
 	signoff run signoff/pump.toml
 
-test: unit kit-lvs guard-ring tub-tie centroid terminal-voltage signoff terminal-voltage-extracted
+# Run the own tests beside signoff, two jobs at a time, since the tests take one
+# core for about nine minutes and CI has two. Then judge what signoff's runs left.
+checks: unit kit-lvs guard-ring tub-tie centroid antenna terminal-voltage
+
+test:
+	$(MAKE) -j2 --output-sync=line checks signoff
+	$(MAKE) terminal-voltage-extracted runtime
 
 clean:
 	rm -rf build

@@ -21,6 +21,10 @@ Cload vout 0 1p
 * Tub and well junctions that extraction drops
 .include $ROOT/build/clock_bench/junctions.spice
 
+* Solve with KLU, which gave the same figures in half the time of the default
+* solver on the extracted pump at ss_0
+.options klu
+
 * Start pump at two thirds of its ideal levels
 .ic v(out1)={4*vdd/3} v(out2)={2*vdd} v(vout)={8*vdd/3}
 .ic v(p1)={2*vdd/3} v(q1)={4*vdd/3} v(p2)={2*vdd} v(q2)={4*vdd/3} v(p3)={2*vdd} v(q3)={8*vdd/3}
@@ -48,14 +52,14 @@ let probe_bound = (probe_rises + 1) / slowest_hz
 let supply = supply_level
 let threshold = supply / 2
 
-* Find the period, pausing to count CLK rises
-* Cap this run's step at half the period of the fastest clock that the rows allow (105 MHz)
+* Find the period, pausing to count CLK rises. Cap the step at 2 ns, under half
+* the period of the fastest clock that the rows allow (74.9 MHz)
 let chunk = 20n
 let pause_at = chunk
 let clk_rises = 0
 let time_now = 0
 stop when time > $&pause_at
-tran 0.1n $&probe_bound 0 0.5n
+tran 0.1n $&probe_bound 0 2n
 while clk_rises < probe_rises
   let points = length(time)
   let time_now = time[points - 1]
@@ -76,6 +80,8 @@ while clk_rises < probe_rises
   resume
 end
 
+set probe_count = "$&clk_rises"
+set main_run = 0
 if clk_rises >= probe_rises
   meas tran probe_start when v(clk)=$&threshold rise=2
   meas tran probe_end when v(clk)=$&threshold rise=$&probe_rises
@@ -96,6 +102,7 @@ if clk_rises >= probe_rises
   set run_times = ( $&raise_at $&lower_at $&park_end $&step_cap )
   echo clock bench: STOP high from $&raise_at s to $&lower_at s and run to $&park_end s
   tran 0.1n $&park_end 0 $&step_cap
+  set main_run = 1
 
   * Carry the times over, since the new run's plot cannot see the first run's vectors
   let raise_at = $run_times[1]
@@ -108,6 +115,7 @@ if clk_rises >= probe_rises
   let clk_rises = mean(((above[1,points-1] - above[0,points-2]) gt 0) * early[1,points-1]) * (points - 1)
   let needed_rises = warm_periods + counted_periods + 2
   echo clock bench: $&clk_rises CLK rises before STOP rose and $&needed_rises needed
+  let run_rises = mean((above[1,points-1] - above[0,points-2]) gt 0) * (points - 1)
 end
 
 if clk_rises >= needed_rises
@@ -249,5 +257,12 @@ if clk_rises >= needed_rises
 else
   echo clock bench: too few CLK rises before STOP rose so no figures
 end
+
+* Count the periods simulated, for doc/runtime.rst
+let periods = $probe_count
+if $main_run = 1
+  let periods = $probe_count + run_rises
+end
+echo "periods = $&periods"
 .endc
 .end

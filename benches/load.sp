@@ -17,6 +17,10 @@ Cclkout clkout 0 5f
 * Tub and well junctions that extraction drops
 .include $ROOT/build/pump_bench/junctions.spice
 
+* Solve with KLU, which gave the same figures in half the time of the default
+* solver on the extracted pump at ss_0
+.options klu
+
 * Start every stage node at 27/32 of the steady bench's two-thirds start, VOUT
 * near 0.9 V below the 1.00 V row, so a pump that does not pump cannot pass
 .param start=0.84375
@@ -36,8 +40,9 @@ set num_threads=1
 
 * Set bench rules in clock periods
 let max_periods = 300
-let drift_periods = 10
-let drift_limit = 1e-3
+* Judge a drift of 1 mV per 10 periods over windows of 5, which decides it sooner
+let drift_periods = 5
+let drift_limit = 0.5e-3
 * Decide a failed run once VOUT sits below the load row and falls over a whole window
 let fail_level = 1.00
 let load_current = 100e-9
@@ -48,13 +53,15 @@ let probe_bound = (probe_rises + 1) / slowest_hz
 let supply = supply_level
 let threshold = supply / 2
 
-* Find the period on CLKOUT, pausing to count its rises
+* Find the period on CLKOUT, pausing to count its rises. Cap the step at 2 ns,
+* under half the period of the fastest clock that the clock rows allow (74.9 MHz),
+* since a finer cap made this probe a third of the run at ss_0
 let chunk = 20n
 let pause_at = chunk
 let rises = 0
 let time_now = 0
 stop when time > $&pause_at
-tran 0.1n $&probe_bound 0 0.5n
+tran 0.1n $&probe_bound 0 2n
 while rises < probe_rises
   let time_before = time_now
   let points = length(time)
@@ -80,6 +87,8 @@ while rises < probe_rises
   resume
 end
 
+set probe_count = "$&rises"
+set main_run = 0
 let settled = 0
 if rises >= probe_rises
   meas tran probe_start when v(clkout)=$&threshold rise=2
@@ -87,11 +96,11 @@ if rises >= probe_rises
   let probe_period = (probe_end - probe_start) / (probe_rises - 2)
   echo load bench: first periods of $&probe_period s
 
-  * Rerun from the start with the step capped at a 200th of the period, pausing every
+  * Rerun from the start with the step capped at a 100th of the period, pausing every
   * drift window to compare the last two windows of whole periods
   let run_bound = 1.2 * (max_periods + 2) * probe_period
   let chunk = drift_periods * probe_period
-  let step_cap = probe_period / 200
+  let step_cap = probe_period / 100
   let pause_at = chunk
   let time_now = 0
   set run_times = ( $&run_bound $&chunk $&step_cap )
@@ -99,9 +108,11 @@ if rises >= probe_rises
   stop when time > $&pause_at
   tran 0.1n $&run_bound 0 $&step_cap
   * Set the rules again, since the new run's plot cannot see the first run's vectors
+  set main_run = 1
+  let rises = 0
   let max_periods = 300
-  let drift_periods = 10
-  let drift_limit = 1e-3
+  let drift_periods = 5
+  let drift_limit = 0.5e-3
   let fail_level = 1.00
   let load_current = 100e-9
   let probe_rises = 4
@@ -184,5 +195,12 @@ if settled = 1
   echo "ripple_mv = $&ripple_mv"
   echo "efficiency_pct = $&efficiency_pct"
 end
+
+* Count the periods simulated, for doc/runtime.rst
+let periods = $probe_count
+if $main_run = 1
+  let periods = $probe_count + rises
+end
+echo "periods = $&periods"
 .endc
 .end

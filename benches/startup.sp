@@ -4,9 +4,11 @@
 .param vdd=0.4
 .csparam supply_level={vdd}
 
-* Pump with no load but 1 pF. The first run holds VIN and lets STOP fall after
-* 2 ns for the final value. The second run steps VIN from zero with STOP at VSS.
-* The deck holds no .ic, since ngspice would apply it to the second run too.
+* Pump with no load but 1 pF. The probe run holds VIN and lets STOP fall after
+* 2 ns, to find the period. The start-up run then steps VIN from zero with STOP
+* at VSS and goes on until the output settles, so that one run gives the final
+* value and the 90% crossing. The deck holds no .ic, since ngspice would apply
+* it to the start-up run too.
 Vin vin 0 pwl(0 {vdd} 1 {vdd})
 Vstop stop 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 xdut vin vout stop clkout 0 pump
@@ -16,7 +18,11 @@ Cclkout clkout 0 5f
 * Tub and well junctions that extraction drops
 .include $ROOT/build/pump_bench/junctions.spice
 
-* Guide the first run's operating point at ss 0 C, which diverges from a blind
+* Solve with KLU, which gave the same figures in half the time of the default
+* solver on the extracted pump at ss_0
+.options klu
+
+* Guide the probe's operating point at ss 0 C, which diverges from a blind
 * start. A nodeset only seeds the solver, so neither run starts from it.
 .nodeset v(xdut.out1)={4*vdd/3} v(xdut.out2)={2*vdd} v(vout)={8*vdd/3}
 .nodeset v(xdut.p1)={2*vdd/3} v(xdut.q1)={4*vdd/3} v(xdut.p2)={2*vdd} v(xdut.q2)={4*vdd/3} v(xdut.p3)={2*vdd} v(xdut.q3)={8*vdd/3}
@@ -31,22 +37,26 @@ Cclkout clkout 0 5f
 set num_threads=1
 
 * Set bench rules in clock periods
-let max_periods = 300
-let drift_periods = 10
-let drift_limit = 1e-3
+* Judge a drift of 1 mV per 10 periods over windows of 5, which decides it sooner
+let drift_periods = 5
+let drift_limit = 0.5e-3
 let probe_rises = 4
-let slowest_hz = 0.242e6
+let start_time_bound = 1e-3
+* Give up on a clock slower than a tenth of the lowest that the clock rows allow
+* at 0.40 V (0.484 MHz), so that the start-up at 0.30 V still finds its period
+let slowest_hz = 0.0484e6
 let probe_bound = (probe_rises + 1) / slowest_hz
 let supply = supply_level
 let threshold = supply / 2
 
-* Find the period on CLKOUT, pausing to count its rises
+* Find the period on CLKOUT, pausing to count its rises. Cap the step at 2 ns,
+* under half the period of the fastest clock that the clock rows allow (74.9 MHz)
 let chunk = 20n
 let pause_at = chunk
 let rises = 0
 let time_now = 0
 stop when time > $&pause_at
-tran 0.1n $&probe_bound 0 0.5n
+tran 0.1n $&probe_bound 0 2n
 while rises < probe_rises
   let time_before = time_now
   let points = length(time)
@@ -72,34 +82,48 @@ while rises < probe_rises
   resume
 end
 
-set final_found = 0
-set final_value = 0
+set probe_count = "$&rises"
+set main_run = 0
 if rises >= probe_rises
   meas tran probe_start when v(clkout)=$&threshold rise=2
   meas tran probe_end when v(clkout)=$&threshold rise=$&probe_rises
   let probe_period = (probe_end - probe_start) / (probe_rises - 2)
   echo startup bench: first periods of $&probe_period s
 
-  * Run the final-value run from the operating point, pausing every drift window
-  let run_bound = 1.2 * (max_periods + 2) * probe_period
+  * Step VIN from zero with STOP at VSS, no initial condition, kick or precharge.
+  * Bound the run by 1 ms and 1000 periods, which at ss_0 reach past 330 us, and
+  * pause every drift window to compare the last two windows of whole periods
+  let step_cap = probe_period / 100
   let chunk = drift_periods * probe_period
-  let step_cap = probe_period / 200
-  set run_times = ( $&run_bound $&chunk $&step_cap $&probe_period )
+  alter @vin[pwl] = [ 0 0 1n 0 2n $&supply_level ]
+  alter @vstop[pwl] = [ 0 0 1 0 ]
+  set run_times = ( $&chunk $&probe_period )
   delete all
   let pause_at = chunk
   stop when time > $&pause_at
-  tran 0.1n $&run_bound 0 $&step_cap
+  tran 0.1n $&start_time_bound 0 $&step_cap
   * Set the rules again, since the new run's plot cannot see the first run's vectors
-  let max_periods = 300
-  let drift_periods = 10
-  let drift_limit = 1e-3
+  set main_run = 1
+  let drift_periods = 5
+  let drift_limit = 0.5e-3
   let supply = supply_level
   let threshold = supply / 2
-  let run_bound = $run_times[1]
-  let chunk = $run_times[2]
+  let start_level = 3 * supply
+  let settle_bound = 330e-6
+  let start_periods = 500
+  let start_time_bound = 1e-3
+  let max_periods = 1000
+  let chunk = $run_times[1]
+  let rises = 0
+  let vout_zero = v(vout)[0]
+  let out1_zero = v(xdut.out1)[0]
+  echo startup bench: start-up run from VOUT $&vout_zero V and OUT1 $&out1_zero V
+  let final_decided = 0
+  let settle_decided = 0
+  let start_decided = 0
   let time_now = 0
   let first_pass = 1
-  while time_now < run_bound
+  while time_now < start_time_bound
     if first_pass = 0
       let pause_at = time_now + chunk
       delete all
@@ -111,12 +135,17 @@ if rises >= probe_rises
     let points = length(time)
     let time_now = time[points - 1]
     if time_now <= time_before
-      echo startup bench: the final-value run ended at $&time_now s before the drift was decided
+      echo startup bench: the start-up run ended at $&time_now s before every figure was decided
       break
     end
     let above = v(clkout) gt threshold
     let rises = mean((above[1,points-1] - above[0,points-2]) gt 0) * (points - 1)
+    meas tran vout_top max v(vout) from=0 to=$&time_now
+
+    * Compare the last two windows of whole periods
+    let windows = 0
     if rises >= 2 * drift_periods + 1
+      let windows = 1
       let last_rise = rises
       let middle_rise = rises - drift_periods
       let first_rise = rises - 2 * drift_periods
@@ -126,78 +155,15 @@ if rises >= probe_rises
       meas tran mean_before avg v(vout) from=$&window_start to=$&window_middle
       meas tran mean_after avg v(vout) from=$&window_middle to=$&window_end
       let drift = mean_after - mean_before
-      echo startup bench: final-value run, $&rises periods, VOUT $&mean_after V, drift $&drift V
-      if abs(drift) < drift_limit
-        set final_value = "$&mean_after"
-        set final_found = 1
-        break
+      echo startup bench: $&rises periods, VOUT $&mean_after V, drift $&drift V over $&drift_periods periods
+      if final_decided = 0
+        if abs(drift) < drift_limit
+          let final_vout = mean_after
+          let final_decided = 1
+          echo startup bench: final value $&final_vout V
+        end
       end
     end
-    if rises >= max_periods
-      echo startup bench: VOUT still drifts after $&max_periods periods so no final value
-      break
-    end
-  end
-end
-
-if $final_found = 1
-  * Step VIN from zero with STOP at VSS, no initial condition, kick or precharge
-  let final_vout = $final_value
-  let settle_level = 0.9 * final_vout
-  let start_level = 3 * supply_level
-  echo startup bench: final value $&final_vout V, settled at $&settle_level V, started at $&start_level V
-  echo "final_v = $&final_vout"
-  * Bound the run by the settling window of 330 us and by 500 periods or 1 ms for the start
-  let settle_bound = 330e-6
-  let start_periods = 500
-  let start_time_bound = 1e-3
-  let period_guess = $run_times[4]
-  let run_bound = settle_bound
-  if start_time_bound > run_bound
-    let run_bound = start_time_bound
-  end
-  let chunk = 20 * period_guess
-  let step_cap = period_guess / 200
-  set start_times = ( $&settle_level $&start_level $&settle_bound $&start_periods $&start_time_bound $&run_bound $&chunk )
-  alter @vin[pwl] = [ 0 0 1n 0 2n $&supply_level ]
-  alter @vstop[pwl] = [ 0 0 1 0 ]
-  delete all
-  let pause_at = chunk
-  stop when time > $&pause_at
-  tran 0.1n $&run_bound 0 $&step_cap
-  let settle_level = $start_times[1]
-  let start_level = $start_times[2]
-  let settle_bound = $start_times[3]
-  let start_periods = $start_times[4]
-  let start_time_bound = $start_times[5]
-  let run_bound = $start_times[6]
-  let chunk = $start_times[7]
-  let threshold = supply_level / 2
-  let vout_zero = v(vout)[0]
-  let out1_zero = v(xdut.out1)[0]
-  echo startup bench: start-up run from VOUT $&vout_zero V and OUT1 $&out1_zero V
-  let settle_decided = 0
-  let start_decided = 0
-  let time_now = 0
-  let first_pass = 1
-  while time_now < run_bound
-    if first_pass = 0
-      let pause_at = time_now + chunk
-      delete all
-      stop when time > $&pause_at
-      resume
-    end
-    let first_pass = 0
-    let time_before = time_now
-    let points = length(time)
-    let time_now = time[points - 1]
-    if time_now <= time_before
-      echo startup bench: the start-up run ended at $&time_now s before both figures were decided
-      break
-    end
-    let above = v(clkout) gt threshold
-    let rises = mean((above[1,points-1] - above[0,points-2]) gt 0) * (points - 1)
-    meas tran vout_top max v(vout) from=0 to=$&time_now
 
     * Decide started at 3 VIN, or at the earlier of 500 periods and 1 ms
     if start_decided = 0
@@ -227,29 +193,60 @@ if $final_found = 1
           let start_decided = 1
           echo startup bench: VOUT below $&start_level V after 1 ms
         end
+        * Decide a stall early. Once settled, VOUT rises by less than the drift
+        * limit a window, so it cannot reach 3 VIN in the periods left
+        if start_decided = 0
+          if final_decided = 1
+            let reach = final_vout + drift_limit * (start_periods - rises) / drift_periods
+            if reach < start_level
+              let started = 0
+              let start_decided = 1
+              echo startup bench: VOUT settled at $&final_vout V, below $&start_level V
+            end
+          end
+        end
       end
     end
 
-    * Decide settle_us at the 90% crossing within 330 us
+    * Decide settle_us at the 90% crossing of the final value
     if settle_decided = 0
-      if vout_top >= settle_level
+      if final_decided = 1
+        let settle_level = 0.9 * final_vout
         meas tran settle_at when v(vout)=$&settle_level rise=1
         let settle_us = 1e6 * settle_at
         let settle_decided = 1
         echo startup bench: VOUT reached $&settle_level V at $&settle_us us
       else
-        if time_now >= settle_bound
-          let settle_decided = 2
-          echo startup bench: VOUT below $&settle_level V at 330 us so no settle_us
+        * Decide a crossing beyond 330 us. A rising output's window mean is a
+        * lower bound of its final value, so VOUT below 90% of it up to 330 us
+        * has not crossed, and the figure prints as the bound
+        if time_now > settle_bound
+          if windows = 1
+            if drift > 0
+              meas tran vout_early max v(vout) from=0 to=$&settle_bound
+              if vout_early < 0.9 * mean_after
+                let settle_us = 1e6 * settle_bound
+                let settle_decided = 1
+                echo startup bench: VOUT below 90% of $&mean_after V up to 330 us, so settle_us is the bound
+              end
+            end
+          end
         end
       end
     end
     if start_decided = 1
-      if settle_decided > 0
+      if settle_decided = 1
         break
       end
     end
+    if rises >= max_periods
+      echo startup bench: $&max_periods periods without every figure decided
+      break
+    end
     echo startup bench: at $&time_now s, $&rises periods, VOUT up to $&vout_top V
+  end
+  if final_decided = 1
+    echo "final_v = $&final_vout"
   end
   if start_decided = 1
     echo "started = $&started"
@@ -267,5 +264,12 @@ if $final_found = 1
     echo "fclk_mhz = $&fclk_mhz"
   end
 end
+
+* Count the periods simulated, for doc/runtime.rst
+let periods = $probe_count
+if $main_run = 1
+  let periods = $probe_count + rises
+end
+echo "periods = $&periods"
 .endc
 .end

@@ -16,6 +16,10 @@ Cclkout clkout 0 5f
 * Tub and well junctions that extraction drops
 .include $ROOT/build/pump_bench/junctions.spice
 
+* Solve with KLU, which gave the same figures in half the time of the default
+* solver on the extracted pump at ss_0
+.options klu
+
 * Start the stage nodes at two thirds of their ideal levels, VOUT near 1.07 V
 * below both output rows, so a pump that does not pump cannot pass
 .ic v(xdut.out1)={4*vdd/3} v(xdut.out2)={2*vdd} v(vout)={8*vdd/3}
@@ -34,8 +38,9 @@ set num_threads=1
 
 * Set bench rules in clock periods
 let max_periods = 300
-let drift_periods = 10
-let drift_limit = 1e-3
+* Judge a drift of 1 mV per 10 periods over windows of 5, which decides it sooner
+let drift_periods = 5
+let drift_limit = 0.5e-3
 let probe_rises = 4
 * Give up on a clock slower than half the lowest that the clock rows allow (0.484 MHz)
 let slowest_hz = 0.242e6
@@ -43,13 +48,15 @@ let probe_bound = (probe_rises + 1) / slowest_hz
 let supply = supply_level
 let threshold = supply / 2
 
-* Find the period on CLKOUT, pausing to count its rises
+* Find the period on CLKOUT, pausing to count its rises. Cap the step at 2 ns,
+* under half the period of the fastest clock that the clock rows allow (74.9 MHz),
+* since a finer cap made this probe a third of the run at ss_0
 let chunk = 20n
 let pause_at = chunk
 let rises = 0
 let time_now = 0
 stop when time > $&pause_at
-tran 0.1n $&probe_bound 0 0.5n
+tran 0.1n $&probe_bound 0 2n
 while rises < probe_rises
   let time_before = time_now
   let points = length(time)
@@ -75,6 +82,8 @@ while rises < probe_rises
   resume
 end
 
+set probe_count = "$&rises"
+set main_run = 0
 let settled = 0
 if rises >= probe_rises
   meas tran probe_start when v(clkout)=$&threshold rise=2
@@ -82,11 +91,11 @@ if rises >= probe_rises
   let probe_period = (probe_end - probe_start) / (probe_rises - 2)
   echo steady bench: first periods of $&probe_period s
 
-  * Rerun from the start with the step capped at a 200th of the period, pausing every
+  * Rerun from the start with the step capped at a 100th of the period, pausing every
   * drift window to compare the last two windows of whole periods
   let run_bound = 1.2 * (max_periods + 2) * probe_period
   let chunk = drift_periods * probe_period
-  let step_cap = probe_period / 200
+  let step_cap = probe_period / 100
   let pause_at = chunk
   let time_now = 0
   set run_times = ( $&run_bound $&chunk $&step_cap )
@@ -94,9 +103,11 @@ if rises >= probe_rises
   stop when time > $&pause_at
   tran 0.1n $&run_bound 0 $&step_cap
   * Set the rules again, since the new run's plot cannot see the first run's vectors
+  set main_run = 1
+  let rises = 0
   let max_periods = 300
-  let drift_periods = 10
-  let drift_limit = 1e-3
+  let drift_periods = 5
+  let drift_limit = 0.5e-3
   let probe_rises = 4
   let slowest_hz = 0.242e6
   let probe_bound = (probe_rises + 1) / slowest_hz
@@ -163,5 +174,12 @@ if settled = 1
   echo "pin_uw = $&pin_uw"
   echo "vout_v = $&vout_v"
 end
+
+* Count the periods simulated, for doc/runtime.rst
+let periods = $probe_count
+if $main_run = 1
+  let periods = $probe_count + rises
+end
+echo "periods = $&periods"
 .endc
 .end

@@ -2,7 +2,7 @@ Own checks
 ==========
 
 Signoff runs the kit's DRC, Magic and Netgen LVS and extraction on every
-library cell. Five checks of the project's own run beside it in ``make test``,
+library cell. Six checks of the project's own run beside it in ``make test``,
 because signoff cannot see what they look at. Each prints its progress and
 ends with a line ``PASS`` or ``FAIL: reason``. Each layout check fails on a
 missing, empty or unreadable GDS.
@@ -28,6 +28,10 @@ missing, empty or unreadable GDS.
        cap_array cell lies within 0.005 um of the centre of the array
      - LVS matches a capacitor whose units sit anywhere, so it passes an
        array that has lost its common centroid
+   * - Antenna, ``make antenna``
+     - no marker of the kit's antenna rules Ant.a to Ant.i on the pump, in
+       the kit's KLayout antenna deck
+     - signoff's DRC run leaves the antenna rules out
    * - Kit LVS, ``make kit-lvs``
      - every cell matches its netlist in the kit's KLayout LVS deck, in its
        strict port mode
@@ -95,6 +99,87 @@ the worst one in its last line. It fails on a unit that reaches no label or
 two, on a label that reaches no unit, and on a capacitor count other than
 ``--expect-capacitors``. Every cap_array library cell measured 0.00000 um in
 the ``make centroid`` step of the .ci/run of commit 550ea2e on a clean clone.
+
+Antenna
+-------
+
+Run it on the pump, or on any layout with its top cell.
+
+.. code-block:: sh
+
+   make antenna
+   python3 -m irolatch.checks.antenna build/gds/pump.gds --topcell pump
+
+The check runs the kit's ``run_drc.py`` with ``--antenna_only``, which runs
+``rule_decks/antenna.drc`` and nothing else, so you need no ``--no_density``.
+It passes ``--density_thr=2``, because the antenna deck takes its thread count
+from that option and would otherwise use every core. The deck runs with a
+private TMPDIR and writes its report and logs to ``build/antenna/pump/``, and
+the check saves the deck's output there as ``run_drc.out``. Change the folder
+with ``--out`` and the time limit of 1200 s with ``--timeout``.
+
+The deck writes one report category per rule, 31 in all, and the check counts
+the markers of each. The values are those of the kit's
+``sg13g2_tech_mod.json``, which the runner reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Ratio to the connected gate area
+     - Limit
+   * - Ant.a
+     - GatPoly on field oxide
+     - 200
+   * - Ant.c
+     - Cont
+     - 20
+   * - Ant.b, one per metal from Metal1 to TopMetal2
+     - metal area up to that metal, no diode on the net
+     - 200
+   * - Ant.e, the same seven
+     - the same, with a diode
+     - 20000
+   * - Ant.d, one per via from Via1 to TopVia2
+     - via area up to that via, no diode on the net
+     - 20
+   * - Ant.f, the same six
+     - the same, with a diode
+     - 500
+   * - Ant.g, Ant.h, Ant.i
+     - diode of less than 0.16 um2, dantenna in NWell, dpantenna outside NWell
+     - any
+
+The deck flags a ratio equal to the limit as well as one above it. A net has a
+diode when it reaches more than 0.16 um2 of contacted source or drain Activ,
+so Ant.b and Ant.d judge only gates whose driver lies outside the checked
+cell. A gate of the pump whose only driver sits in another block is thus
+judged without that driver's diode, which is the stricter case.
+
+The check passes only when the report holds every one of the 31 categories
+and no marker. It fails on a marker, on a missing or empty GDS, a missing
+cell, a missing deck, a deck that writes no report, a report that does not
+parse, a report of another cell, a report without the antenna categories, and
+a deck that exits non-zero without a marker. At the time limit it kills the
+deck and the klayout process the deck started, and fails.
+
+.. list-table:: ``make antenna`` on the working tree of commit d99e3b9
+   :header-rows: 1
+
+   * - Cell
+     - Markers
+     - Deck time
+     - Whole check
+   * - pump
+     - none, 31 of 31 rules clean
+     - 3.5 s
+     - 3.9 s
+
+tests/test_antenna.py runs the deck on one 0.5 um by 0.5 um gate whose poly
+reaches a 0.5 um wide Metal1 wire without a diode. A wire of 99.995 um, ratio
+199.99, passes. Wires of 100.000 um and 100.005 um fail with one marker on
+each of Ant.b_Metal1 to Ant.b_TopMetal2, since the metal ratio carries up
+through the empty metals above.
 
 Kit LVS
 -------

@@ -6,10 +6,10 @@ found in the architecture of the pump. For each finding you find the case that
 fails, how severe it is, how the architecture now answers it, and the test or
 run that covers the fix.
 
-None of the pump, its benches or the burst controller is built yet. Where a
-test comes with a later part, the row names that part and the row of the
-signoff pending list that stands for it, such as ``pump:spec:*`` or
-``unbuilt:bench:regulation``. A limit named below is the specification's.
+The pump and its specification benches are built and run in CI. The burst
+controller is not built yet. Where a test comes with a later part, the row
+names that part and the row of the signoff pending list that stands for it,
+such as ``unbuilt:bench:regulation``. A limit named below is the specification's.
 
 Findings
 --------
@@ -44,9 +44,9 @@ isolbox on every tub).
        drives the pump through a bootstrap last stage at ss 0 C, tt 27 C and
        ff 75 C and meets its swing, duty, edge, output and power targets
        (doc/clock_study.rst). The cell's own transient test with 20 fF loads
-       stays as the listed miss ``miss:bootstrap_swing``. Then the
-       input_power_fast_hot and load_output rows, with the pump, pending rows
-       ``unbuilt:cell:pump`` and ``pump:spec:*``. The buffers block draws
+       stays as the listed miss ``miss:bootstrap_swing``. The
+       input_power_fast_hot and load_output rows hold on the extracted pump
+       in CI (doc/benches.rst). The buffers block draws
        the bootstrap last stage (tests/test_buffers.py). On the extracted
        clockgen block the clock_swing row holds at the seven corners, 97.5%
        to 99.8% against 95% (``signoff run signoff/pump.toml``,
@@ -69,8 +69,8 @@ isolbox on every tub).
        above 0.8 MHz at ss 0 C. The clock_frequency row of the clockgen
        block, with its junctions attached, holds on the extracted block at
        the seven corners (1.40 MHz at ss 0 C, 15.3 MHz at ff 75 C, inside
-       0.484 MHz to 74.9 MHz). The pump's benches come with
-       the pump, pending rows ``pump:spec:*`` and ``unbuilt:cell:pump``. The clock
+       0.484 MHz to 74.9 MHz). The pump's benches attach the same
+       include on the extracted pump at every corner and sample. The clock
        study ran every body option with the drawn junctions and chose tied
        bodies on 0.5 um channels (doc/clock_study.rst). The tub capacitance
        enters alpha in doc/sizing.rst.
@@ -91,9 +91,10 @@ isolbox on every tub).
        terminals of any device, against 1.32 V (doc/checks.rst).
        ``make terminal-voltage-extracted`` reruns signoff's ff 0 C clock
        bench on the extracted clock generator and pump and finds 0.679 V
-       (doc/clock_study.rst, Extraction). The input_power_fast_hot row
-       comes with the pump, pending rows ``unbuilt:cell:pump`` and
-       ``pump:spec:*``.
+       (doc/clock_study.rst, Extraction), and the same command on the
+       extracted pump's steady deck at ff 0 C judges the pump's devices too
+       (doc/benches.rst, Terminal voltages). The input_power_fast_hot row
+       holds on the extracted pump in CI.
    * - L5
      - EN driven from VOUT, which reaches about 1.58 V at ff 0 C with no
        load, puts the enable stage above the 1.2 V nominal supply of sg13_lv
@@ -141,9 +142,9 @@ isolbox on every tub).
      - High
      - Stage nodes and VOUT start at two thirds of their ideal levels, below
        both output limits, so the output has to rise to pass.
-     - A test that runs the steady deck with the clocks stopped and expects
-       the row to fail. Comes with the steady bench, pending row
-       ``pump:spec:*``.
+     - tests/test_pump_benches.py runs the steady deck with STOP held high,
+       so the clocks never run, and the deck prints no vout_v and no
+       pin_uw. The steady bench runs in CI at every corner and sample.
    * - O4
      - settle_us took 90% of the last value of the run as its target, which
        every run reaches before it ends, so a run of 300 us or less could
@@ -151,9 +152,10 @@ isolbox on every tub).
      - Medium
      - The final value comes from a steady run in the same deck. A settling
        time beyond the window is not printed, so the row fails.
-     - A test with a pump slowed by a large load capacitor that fails the
-       settling row by value. Comes with the startup bench, pending row
-       ``pump:spec:*``.
+     - tests/test_pump_benches.py slows the start-up deck with 1 nF at VOUT
+       at ss_0. The deck finds VOUT still below 90% of its later window mean
+       at 330 us and prints settle_us as the bound of 330 us, which fails the
+       row by value (doc/benches.rst).
    * - L3
      - With only the NMOS bulk ties grounded, the pump still reached 3 VIN
        at 50 us and 1.53 V. With the PMOS ties grounded too, VOUT stuck at
@@ -193,8 +195,10 @@ isolbox on every tub).
        periods. The cost per period of the extracted netlist is measured,
        and the project's run-time table lists runs, periods and CPU seconds
        for every bench and fault.
-     - The run-time table at the first full signoff run of the pump. Comes
-       with the pump, pending rows ``pump:spec:*`` and ``pump:faults:*``.
+     - doc/runtime.rst gives the periods and seconds of every bench run of
+       the signoff run in CI and the whole .ci/run time on two cores. The
+       planted faults of the pump add their runs when they are planted,
+       pending rows ``unbuilt:fault:*``.
    * - B4
      - The plan budgeted 2 pF of switched capacitance at tt 27 C and 1.5 pF
        at ff 75 C for the same netlist. With 2 pF and 10% more MIM
@@ -209,8 +213,8 @@ isolbox on every tub).
        ff 75 C, where the whole pump switches 1.18 pF per period, inside the
        1.2 pF budget (doc/clock_study.rst). The ring runs at 16.7 MHz at
        ff 75 C. The sizing's power prediction is compared with the ideal-clock
-       pump (doc/sizing.rst). The steady bench comes with the pump, pending
-       row ``pump:spec:*``.
+       pump (doc/sizing.rst). The steady bench gives the input power of the
+       extracted pump at tt 27 C and ff 75 C in CI (doc/benches.rst).
    * - S1
      - With EN high to run, an unpowered burst controller holds the pump
        off at cold start. A controller on VOUT outputs 0 V at start, and one
@@ -254,9 +258,8 @@ isolbox on every tub).
      - The run ends only when both figures are decided. settle_us is decided
        at its crossing or at 330 us, started at 3 VIN or at the earlier of
        500 clock periods and 1 ms.
-     - A test of the startup deck on a pump whose final value lies between
-       1.20 V and 1.33 V. Comes with the startup bench, pending row
-       ``pump:spec:*``.
+     - tests/test_pump_benches.py loads the start-up deck with 1.2 MOhm, so
+       that the final value is 1.319 V, and the deck prints started 1.
    * - R1
      - At ss 0 C the switches conduct in weak inversion with a gate drive
        equal to the clock swing. A 10 um PMOS passes 354, 191 and 103 nA at
@@ -271,8 +274,8 @@ isolbox on every tub).
        the power at ff 75 C is checked again with the wider switches.
      - The sizing's worst-clock case held 1.212 V at 0.484 MHz, 0.38 V swing
        and duty 0.45 and 0.55 (tests/test_sizing_predictions.py), with 1.5 um
-       and 15 um switches of 0.35 um and 0.26 um. Then the load_output row,
-       with the pump, pending row ``pump:spec:*``.
+       and 15 um switches of 0.35 um and 0.26 um. The load_output row holds
+       on the extracted pump at every corner in CI (doc/benches.rst).
    * - R2
      - With CTS widths cut to a tenth, the load run at ss 0 C fell to 0.33 V
        in 10 periods and ngspice aborted at 14.8 us with 'timestep too small'
@@ -285,10 +288,12 @@ isolbox on every tub).
        own output) is chosen from a start-up and an overload run. The
        model's limit is a known gap of the flow.
      - The tub rings are on VOUT, chosen from the start-up and overload runs
-       of ``python3 -m irolatch.ideal_pump study c`` (doc/sizing.rst). A test
-       in which the pump with CTS widths at a tenth prints a failing load
-       figure at ss 0 C without an abort comes with the load bench, pending
-       rows ``pump:spec:*`` and ``unbuilt:fault:cts_tenth_output``.
+       of ``python3 -m irolatch.ideal_pump study c`` (doc/sizing.rst).
+       tests/test_pump_benches.py cuts the schematic pump's switches to a
+       tenth and runs the load deck at ss_0, which stops once VOUT is below
+       1.00 V and falling and prints vout_v of 0.674 V without an abort. The
+       planted fault itself is pending, row
+       ``unbuilt:fault:cts_tenth_output``.
    * - R3
      - The ring spreads 64 to 79 times from ss 0 C to ff 75 C, not 50. A rerun
        of the plan's static-forward-biased ring gave 1.47 MHz and 93.8 MHz,
