@@ -112,8 +112,8 @@ signoff: all
 checks: unit kit-lvs guard-ring tub-tie centroid antenna terminal-voltage
 
 test:
-	$(MAKE) -j2 --output-sync=line checks signoff
-	$(MAKE) terminal-voltage-extracted runtime
+	$(MAKE) -j2 --output-sync=line --no-print-directory checks signoff
+	$(MAKE) --no-print-directory terminal-voltage-extracted runtime
 
 clean:
 	rm -rf build

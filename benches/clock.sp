@@ -22,8 +22,10 @@ Cload vout 0 1p
 .include $ROOT/build/clock_bench/junctions.spice
 
 * Solve with KLU, which gave the same figures in half the time of the default
-* solver on the extracted pump at ss_0
-.options klu
+* solver on the extracted pump at ss_0. Shunt every node with 1e15 ohm, since KLU
+* found a singular matrix at nodes with no DC path in a Monte Carlo sample
+* (612230016 of seed 20261223 at ss_0), and the shunt moved pin_uw by 2 ppm
+.options klu rshunt=1e15
 
 * Start pump at two thirds of its ideal levels
 .ic v(out1)={4*vdd/3} v(out2)={2*vdd} v(vout)={8*vdd/3}

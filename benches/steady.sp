@@ -17,8 +17,10 @@ Cclkout clkout 0 5f
 .include $ROOT/build/pump_bench/junctions.spice
 
 * Solve with KLU, which gave the same figures in half the time of the default
-* solver on the extracted pump at ss_0
-.options klu
+* solver on the extracted pump at ss_0. Shunt every node with 1e15 ohm, since KLU
+* found a singular matrix at nodes with no DC path in a Monte Carlo sample
+* (612230016 of seed 20261223 at ss_0), and the shunt moved pin_uw by 2 ppm
+.options klu rshunt=1e15
 
 * Start the stage nodes at two thirds of their ideal levels, VOUT near 1.07 V
 * below both output rows, so a pump that does not pump cannot pass

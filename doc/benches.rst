@@ -5,7 +5,8 @@ The pump is judged by three benches on its extracted netlist, with the tub
 and well junctions of ``benches/pump_include.py`` attached by hierarchical
 name. Each deck measures the clock period on CLKOUT first, then bounds its
 runs in clock periods. A figure that a deck cannot decide is not printed, so
-its row fails.
+its row fails. Every deck prints ``periods``, the CLKOUT periods that it
+simulated, for doc/runtime.rst.
 
 .. list-table::
    :header-rows: 1
@@ -17,45 +18,109 @@ its row fails.
    * - ``benches/steady.sp``
      - stage nodes and VOUT at two thirds of their ideal levels, VOUT near
        1.07 V, 1 pF at VOUT
-     - drift under 1 mV over 10 periods, or no figure after 300 periods
+     - drift under 1 mV per 10 periods, judged as under 0.5 mV between two
+       windows of 5 whole periods, or no figure after 300 periods
      - vout_v, pin_uw, fclk_mhz
    * - ``benches/startup.sp``
-     - first a run from the operating point for the final value, then every
-       node at zero and VIN stepped from 0 V with STOP at VSS, no initial
-       condition, kick or precharge
-     - both figures decided: settle_us at 90% of the final value or none
-       after 330 us, started at 3 VIN or 0 after the earlier of 500 periods
-       and 1 ms
+     - every node at zero and VIN stepped from 0 V with STOP at VSS, no
+       initial condition, kick or precharge, 1 pF at VOUT
+     - every figure decided, or no undecided figure after 1000 periods or
+       1 ms
      - started, start_us, settle_us, final_v, fclk_mhz
    * - ``benches/load.sp``
      - 100 nA sink, every stage node at 27/32 of the steady start, VOUT near
        0.9 V
-     - as steady, or early once VOUT sits below 1.00 V and falls over a
-       window of 10 periods, which prints vout_v alone
+     - as steady, or early once VOUT sits below 1.00 V and falls between two
+       windows of 5 periods, which prints vout_v alone
      - vout_v, ripple_mv, efficiency_pct, fclk_mhz
 
-STOP holds the ring for the first 2 ns of the steady, load and final-value
-runs, since a ring released from its balanced operating point took more than
-10 us of numerical noise to start at ss_0. The start-up run keeps STOP at
-VSS throughout. The start-up deck guides its first operating point with
-``.nodeset`` instead of ``.ic``, because ngspice would apply an ``.ic`` to
-the start-up run too. The start-up run began from VOUT at about 1e-11 V
-(``startup bench: start-up run from`` in its log).
+STOP holds the ring for the first 2 ns of the steady and load runs and of
+every probe run, since a ring released from its balanced operating point
+took more than 10 us of numerical noise to start at ss_0. The start-up run
+keeps STOP at VSS throughout. The start-up deck guides its probe's operating
+point with ``.nodeset`` instead of ``.ic``, because ngspice would apply an
+``.ic`` to the start-up run too.
+
+Start-up run
+------------
+
+One run from zero gives every figure of the start-up deck. You read them
+as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Decided when
+   * - final_v
+     - the mean of VOUT over the last 5 whole periods drifts less than
+       0.5 mV from the 5 before, as in the steady bench
+   * - settle_us
+     - the first crossing of 90% of final_v, once final_v is decided. If
+       VOUT is still rising after 330 us and its peak up to 330 us lies below
+       90% of the last window mean, the crossing lies beyond 330 us and the
+       figure prints as 330, which fails the row by value. A rising output's
+       window mean is a lower bound of its final value, so that decision is
+       safe
+   * - started
+     - 1 at the 3 VIN crossing within 500 periods and 1 ms. 0 after 500
+       periods or 1 ms, or as soon as VOUT has settled so far below 3 VIN
+       that a rise of 0.5 mV per 5 periods could not reach it in the periods
+       left, so that a stalled pump stops early
+
+The run ends only when both started and settle_us are decided (second
+review, case 4), and the bound of 1000 periods reaches past 330 us at ss_0,
+where the slowed pump of the tests is judged.
+
+Simulation settings
+-------------------
+
+Every deck solves with KLU (``.options klu``), caps the probe's step at 2 ns
+and the measured runs' step at a hundredth of the period. These three
+choices took the steady deck at ss_0 from 159 s to 35 s with the same
+vout_v within 0.6 mV, in scratch runs of signoff's deck on this machine.
+
+Every deck also shunts each node to ground with 1e15 ohm
+(``rshunt=1e15``). KLU stops on a singular matrix at nodes that have no DC
+path, such as the middle of a series stack whose devices are both off, where
+the default solver went on. Sample 612230016 of ``signoff sim
+signoff/pump.toml steady --corner ss_0 --samples 24 --seed 20261223`` voided
+that way. With the shunt it ran to vout_v 1.39905 V, the same as the default
+solver gave, and the nominal ss_0 run kept vout_v 1.40007 V and moved pin_uw
+from 0.442502 uW to 0.442503 uW. At 1.4 V the shunt draws 1.4 fA a node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_0 steady run
+     - Figures
+   * - step cap from a 200th to a 100th of the period
+     - 159 s to 125 s
+     - vout_v 1.39885 V to 1.39946 V, pin_uw 0.4431 uW to 0.4422 uW
+   * - KLU against the default solver, on 38 periods
+     - 99 s to 49 s, the matrix factoring from 56 s to 15 s
+     - the same to the printed digit
+   * - probe step cap from 0.5 ns to 2 ns
+     - 54 s to 35 s at ss_0, 22 s to 20 s at ff_75
+     - vout_v 1.39946 V to 1.39932 V at ss_0, 1.42933 V to 1.42939 V at
+       ff_75
 
 Running
 -------
 
-``signoff run signoff/pump_benches.toml`` runs signoff/pump.toml with the
-three benches added. CI runs signoff/pump.toml alone, since the benches take
-about 30 minutes on 8 cores (Run time, below).
+``signoff run signoff/pump.toml`` runs every bench at the seven corners, the
+40-sample Monte Carlo at ss_0 and ff_75 and the start-up at VIN = 0.30 V,
+and CI runs it in ``make test``. To run one bench at one corner while you
+work, use ``signoff sim signoff/pump.toml steady --corner ss_0 --samples 0``.
 
 Results
 -------
 
-Every figure comes from ``signoff run signoff/pump.toml`` with the three
-``[[bench]]`` tables that signoff/pump_benches.toml now adds, on the
-extracted pump (``parasitics = "rc"``), run on the working tree that was
-then committed as 863db73 (build/signoff/pump/spec/values.csv).
+Every figure comes from ``signoff run signoff/pump.toml`` on the extracted
+pump (``parasitics = "rc"``), run on 8 cores on a copy of the working tree
+whose benches were then committed as 50fcb05 (build/signoff/pump/spec/values.csv
+and each run's log).
 
 .. list-table::
    :header-rows: 1
@@ -73,10 +138,10 @@ then committed as 863db73 (build/signoff/pump/spec/values.csv).
      - 1.426
      - 1.425
      - 1.425
-     - 1.399
+     - 1.400
      - 1.403
      - 1.440
-     - 1.430
+     - 1.429
      - at least 1.20, met
    * - settle_us, us
      - 5.61
@@ -97,73 +162,103 @@ then committed as 863db73 (build/signoff/pump/spec/values.csv).
      - 1
      - 1, met
    * - vout_v at 100 nA, V
-     - 1.408
+     - 1.407
      - 1.402
-     - 1.413
-     - 1.297
+     - 1.412
+     - 1.299
      - 1.374
      - 1.430
      - 1.423
      - at least 1.00, met
    * - pin_uw, no load, uW
-     - 1.99
-     -
-     -
-     -
-     -
-     -
+     - 1.98
+     - 1.49
+     - 2.98
+     - 0.442
+     - 1.37
+     - 3.69
      - 5.62
      - at most 5 at tt_27 and 15 at ff_75, met
+   * - fclk_mhz, no load, MHz
+     - 5.89
+     - 4.53
+     - 8.55
+     - 1.40
+     - 4.04
+     - 10.67
+     - 15.25
+     - none of the specification's
    * - ripple_mv at 100 nA, mV
      - 76.7
-     - 75.7
-     - 70.9
-     - 53.5
-     - 83.7
+     - 75.5
+     - 70.8
+     - 52.9
+     - 83.5
      - 73.4
-     - 58.4
+     - 58.5
      - stretch, at most 10, missed
    * - efficiency_pct at 100 nA, %
      - 6.71
      - 8.73
-     - 4.58
-     - 23.6
+     - 4.57
+     - 23.7
      - 9.31
      - 3.76
      - 2.48
      - stretch, at least 30, missed
+   * - started at VIN = 0.30 V
+     - 1
+     - 1
+     - 1
+     - none
+     - 1
+     - 1
+     - 1
+     - stretch, 1, not measured at ss_0
+   * - settle_us at VIN = 0.30 V, us
+     - 39.7
+     - 86.1
+     - 13.2
+     - none
+     - 45.2
+     - 18.4
+     - 4.99
+     - none of the specification's
 
-The 40-sample Monte Carlo of the no-load output gave 1.367 V to 1.476 V at
-ss_0 and 1.405 V to 1.450 V at ff_75, against at least 1.12 V. The start-up
-at VIN = 0.30 V (stretch) started at six corners, with final values of
-1.080 V to 1.100 V and settle_us of 4.99 us to 86.0 us. At ss_0 the ring ran
-slower than 0.242 MHz, the slowest clock that the period probe waits for, so
-that corner printed no figure. The layout's bounding box is 14,786 um2
-against 15,000 um2, and misses the stretch row of 10,000 um2.
+The 40-sample Monte Carlo of the no-load output gave 1.368 V to 1.476 V at
+ss_0 and 1.404 V to 1.450 V at ff_75, against at least 1.12 V. The
+layout's bounding box is 14,786 um2 against 15,000 um2, and misses the
+stretch row of 10,000 um2.
 
-The ripple is the peak-to-peak of VOUT over the last 10 periods with 1 pF at
+The start-up at VIN = 0.30 V (stretch) started at six corners, with final
+values of 1.080 V to 1.100 V. At ss_0 it gave no figure. Its ring runs at
+0.081 MHz there, and ngspice stopped with 'timestep too small' at the
+isolbox of the bootstrap driver's T2 tub, at the first pause of the
+start-up run (62 us in this run, 124 us in an earlier run of the same deck
+on another extraction). A run of the same deck under ``signoff sim`` on
+another build went through and printed started 1 at 444 us and settle_us as
+the bound of 330 us. The start of the pump decks under such aborts is the
+subject of the repairs that follow this issue.
+
+The ripple is the peak-to-peak of VOUT over the last 5 periods with 1 pF at
 VOUT, so it holds each clock edge's charge step. The efficiency is low
-because the clock generator's own power, 1.99 uW at tt_27, is about fourteen times
-the 0.14 uW that 100 nA carries at VOUT.
-
-Several runs printed ``Too many iterations without convergence`` and
-``tran simulation interrupted``. The deck's pause loop resumes such a run,
-and every run above went on to its figures. A second run of the start-up
-deck at tt_27 with ``itl4=100`` added gave the same settle_us of 5.605 us.
+because the clock generator's own power, 1.98 uW at tt_27, is about
+fourteen times the 0.14 uW that 100 nA carries at VOUT.
 
 Checks of the measures
 ----------------------
 
-Each measure was compared at one point with a second simulation, on the
-schematic pump, in scratch runs of the committed decks that are not part of
-the test suite.
+Each measure was compared at one point with a second simulation, a second
+computation or a hand calculation. The first four rows are scratch runs of
+the earlier decks on the schematic pump, the others run in
+tests/test_pump_benches.py.
 
 .. list-table::
    :header-rows: 1
 
    * - Measure
      - Bench
-     - Second simulation
+     - Second simulation or calculation
    * - period and pin_uw, tt_27
      - 6.772 MHz, 1.406 uW
      - clock_study path bench, ``--out build/clock_budget/extracted_sizes``,
@@ -178,53 +273,78 @@ the test suite.
      - 22.86 us
      - ideal-clock pump from zero, tests/test_sizing_predictions.py,
        22.1 us
-
-The ripple and the efficiency were not compared with a second simulation
-or a hand calculation. That comparison is still to do.
+   * - fclk_mhz of the load bench, tt_27
+     - 6.7695 MHz
+     - CLKOUT rises in the deck's window, counted from the waveform,
+       6.7696 MHz
+   * - ripple_mv, tt_27
+     - 68.490 mV
+     - peak-to-peak of the waveform in the same window, 68.490 mV. The
+       output's droop between transfers, 100 nA for half a period into
+       1 pF, is 7.4 mV, a lower bound, since the charge steps at the clock
+       edges dominate the ripple
+   * - efficiency_pct, tt_27
+     - 9.785%
+     - the input charge integrated from the waveform, 9.770%. By hand, the
+       steady bench's 1.404 uW at no load plus four charge transfers of
+       100 nA from 0.40 V give 9.54%
 
 Tests
 -----
 
-tests/test_pump_benches.py runs the decks on the schematic pump at tt_27.
+tests/test_pump_benches.py runs the decks on the schematic pump, with the
+junctions of the built layout attached.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
+     - Corner
      - Expected
+     - Printed
    * - steady with STOP held high, so the clocks never run (design review,
        finding O3)
+     - tt_27
      - no vout_v and no pin_uw
-   * - start-up with 1.2 MOhm at VOUT, final value 1.319 V (second review,
-       case 4)
-     - started 1, settle_us before start_us
+     - periods 0 alone
+   * - start-up with 1.2 MOhm at VOUT (second review, case 4)
+     - tt_27
+     - final value between 1.20 V and 1.33 V, started 1, settle_us before
+       start_us
+     - final_v 1.319 V, started 1, settle_us 5.57 us, start_us 5.72 us
    * - start-up with 1 nF at VOUT (design review, finding O4)
-     - no settle_us, or one above 300 us
+     - ss_0
+     - settle_us printed above 300 us, started 0
+     - settle_us 330 us, the bound, started 0, after 623 periods
+   * - load with every charge-transfer switch at a tenth of its width, the
+       auxiliary devices kept (third review, R2)
+     - ss_0
+     - vout_v printed below 1.00 V, no abort
+     - vout_v 0.792 V after 19 periods
+   * - load and steady, the load deck writing its waveform
+     - tt_27
+     - period, ripple and efficiency within 1% to 2% of the waveform, the
+       efficiency within 25% of the hand calculation, the ripple above the
+       droop between transfers
+     - the figures of Checks of the measures, above
 
-With 1 nF the final-value run does not settle within 300 periods, so the row
-fails by a missing figure and not by value. A settle time between 300 us and
-330 us needs a final value from a run that lasts longer than the 300
-periods of the steady rule, which the plan does not allow.
+The O4 case runs at ss_0 because only there do the deck's 1000 periods reach
+past 330 us. At the faster corners a pump slowed this much prints no
+settle_us, which fails the row by a missing figure.
 
 Run time
 --------
 
-The run above took 1753 s for the spec group on 8 cores: 87 steady runs
-(7 corners and 80 Monte Carlo samples), 14 start-up runs (7 corners at
-0.40 V and 7 at 0.30 V), 7 load runs and 7 clock bench runs. The steady
-runs alone took about 19 minutes. Each extracted steady run took 1 to 2
-minutes. On CI's 2 cores the group would take about two hours, against the
-60 minutes that CI allows. The benches need shorter stop criteria or a
-cheaper step before they can run in CI. No run was shortened here.
+doc/runtime.rst gives the periods and seconds of every run, and the time of
+the whole .ci/run on two cores.
 
 Terminal voltages
 -----------------
 
-``python3 -m irolatch.checks.terminal_voltage extracted --deck
-build/terminal_voltage/pump_deck/run.sp --clock clkout`` reran the steady
-deck of that signoff run at ff_0, copied from
-build/signoff/pump/spec/steady/ff_0, for 60 ring periods with every MOS
-node of the extracted pump saved. It judged 120 devices over 52 periods at
-10.67 MHz and found 0.675 V at most, across a final PMOS of the clock
-generator, from VIN to its boosted gate, against 1.32 V. This run is not in
-CI, since the deck exists only after the benches have run.
+``make terminal-voltage-extracted`` reruns signoff's steady deck of the pump
+at ff_0 (build/signoff/pump/spec/steady/ff_0/run.sp) for 60 ring periods with
+every MOS node of the extracted pump saved, and judges the voltage across
+every pair of terminals. On the run of the Results above it judged 120
+devices over 52 periods at 10.67 MHz and found 0.675 V at most, across the
+bulk and drain of device x45 of the extracted netlist, against 1.32 V. CI
+runs it after signoff in ``make test``.

@@ -39,8 +39,8 @@ missing, empty or unreadable GDS.
    * - Terminal voltage, ``make terminal-voltage`` and
        ``make terminal-voltage-extracted``
      - no MOS device of the clock path or the pump sees more than 1.32 V
-       across two terminals at ff 0 C, on the schematic and on the extracted
-       clock generator
+       across two terminals at ff 0 C, on the schematic, on the extracted
+       clock generator and on the extracted pump
      - signoff does not judge voltages across devices
 
 Guard ring
@@ -250,9 +250,10 @@ at a bootstrap cell with 20 um capacitors at tt 27 C, 0.787 V against
 
 ``make terminal-voltage-extracted`` runs after signoff. It takes signoff's
 clock bench deck at ff 0 C, which holds the extracted clock generator and
-pump with their junctions, swaps its control block for a 60-period run that
-saves every MOS node, and judges the whole periods the same way. A missing
-deck fails it.
+the pump's cells with their junctions, and then signoff's steady deck of the
+extracted pump at ff 0 C. It swaps each deck's control block for a 60-period
+run that saves every MOS node, and judges the whole periods the same way. A
+missing deck fails it.
 
 .. list-table:: ``make terminal-voltage-extracted``, ff 0 C
    :header-rows: 1
@@ -261,10 +262,17 @@ deck fails it.
      - Worst device
      - Terminals
      - Voltage
-   * - 10.69 MHz, 52 periods
+   * - 10.69 MHz, 52 periods of CLK, the clock bench
      - a final PMOS, VIN to its boosted gate node GP_A
      - source and drain
      - 0.679 V
+   * - 10.67 MHz, 52 periods of CLKOUT, the pump's steady bench
+     - device x45 of the extracted pump
+     - bulk and drain
+     - 0.675 V
+
+The pump's row comes from the steady deck of the signoff run that
+doc/benches.rst names in its Results.
 
 Planted faults
 --------------

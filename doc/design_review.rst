@@ -291,7 +291,7 @@ isolbox on every tub).
        of ``python3 -m irolatch.ideal_pump study c`` (doc/sizing.rst).
        tests/test_pump_benches.py cuts the schematic pump's switches to a
        tenth and runs the load deck at ss_0, which stops once VOUT is below
-       1.00 V and falling and prints vout_v of 0.674 V without an abort. The
+       1.00 V and falling and prints vout_v of 0.792 V without an abort. The
        planted fault itself is pending, row
        ``unbuilt:fault:cts_tenth_output``.
    * - R3

@@ -97,7 +97,7 @@ def table(groups):
              ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return "\n".join(lines) + "\n"
 
 

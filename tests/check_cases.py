@@ -2,6 +2,8 @@
 
 import importlib.util
 import os
+import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -22,6 +24,23 @@ def run(main, label, capsys, *arguments):
     output = capsys.readouterr().out
     print(output, flush=True)
     return code, output
+
+
+def last_line(output):
+    """The last line a check printed."""
+    lines = output.strip().splitlines()
+    assert lines, "the check printed nothing"
+    return lines[-1]
+
+
+def command(module, *arguments, timeout, cwd=ROOT):
+    """Run a check as a command and return its exit code and output."""
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    print(f"test: running python3 -m {module} {' '.join(arguments)}", flush=True)
+    result = subprocess.run([sys.executable, "-m", module, *arguments], cwd=cwd,
+                            env=environment, capture_output=True, text=True, timeout=timeout)
+    print(result.stdout + result.stderr, flush=True)
+    return result.returncode, result.stdout
 
 
 def off_grid(path):

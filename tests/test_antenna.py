@@ -28,20 +28,12 @@ def check(capsys, *arguments):
     return check_cases.run(antenna.main, "antenna", capsys, *arguments)
 
 
-def last_line(output):
-    lines = output.strip().splitlines()
-    assert lines, "the check printed nothing"
-    return lines[-1]
+last_line = check_cases.last_line
 
 
 def command(*arguments):
     """Run the check as a command and return its exit code and output."""
-    environment = dict(os.environ, PYTHONPATH=ROOT)
-    print(f"test: running python3 -m irolatch.checks.antenna {' '.join(arguments)}", flush=True)
-    result = subprocess.run([sys.executable, "-m", "irolatch.checks.antenna", *arguments], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=CHECK_TIME)
-    print(result.stdout + result.stderr, flush=True)
-    return result.returncode, result.stdout
+    return check_cases.command("irolatch.checks.antenna", *arguments, timeout=CHECK_TIME)
 
 
 def report(name):

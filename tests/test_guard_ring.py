@@ -29,20 +29,12 @@ def check(capsys, *arguments):
     return check_cases.run(guard_ring.main, "guard_ring", capsys, *arguments)
 
 
-def last_line(output):
-    lines = output.strip().splitlines()
-    assert lines, "the check printed nothing"
-    return lines[-1]
+last_line = check_cases.last_line
 
 
 def command(*arguments, cwd=ROOT):
     """Run the check as a command and return its exit code and output."""
-    environment = dict(os.environ, PYTHONPATH=ROOT)
-    print(f"test: running python3 -m irolatch.checks.guard_ring {' '.join(arguments)}", flush=True)
-    result = subprocess.run([sys.executable, "-m", "irolatch.checks.guard_ring", *arguments], cwd=cwd,
-                            env=environment, capture_output=True, text=True, timeout=CHECK_TIME)
-    print(result.stdout + result.stderr, flush=True)
-    return result.returncode, result.stdout
+    return check_cases.command("irolatch.checks.guard_ring", *arguments, timeout=CHECK_TIME, cwd=cwd)
 
 
 def test_closed_ring_passes(tmp_path, capsys):

@@ -58,19 +58,33 @@ Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded rang
 
 The pump is 176.445 um by 83.8 um, which signoff's area figure gives as 14,786 um2 (`signoff run` on the pump alone, --only drc,lvs,pex). That meets the specification's area row of 15,000 um2 and misses its stretch row of 10,000 um2, because the array stays off the clock generator, whose bootstrap cells draw MIM of their own.
 
-The specification's rows on the extracted pump, from `signoff run` of signoff/pump.toml with the benches that signoff/pump_benches.toml adds (doc/benches.rst). CI does not run these benches yet, since they take about 30 minutes on 8 cores.
+### The pump's ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply in | Harvester input, 0.30 V to 0.40 V. Supplies the clock generator and stage 1 |
+| VOUT | supply out | Pumped output, near 1.4 V with no load. The benches load it with 1 pF and, in the load bench, 100 nA |
+| STOP | input | Ring stop, a VIN-domain level. Low or unpowered runs the ring, high parks CLK low and CLKB high. Tie it to VSS for a free-running pump |
+| CLKOUT | output | Buffered copy of the ring clock at VIN level, for a burst controller's counter |
+| VSS | ground | Substrate and ground |
+
+### Measured figures
+
+The specification's rows on the extracted pump (`parasitics = "rc"`) at the seven corners, from `signoff run signoff/pump.toml` on 8 cores on a copy of the working tree whose benches were then committed as 50fcb05. CI runs the same command in `make test`. doc/benches.rst gives every corner, and doc/runtime.rst the cost of every run.
 
 | Row | Limit | Worst of seven corners |
 |---|---|---|
-| no-load output | at least 1.20 V | 1.399 V at ss 0 C |
-| no-load output, 40-sample Monte Carlo at ss 0 C and ff 75 C | at least 1.12 V | 1.367 V |
+| no-load output | at least 1.20 V | 1.400 V at ss 0 C |
+| no-load output, 40-sample Monte Carlo at ss 0 C and ff 75 C | at least 1.12 V | 1.368 V |
 | settling to 90% | at most 300 us | 33.8 us at ss 0 C |
 | self-start | 1 | 1 at every corner |
-| output at 100 nA | at least 1.00 V | 1.297 V at ss 0 C |
-| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.99 uW, 5.62 uW |
+| output at 100 nA | at least 1.00 V | 1.299 V at ss 0 C |
+| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.98 uW, 5.62 uW |
 | area | 15,000 um2 | 14,786 um2 |
-| ripple at 100 nA (stretch) | 10 mV | 83.7 mV, missed |
+| self-start at VIN = 0.30 V (stretch) | 1 | 1 at six corners, no figure at ss 0 C, where ngspice stopped with 'timestep too small' |
+| ripple at 100 nA (stretch) | 10 mV | 83.5 mV at ss 75 C, missed |
 | efficiency at 100 nA (stretch) | 30% | 2.48% at ff 75 C, missed |
+| area (stretch) | 10,000 um2 | 14,786 um2, missed |
 
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
@@ -96,11 +110,11 @@ On a fresh machine with the tools below, two commands do everything.
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
-| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie and centroid checks, the terminal-voltage bench, `signoff run signoff/pump.toml` and the terminal-voltage bench on the extracted clock generator |
+| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie, centroid and antenna checks and the terminal-voltage bench, two at a time beside `signoff run signoff/pump.toml` with the pump's benches, then the terminal-voltage bench on the extracted clock generator and pump and the run-time table |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The pump and its benches are not built yet, so the run ends open.
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff does not judge the project's own rows of signoff/pending (faults, benches and views not built yet, and listed misses), so the run can end `SIGNOFF PASS` while they stand, and no release is cut until the list is empty.
 
-Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
 `make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed, and with seed 20261225 and twelve sizes each, 60 of 60 passed (runs of `python3 -m irolatch.size_review` on commit ee811ee, whose generators are the ones here).
 
@@ -128,8 +142,9 @@ Every package the design needs is served by the registries here, so none is repl
 |---|---|
 | doc/design_review.rst | the findings of the design review of the plan and the second review, with the test that covers each |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
-| doc/checks.rst | the own checks: guard ring, tub tie, centroid, the KLayout LVS run and the terminal-voltage bench |
+| doc/checks.rst | the own checks: guard ring, tub tie, centroid, antenna, the KLayout LVS run and the terminal-voltage bench |
 | doc/sizing.rst | the sizing code, its equations, the frequency window and its predictions against simulation |
 | doc/benches.rst | the pump's specification benches, how to run them, and their figures on the extracted pump at every corner |
+| doc/runtime.rst | the periods and seconds of every bench run in CI, and the time of .ci/run on two cores |
 | doc/clock_study.rst | the clock path at schematic level, its body options, sizes and figures at three corners |
 | signoff/pending | everything that is not met or not built yet |
