@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted runtime size-review unit signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples runtime size-review unit signoff checks test clean
 
 all: requirements sizes gds netlists junctions
 
@@ -102,7 +102,11 @@ size-review: requirements
 
 # Run the own tests
 unit: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
+
+# Rerun the Monte Carlo samples that once voided, on signoff's extracted steady deck
+seeded-samples: requirements
+	$(PYTHON) -m pytest -q tests/after_signoff
 
 signoff: all
 	signoff run signoff/pump.toml
@@ -113,7 +117,7 @@ checks: unit kit-lvs guard-ring tub-tie centroid antenna terminal-voltage
 
 test:
 	$(MAKE) -j2 --output-sync=line --no-print-directory checks signoff
-	$(MAKE) --no-print-directory terminal-voltage-extracted runtime
+	$(MAKE) --no-print-directory terminal-voltage-extracted seeded-samples runtime
 
 clean:
 	rm -rf build

@@ -245,6 +245,53 @@ VOUT, so it holds each clock edge's charge step. The efficiency is low
 because the clock generator's own power, 1.98 uW at tt_27, is about
 fourteen times the 0.14 uW that 100 nA carries at VOUT.
 
+Monte Carlo on fresh draws
+--------------------------
+
+The locked seeds of the Monte Carlo row are one draw. A review of the former
+decks drew 24 fresh samples with ``signoff sim signoff/pump.toml steady
+--corner ss_0 --samples 24 --seed 20261223``, and samples 612230012 and
+612230017 voided with 'Transient op failed, timestep too small' at the VIN
+n-well junction. The draws below are scores and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Decks
+     - Voided
+     - Lowest vout_v
+   * - seed 20261223, 24 samples at ss_0
+     - the committed decks before the node shunt
+     - 1, sample 612230016, a singular matrix at the first operating point
+     - 1.370 V, sample 612230012
+   * - seed 20261230, 40 samples at ss_0 and 40 at ff_75, ``signoff sim
+       signoff/pump.toml steady --corner ss_0,ff_75 --samples 40 --seed
+       20261230``
+     - the committed decks
+     - none
+     - 1.373 V at ss_0 (sample 612300017), 1.408 V at ff_75 (sample
+       612300034), against at least 1.12 V
+
+The cause lies in the operating point's matrix. With the former decks (the
+default solver, no shunt), reruns of the two samples on the extraction of
+the seed 20261223 draw failed again, 612230012 at the first operating point
+and 612230017 at the rerun's operating point after the period probe, as the
+review saw. The same decks with a shunt of 1e15 ohm on every node gave
+vout_v 1.369 V and 1.408 V. KLU names the nodes that it finds singular,
+such as the middle node of the input stage's series NMOS
+(xclock_xinput1_nseries) and pieces of the boosted net GN and of the
+driver's T2, nodes that reach a rail only through devices that can be off
+at ss_0. gmin and source stepping found no solution there. So the decks keep
+their .ic and .nodeset sets, the STOP hold and the rerun as O3 asks, and
+shunt every node (Simulation settings, above).
+
+``make seeded-samples`` runs tests/after_signoff/test_seeded_samples.py after
+signoff in ``make test``. It reruns signoff's extracted steady deck at ss_0
+with the seeds of samples 612230012, 612230016 and 612230017, and each must
+print vout_v of at least 1.12 V. On the extraction of the seed 20261230
+draw they gave 1.370 V, 1.399 V and 1.409 V.
+
 Checks of the measures
 ----------------------
 

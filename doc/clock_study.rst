@@ -52,7 +52,7 @@ The clock path
      - three ``cts_pair`` stages with their ``tub`` subcircuits at the pump's
        switch sizes, the ``cap_array`` pumping capacitors, the junction lines
        of every tub and n-well, 1 pF at VOUT and an optional 100 nA sink, as
-       ``irolatch/ideal_pump.py`` writes them
+       ``irolatch/study_decks.py`` writes them for both benches
      - as ``ideal_pump``
 
 The ring study loads the ring with the driver's input stage and the CLKOUT
@@ -74,7 +74,7 @@ estimates. The STOP devices of the dynamic option get a tub and an n-well of
 a static stage of the STOP widths. Each phase-generator PMOS and each final
 PMOS gets a single-device n-well on VIN. Those wells sit on static nodes, so
 they add leakage but no switched charge. The pump's tubs and wells get the
-lines of ``ideal_pump.junction_lines``.
+lines of ``study_decks.junction_lines``.
 
 Running the study
 -----------------
@@ -919,7 +919,7 @@ What was not run
 - One set of path sizes was run at all three corners. The bootstrap
   capacitors and the final pair were not shrunk towards the targets, so
   smaller ones may meet them too.
-- The pump's switches come from ``irolatch/ideal_pump.py``, which reads the
+- The pump's switches come from ``irolatch/study_decks.py``, which reads the
   sizes file.
 - No Monte Carlo, no corner other than ss_0, tt_27 and ff_75, and VIN at
   0.40 V only.

@@ -113,7 +113,10 @@ Whole CI
    * - the whole .ci/run
      - 36 min 18 s of wall time, 69 min 37 s of user CPU time
 
-That leaves about 24 minutes of the 60 that CI allows. ``make test`` runs the
+That leaves about 24 minutes of the 60 that CI allows. The rerun of three
+Monte Carlo samples after signoff (``make seeded-samples``, doc/benches.rst)
+came later and adds three steady runs at ss_0, about two minutes on one
+core, which this run did not hold. ``make test`` runs the
 own tests two jobs at a time beside signoff, so that neither core waits
 while the tests hold one.
 

@@ -9,11 +9,11 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 
-from irolatch import corners, ideal_pump, junctions, kit, sizes, spice
-from irolatch.primitives import bootstrap, cap_array, cts_pair, tub
+from irolatch import corners, junctions, kit, spice, study_decks
+from irolatch.primitives import bootstrap, cap_array
 from irolatch.primitives import stacked_inverter as si
+from irolatch.study_decks import DUTY_MAX, DUTY_MIN, LOAD, SWING_MIN, VIN, value_at
 
-VIN = corners.VIN
 CORNERS = corners.SIZING            # ss_0, tt_27, ff_75
 BODIES = si.BODIES                  # tied, dynamic, static
 OUT = os.path.join("build", "clock_study")
@@ -31,16 +31,15 @@ RING_SLACK = 2.5        # the hand estimate of a ring run
 # Keep the ring this far inside the window at its ends
 WINDOW_MARGIN = 1.25
 
-# Targets of the clock path into the pump, at every corner
-SWING_MIN = 0.95        # bottom-plate swing as a fraction of VIN, the sizing assumes 0.38 V
+# Targets of the clock path into the pump, at every corner. The swing and
+# duty are the sizing's worst clock, SWING_MIN and DUTY_MIN to DUTY_MAX.
 LEVEL_LIMIT = 0.020     # V, each level's distance from its rail
-DUTY_RANGE = (0.45, 0.55)
+DUTY_RANGE = (DUTY_MIN, DUTY_MAX)
 EDGE_MAX = 0.05         # largest 10-90% edge and CLK to CLKB skew as a fraction of the period
 POWER_MAX = {"tt_27": 3.5e-6, "ff_75": 10e-6}   # W, against the specification's 5 uW and 15 uW
 TOTAL_SWITCHED_MAX = {"ff_75": 1.2e-12}         # F, Pin / (VIN^2 f), the plan's budget (design review B4)
 VOUT_MIN = 1.30         # V, no load
 LOAD_VOUT_MIN = 1.00    # V, 100 nA at ss_0
-LOAD = 100e-9           # A
 LOAD_START = 0.9        # V
 DRIFT_LIMIT = 1e-3      # V over DRIFT_PERIODS periods, the steady bench's rule
 
@@ -531,31 +530,20 @@ def build_overlap_gates(deck, drive, body, side, early, other):
 
 
 
-def pump_switches():
-    """The pump's NMOS and PMOS switches as irolatch/ideal_pump.py takes them."""
-    return ideal_pump.pump_switches()
-
-
 def pump_parts(deck, corner, load, start):
-    """Place the three-stage pump of irolatch/ideal_pump.py on the nets clk and clkb.
-
-    Return the bench that holds the pump's sizes and start levels."""
-    bench = ideal_pump.Bench(corner, 1e6, load=load, start=start, switches=pump_switches())
-    nmos, pmos = bench.pair
-    deck.subcircuit("tub", tub.netlist(nmos, "tub"))
-    deck.subcircuit("cts_pair", cts_pair.netlist((nmos, pmos), "cts_pair", "tub"))
-    deck.subcircuit("pump_caps", cap_array.netlist(bench.capacitor, "pump_caps"))
-    deck.lines += [f"Vvin vin 0 {VIN}", f"Cload vout 0 {ideal_pump.LOAD_CAP:g}", f"Iload vout 0 {load:g}"]
-    rings = ideal_pump.ring_nets(bench.ring)
-    for stage in range(1, ideal_pump.STAGES + 1):
-        deck.lines.append(f"xstage{stage} {ideal_pump.stage_input(stage)} {ideal_pump.stage_output(stage)}"
-                          f" p{stage} q{stage} {rings[stage]} 0 cts_pair")
-    clocks = [node for stage in range(1, ideal_pump.STAGES + 1)
-              for node in (f"p{stage}", ideal_pump.CLOCKS[stage][0], f"q{stage}", ideal_pump.CLOCKS[stage][1])]
-    deck.lines.append(f"xcaps {' '.join(clocks)} pump_caps")
-    deck.junctions += ideal_pump.junction_lines((nmos, pmos), bench.ring)[1:]
-    deck.initial.update(bench.initial())
-    return bench
+    """Place the three-stage pump of the ideal-clock bench on the nets clk and clkb, tub rings on VOUT."""
+    # Check the settings as the bench does, before the deck takes any line
+    corners.corner(corner)
+    study_decks.number("load", load, 0, 1e-3)
+    study_decks.check_start(start)
+    switches = study_decks.pump_switches()
+    capacitor = cap_array.CapArray(*study_decks.pump_cap())
+    for name, text in study_decks.pump_cells(switches, capacitor).items():
+        deck.subcircuit(name, text)
+    deck.lines += [f"Vvin vin 0 {VIN}", f"Cload vout 0 {study_decks.LOAD_CAP:g}", f"Iload vout 0 {load:g}"]
+    deck.lines += study_decks.stage_lines("VOUT")
+    deck.junctions += study_decks.junction_lines(switches, "VOUT")[1:]
+    deck.initial.update(study_decks.start_levels(start))
 
 
 SUPPLIES = ("vring", "vclkout", "vdrive")
@@ -788,10 +776,6 @@ def time_above(times, values, level, start, end):
             crossing = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
             total += (crossing - t0) if v0 > level else (t1 - crossing)
     return total
-
-
-# Interpolate a sampled waveform as the ideal-clock pump bench does
-value_at = ideal_pump.value_at
 
 
 def last_periods(times, values, count, level=VIN / 2):

@@ -4,7 +4,6 @@
 # or: python3 -m irolatch.ideal_pump study a|b|b2|c|d|e --folder FOLDER [--workers 3]
 
 import argparse
-import bisect
 import json
 import math
 import os
@@ -13,44 +12,32 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 
-from irolatch import corners, junctions, sizes, sizing, spice
-from irolatch.primitives import cap_array, cts_pair, tub
+from irolatch import corners, sizes, spice
+from irolatch.primitives import cap_array, cts_pair
 from irolatch.primitives import switch as sw
+from irolatch.study_decks import (LOAD_CAP, RINGS, STAGES, START_NAMES, VIN, ModelSwitch, check_start, cut,
+                                  junction_lines, number, pump_cap, pump_cells, pump_switches, ring_nets,
+                                  stage_lines, start_levels, value_at)
 
-VIN = corners.VIN
-STAGES = 3
+# Keep the stage nets under their old names, which the benches read
+from irolatch.study_decks import stage_input, stage_output
+
 EDGE = 0.01             # rise and fall time of the clocks and of the VIN step, fraction of the period
 POINTS = 200            # output points per period
 STEP_LIMIT = 100        # largest time step, one period over this
-LOAD_CAP = 1e-12        # ideal load capacitor at VOUT, F
 WINDOW = 10             # whole periods that the figures average over
 STEADY_MV = 1.0         # steady when VOUT drifts less than this over WINDOW periods, mV
 SETTLE = 0.9            # settle_us marks VOUT at this fraction of final
 AUX_FRACTION = 0.1      # auxiliary width of a swept switch, fraction of its width
-START_NAMES = ("twothirds", "zero")
-RINGS = ("VOUT", "OUT")
 TABLE = "waves.txt"
-SWITCHES = (sw.Switch, sizing.ModelSwitch)     # drawn switches and switches for the benches alone
+SWITCHES = (sw.Switch, ModelSwitch)     # drawn switches and switches for the benches alone
 RESULT = "figures.json"
 OVERLOAD_TIMEOUT = 300    # s, a collapsing run that crawls longer is reported as not finished
-
-# Map bottom plates to clocks by stage
-CLOCKS = {1: ("clk", "clkb"), 2: ("clkb", "clk"), 3: ("clk", "clkb")}
 
 # Match ngspice's abort messages
 ABORT = re.compile(r"timestep too small[^\n]*?time\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", re.IGNORECASE)
 INITIAL = re.compile(r"timestep too small; initial timepoint", re.IGNORECASE)
 ABORT_ANY = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-
-
-def pump_switches():
-    """The NMOS and PMOS switches at the pump's sizes."""
-    return cts_pair.default_switches()
-
-
-def pump_cap():
-    """The pumping capacitor at the pump's sizes, as (unit_w, unit_l, units)."""
-    return (sizes.PUMP_CAP_UNIT_W, sizes.PUMP_CAP_UNIT_L, sizes.PUMP_CAP_UNITS)
 
 
 def fingers(width):
@@ -76,53 +63,7 @@ def cut_switches(switches, fraction):
 
     Return model switches, which the benches take but the generators never draw,
     since a tenth of a narrow switch lies below the core's finger."""
-    return tuple(sizing.cut(switch, fraction) for switch in switches)
-
-
-# Measure tubs and n-wells
-
-def box_figures(box):
-    """Width, height, area and perimeter of a box, um."""
-    width = round(box[2] - box[0], 6)
-    height = round(box[3] - box[1], 6)
-    return width, height, round(width * height, 9), round(2 * (width + height), 6)
-
-
-def tub_figures(nmos):
-    """Outer size, outer area and perimeter, p-well area and perimeter of the tub around one NMOS."""
-    geometry = tub.Geometry(nmos)
-    width, height, outer_area, outer_perimeter = box_figures(geometry.well)
-    _, _, inner_area, inner_perimeter = box_figures(geometry.inner)
-    return {"l": width, "w": height, "ab": outer_area, "pb": outer_perimeter, "aw": inner_area, "pw": inner_perimeter}
-
-
-def well_figures(pmos):
-    """Size, area and perimeter of the n-well around one PMOS."""
-    width, height, well_area, well_perimeter = box_figures(cts_pair.WellGeometry(pmos).well)
-    return {"l": width, "w": height, "ab": well_area, "pb": well_perimeter}
-
-
-def junction_parameters(figures):
-    """Instance parameters of one junction, in the form that irolatch.junctions writes."""
-    text = f"l={junctions.length(figures['l'])}u w={junctions.length(figures['w'])}u"
-    if "aw" in figures:
-        text += f" aw={junctions.area(figures['aw'])}p pw={junctions.length(figures['pw'])}u"
-    return text + f" ab={junctions.area(figures['ab'])}p pb={junctions.length(figures['pb'])}u"
-
-
-def ring_nets(ring):
-    """Tub ring net of each stage."""
-    if ring == "VOUT":
-        return {stage: "vout" for stage in range(1, STAGES + 1)}
-    return {stage: stage_output(stage) for stage in range(1, STAGES + 1)}
-
-
-def stage_output(stage):
-    return "vout" if stage == STAGES else f"out{stage}"
-
-
-def stage_input(stage):
-    return "vin" if stage == 1 else f"out{stage - 1}"
+    return tuple(cut(switch, fraction) for switch in switches)
 
 
 def tub_nodes():
@@ -135,35 +76,7 @@ def tub_nodes():
     return nodes
 
 
-def junction_lines(switches, ring):
-    """Junction instances of every tub and n-well of the three stages."""
-    nmos, pmos = switches
-    tub_text = junction_parameters(tub_figures(nmos))
-    well_text = junction_parameters(well_figures(pmos))
-    rings = ring_nets(ring)
-    lines = [f"* Junctions at drawn sizes, tub rings on {ring}, from the generators' geometry classes"]
-    for stage in range(1, STAGES + 1):
-        for key, (kind, _, _, _, bulk) in cts_pair.SWITCHES.items():
-            node = f"xstage{stage}.{bulk.lower()}"
-            if kind == "n":
-                lines.append(f"Xjunction{stage}_{key.lower()} {node} {rings[stage]} 0 isolbox {tub_text}")
-            else:
-                lines.append(f"Xjunction{stage}_{key.lower()} {node} 0 ddnwpsub {well_text}")
-    return lines
-
-
 # Check the bench settings
-
-def number(name, value, low=None, high=None, low_open=False):
-    """A finite number inside its range, or a clear error."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{name} must be a finite number, got {value!r}")
-    if low is not None and (value < low or (low_open and value == low)):
-        raise ValueError(f"{name} = {value!r} is below its range ({'above' if low_open else 'from'} {low:g})")
-    if high is not None and value > high:
-        raise ValueError(f"{name} = {value!r} is above its range (up to {high:g})")
-    return float(value)
-
 
 @dataclass(frozen=True)
 class Bench:
@@ -192,11 +105,7 @@ class Bench:
         number("vin", self.vin, 0, 1.5, low_open=True)
         if isinstance(self.periods, bool) or not isinstance(self.periods, int) or not 1 <= self.periods <= 100000:
             raise ValueError(f"periods must be a whole number from 1, got {self.periods!r}")
-        if isinstance(self.start, str):
-            if self.start not in START_NAMES:
-                raise ValueError(f"start must be one of {START_NAMES} or a voltage, got {self.start!r}")
-        else:
-            number("start", self.start, 0, (STAGES + 1) * self.vin * 1.5)
+        check_start(self.start, self.vin)
         if self.ring not in RINGS:
             raise ValueError(f"ring must be one of {RINGS}, got {self.ring!r}")
         for name in ("stop_above", "stop_below"):
@@ -228,26 +137,7 @@ class Bench:
 
     def initial(self):
         """Initial node voltages, or an empty dict when every node starts from the operating point."""
-        if self.start == "zero":
-            return {}
-        scale = 2.0 / 3.0 if self.start == "twothirds" else self.start / ((STAGES + 1) * self.vin)
-        levels = {}
-        for stage in range(1, STAGES + 1):
-            low, high = stage * self.vin, (stage + 1) * self.vin
-            levels[stage_output(stage)] = scale * high
-            # Start CLK low, so the node on CLK is at the stage's input level
-            p_clock, q_clock = CLOCKS[stage]
-            levels[f"p{stage}"] = scale * (low if p_clock == "clk" else high)
-            levels[f"q{stage}"] = scale * (low if q_clock == "clk" else high)
-        # Start each body at the terminal that its auxiliary device ties it to,
-        # because the operating point leaves a floating body at several volts
-        for stage in range(1, STAGES + 1):
-            level_in = scale * stage * self.vin
-            levels[f"xstage{stage}.bn1"] = min(level_in, levels[f"p{stage}"])
-            levels[f"xstage{stage}.bn2"] = min(level_in, levels[f"q{stage}"])
-            levels[f"xstage{stage}.wp1"] = max(levels[stage_output(stage)], levels[f"p{stage}"])
-            levels[f"xstage{stage}.wp2"] = max(levels[stage_output(stage)], levels[f"q{stage}"])
-        return levels
+        return start_levels(self.start, self.vin)
 
 
 # Write the deck
@@ -268,9 +158,7 @@ def deck(bench):
         corners.corner(b.corner).header().rstrip("\n"),
         "",
         "* Cells",
-        tub.netlist(nmos, "tub").rstrip("\n"),
-        cts_pair.netlist((nmos, pmos), "cts_pair", "tub").rstrip("\n"),
-        cap_array.netlist(b.capacitor, "pump_caps").rstrip("\n"),
+        *(text.rstrip("\n") for text in pump_cells((nmos, pmos), b.capacitor).values()),
         "",
         "* Sources and load",
     ]
@@ -284,11 +172,7 @@ def deck(bench):
     lines.append(f"Cload vout 0 {LOAD_CAP:g}")
     lines.append(f"Iload vout 0 {b.load:g}")
     lines += ["", "* Stages, ports IN OUT P Q VOUT VSS"]
-    rings = ring_nets(b.ring)
-    for stage in range(1, STAGES + 1):
-        lines.append(f"xstage{stage} {stage_input(stage)} {stage_output(stage)} p{stage} q{stage} {rings[stage]} 0 cts_pair")
-    clocks = [node for stage in range(1, STAGES + 1) for node in (f"p{stage}", CLOCKS[stage][0], f"q{stage}", CLOCKS[stage][1])]
-    lines.append(f"xcaps {' '.join(clocks)} pump_caps")
+    lines += stage_lines(b.ring)
     lines.append("")
     lines += junction_lines((nmos, pmos), b.ring)
     initial = b.initial()
@@ -363,17 +247,6 @@ def integral(time, values, start, end):
         slope = (v1 - v0) / (t1 - t0)
         total += ((v0 + slope * (a - t0)) + (v0 + slope * (b - t0))) / 2 * (b - a)
     return total
-
-
-def value_at(time, values, moment):
-    """A sampled wave at one moment inside its span, by linear interpolation."""
-    index = bisect.bisect_left(time, moment)
-    if index == 0:
-        return values[0]
-    if index >= len(time):
-        return values[-1]
-    t0, t1 = time[index - 1], time[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
 
 
 def mean(time, values, start, end):

@@ -8,25 +8,18 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from irolatch import corners, draw, operating_point as op
+from irolatch import clock_study, corners, draw, operating_point as op
 from irolatch.primitives import cts_pair
 from irolatch.primitives import switch as sw
 from irolatch.primitives import tub
+from irolatch.study_decks import DUTY_MAX, DUTY_MIN, LOAD, LOAD_CAP, STAGES, SWING_MIN, VIN, cut
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "pump.limits.toml")
 
-# Pump and load bench
-VIN = corners.VIN
-STAGES = 3
-LOAD = 100e-9               # A, the load bench's sink
-LOAD_CAP = 1e-12            # F, every bench's load capacitor
 LENGTH = 0.13               # um, the shortest switch
 
-# Worst clock that the clock generator will be allowed (third review, R1)
-SWING_MIN = 0.95            # lowest clock swing, fraction of VIN
-DUTY_MIN = 0.45             # CLK high fraction, lowest
-DUTY_MAX = 0.55             # CLK high fraction, highest
+# Margins on the worst clock of irolatch/study_decks.py (third review, R1)
 CURRENT_MARGIN = 1.5        # switch current over the charge a phase must move
 FREQUENCY_MARGIN = 1.25     # ring frequency inside the window at each end
 
@@ -531,36 +524,9 @@ def significant(value, digits=4):
     return float(f"{value:.{digits}g}")
 
 
-@dataclass(frozen=True)
-class ModelSwitch:
-    """A switch for the models and benches alone, never drawn, so it may lie outside the generators' range."""
-
-    kind: str
-    w: float
-    l: float
-    ng: int
-    aux_w: float
-    aux_l: float
-
-    @property
-    def model(self):
-        return sw.Switch.model.fget(self)
-
-    @property
-    def finger(self):
-        return self.w / self.ng
-
-
-def cut(part, fraction):
-    """A switch with only its CTS width scaled, fingers and auxiliary device kept."""
-    return ModelSwitch(part.kind, round(part.w * fraction, 6), part.l, part.ng, part.aux_w, part.aux_l)
-
-
 def predictions(chosen, clock, folder):
     """Figures that the sizing predicts for the pump at the chosen sizes."""
     slow, typical, fast = (chosen.corners[name] for name in corners.SIZING)
-    from irolatch import clock_study
-
     result = {}
     for name in corners.SIZING:
         corner = chosen.corners[name]
@@ -786,8 +752,6 @@ TUB_RING = "VOUT"
 
 def clock_sizes():
     """The clock path's sizes that the clock-path study chose, as (name, value, note)."""
-    from irolatch import clock_study
-
     ring, drive = clock_study.CHOSEN_RING, clock_study.CHOSEN_DRIVE
     return [
         ("RING_NMOS_W", ring.nmos_w, "each of the two series NMOS of a ring stage, um"),

@@ -430,3 +430,37 @@ def test_path_deck_places_one_cell_per_phase_and_the_pump():
     assert sum(line.startswith("xstage") for line in lines) == 3
     assert any(line.startswith("Iload vout 0 0") for line in lines)
     assert "Vsense_clk drive_clk clk 0" in lines and "Vsense_clkb drive_clkb clkb 0" in lines
+
+
+@pytest.mark.parametrize("corner, load, start, words", [
+    ("nokit", 0.0, "twothirds", "nokit"),
+    ("tt_27", -1e-9, "twothirds", "below its range"),
+    ("tt_27", 1.001e-3, "twothirds", "above its range"),
+    ("tt_27", "100n", "twothirds", "finite number"),
+    ("tt_27", 0.0, "half", "start must be one of"),
+    ("tt_27", 0.0, 1.5 * 4 * VIN * 1.001, "above its range"),
+    ("tt_27", 0.0, None, "finite number"),
+])
+def test_pump_parts_refuse_a_garbled_setting(corner, load, start, words):
+    say(f"placing the pump at {corner} with load {load!r} and start {start!r}")
+    deck = study.Deck("pump parts", "tt_27")
+    with pytest.raises((ValueError, KeyError), match=words):
+        study.pump_parts(deck, corner, load, start)
+
+
+def test_pump_parts_take_the_bench_limits():
+    say("placing the pump at the largest load and start that the bench takes")
+    deck = study.Deck("pump parts", "ss_0")
+    study.pump_parts(deck, "ss_0", 1e-3, 1.5 * 4 * VIN)
+    say(f"{len(deck.lines)} lines, {len(deck.junctions)} junctions, {len(deck.initial)} start levels")
+    assert "Iload vout 0 0.001" in deck.lines
+    assert deck.initial["vout"] == pytest.approx(1.5 * 4 * VIN)
+    assert list(deck.subcircuits) == ["tub", "cts_pair", "pump_caps"]
+
+
+def test_pump_parts_leave_the_deck_alone_on_a_garbled_start():
+    say("placing the pump with a start it cannot take")
+    deck = study.Deck("pump parts", "tt_27")
+    with pytest.raises(ValueError, match="start must be one of"):
+        study.pump_parts(deck, "tt_27", 0.0, "half")
+    assert (deck.subcircuits, deck.lines, deck.junctions, deck.initial) == ({}, [], [], {})

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from irolatch import sizes, corners, ideal_pump, junctions, klayout_run, spice
+from irolatch import sizes, corners, ideal_pump, junctions, klayout_run, spice, study_decks
 from irolatch.primitives import cts_pair
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -90,9 +90,9 @@ def test_junction_figures_match_the_drawn_pair(tmp_path):
     print("measuring its tubs and n-wells with irolatch.junctions")
     layout, cell = junctions.read(gds, "cts_pair")
     regions = junctions.measure(layout, cell)
-    nmos, pmos = ideal_pump.pump_switches()
-    tub_figures = ideal_pump.tub_figures(nmos)
-    well_figures = ideal_pump.well_figures(pmos)
+    nmos, pmos = study_decks.pump_switches()
+    tub_figures = study_decks.tub_figures(nmos)
+    well_figures = study_decks.well_figures(pmos)
     assert sorted(region.kind for region in regions) == ["isolbox", "isolbox", "nwell", "nwell"]
     for region in regions:
         width, height = region.size

@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from irolatch import sizes, sizing
+from irolatch import sizes, sizing, study_decks
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "sizing")
@@ -208,7 +208,7 @@ def test_slope_refuses_a_current_that_does_not_rise():
 def test_cut_keeps_fingers_and_auxiliary():
     say("cutting a switch to a tenth of its width only")
     part = sizing.switch("p", 10.0, 0.26)
-    tenth = sizing.cut(part, 0.1)
+    tenth = study_decks.cut(part, 0.1)
     assert (tenth.w, tenth.ng, tenth.aux_w, tenth.l, tenth.model) == (1.0, 2, 1.0, 0.26, "sg13_lv_pmos")
 
 
