@@ -332,9 +332,9 @@ tests/test_pump_benches.py.
        edges dominate the ripple
    * - efficiency_pct, tt_27
      - 9.785%
-     - the input charge integrated from the waveform, 9.770%. By hand, the
-       steady bench's 1.404 uW at no load plus four charge transfers of
-       100 nA from 0.40 V give 9.54%
+     - the input charge integrated from the waveform, 9.770%. The test's
+       hand calculation, the steady bench's 1.404 uW at no load plus four
+       charge transfers of 100 nA from 0.40 V, gives 9.54%
 
 Tests
 -----
