@@ -294,3 +294,9 @@ Planted faults
        array in the same column order as the upper half
      - the centroid check. The netlist does not depend on the placement, so
        LVS still passes on this copy.
+   * - clk_short
+     - tests/faults/clk_short.patch draws one Metal4 bar across the CLK and
+       CLKB risers in the pump's layout generator
+     - signoff's LVS on pump. In ``signoff run signoff/pump.toml --only faults``
+       the layout of the copy has 81 nets against 82 in the schematic, and
+       clk and clkb are left unmatched.

@@ -134,8 +134,11 @@ instead of 60 to 67. The start-up deck gives its final value and its 90%
 crossing from one run from zero, instead of a final-value run followed by a
 start-up run.
 
-No corner or sample was dropped. The planted faults of the pump (pending
-rows ``unbuilt:fault:*``) add runs when they are planted. Each fault entry
+No corner or sample was dropped. The clk_short fault came after this run.
+Its copy rebuilds the pump's layout in about 4 s and runs LVS on the pump,
+and signoff's faults group took 46 s with it on three cores. The other
+planted faults of the pump (pending rows ``unbuilt:fault:*``) add bench runs
+when they are planted. Each fault entry
 repeats its row at every corner, so a faulted pump has to decide its
 figure early, as the load deck's early stop and the start-up deck's stall
 rule do.
