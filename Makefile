@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples runtime size-review unit signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit signoff checks test clean
 
 all: requirements sizes gds netlists junctions
 
@@ -102,11 +102,15 @@ size-review: requirements
 
 # Run the own tests
 unit: all
-	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
+	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff --ignore=tests/outside_ci
 
 # Rerun the Monte Carlo samples that once voided, on signoff's extracted steady deck
 seeded-samples: requirements
 	$(PYTHON) -m pytest -q tests/after_signoff
+
+# Run the cases kept out of CI for their cost, such as the NMOS-only fault of design review L3
+outside-ci: requirements gds
+	$(PYTHON) -m pytest -q tests/outside_ci
 
 signoff: all
 	signoff run signoff/pump.toml

@@ -72,6 +72,25 @@ The run ends only when both started and settle_us are decided (second
 review, case 4), and the bound of 1000 periods reaches past 330 us at ss_0,
 where the slowed pump of the tests is judged.
 
+tests/test_startup_rule.py holds the start-up rule to its cases at tt_27 on
+the schematic pump. Each test prints its figures as it runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figures of the run on 2026-12-24
+   * - 800 kOhm at VOUT, so the pump settles just under 3 VIN
+     - started 0 at 175 periods, final_v 1.167 V
+   * - 30 pF at VOUT, a slow but rising pump
+     - started 1, 3 VIN after 161.7 periods against 23.2 with 1 pF
+   * - bound of 500 periods lowered to 21, two periods before the crossing
+     - started 0
+   * - bound lowered to 25, two periods after the crossing
+     - started 1
+   * - garbled pump call, and a deck that does not exist
+     - both raise, no figure
+
 Simulation settings
 -------------------
 

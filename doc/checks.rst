@@ -300,3 +300,36 @@ Planted faults
      - signoff's LVS on pump. In ``signoff run signoff/pump.toml --only faults``
        the layout of the copy has 81 nets against 82 in the schematic, and
        clk and clkb are left unmatched.
+   * - cts_tenth_output
+     - tests/faults/cts_tenth.patch cuts the switch widths of the sizes file
+       to a tenth (NMOS 0.15 um, PMOS 1.5 um) and keeps the auxiliary
+       devices. It lowers the switch core's finger limit to the kit's
+       0.15 um in the copy and draws the narrow PCell's wider contact ends,
+       so that the copy passes the kit's LVS on tub, cts_pair and pump
+     - the load row, 0.483 V at ss_0 against 1.00 V. At ss_75 the faulted
+       pump still drifts after 300 periods and prints no figure
+   * - cts_tenth_settling
+     - the same patch
+     - not caught. The slowest corner, ss_0, settles in 160.3 us against
+       300 us. It stays in signoff/pending (design review, B3 and L4)
+   * - aux_bulk_ground
+     - tests/faults/aux_bulk_ground.patch ties the tie terminal of every
+       NMOS and PMOS auxiliary device in cts_pair to VSS, in the layout
+       generator and the netlist writer together
+     - not caught. The pump starts at all seven corners, final value
+       1.444 V at ss_0 to 1.496 V at ff_0. It stays in signoff/pending
+   * - aux_bulk_ground_output
+     - the same patch, the project's own entry
+     - the load row, 0.766 V at ss_0
+
+The figures come from ``signoff run signoff/pump.toml`` on 8 cores on
+2026-12-24. Each fault's copy runs ``make gds cells junctions``, so the
+bench junctions follow the faulted layout.
+
+tests/faults/aux_bulk_ground_nmos.patch ties only the NMOS auxiliary devices
+to VSS. It is the NMOS-only case of design review finding L3 and has no
+fault entry, since it runs outside CI. ``make outside-ci`` runs its test,
+tests/outside_ci/test_aux_bulk_nmos.py, on the schematic pump at ss_0 and
+tt_27. The pump starts at both corners, so the case is a listed miss.
+tests/test_fault_patches.py checks that such a patch without an entry still
+applies to the tree.

@@ -166,9 +166,16 @@ isolbox on every tub).
        self_start row reads the figure started, which prints 0 for a pump
        that runs but never reaches 3 VIN. The NMOS-only case is run once and,
        if it passes, stays as a listed miss.
-     - The aux_bulk_ground fault entry. Comes with the planted faults,
-       pending rows ``unbuilt:fault:aux_bulk_ground`` and
-       ``pump:faults:*``.
+     - The aux_bulk_ground fault entry, in the signoff run of 2026-12-24.
+       Its patch ties the tie terminal of every auxiliary device to VSS. The
+       pump still starts at all seven corners (final value 1.444 V at ss_0),
+       because a tie on VSS pulls the bulk only while its switch conducts,
+       so the row stays pending as ``pump:faults:aux_bulk_ground``. The
+       project's own entry aux_bulk_ground_output catches the same patch on
+       the load row, 0.766 V at ss_0. tests/test_startup_rule.py shows the
+       start-up deck deciding started = 0 for a pump that stalls under 3 VIN.
+       The NMOS-only case starts at ss_0 and tt_27 and is the listed miss
+       ``miss:aux_bulk_ground_nmos_only`` (doc/checks.rst).
    * - B3, L4
      - With ideal clocks at 1.2 MHz and ss 0 C, a pump with its switches cut
        to a tenth settled in 135 us to 138 us, well inside the
@@ -182,8 +189,9 @@ isolbox on every tub).
      - The sizing predicts 70.5 us for the pump with CTS widths cut to a
        tenth at ss 0 C and 1.68 MHz, and the ideal-clock pump took 85.5 us
        (doc/sizing.rst), so the settling row will not catch the fault. The
-       cts_tenth_settling fault entry comes with the planted faults, pending
-       rows ``unbuilt:fault:cts_tenth_settling`` and ``pump:faults:*``.
+       cts_tenth_settling fault entry confirms it on the extracted pump in
+       the signoff run of 2026-12-24: 160.3 us at ss_0, the slowest corner.
+       It stays pending as ``pump:faults:cts_tenth_settling``.
    * - B1
      - One deck serves all seven corners, so a fixed 300 us startup run at
        ff 75 C spans 20,000 to 24,000 clock periods, about 2,600 CPU
@@ -196,9 +204,8 @@ isolbox on every tub).
        and the project's run-time table lists runs, periods and CPU seconds
        for every bench and fault.
      - doc/runtime.rst gives the periods and seconds of every bench run of
-       the signoff run in CI and the whole .ci/run time on two cores. The
-       planted faults of the pump add their runs when they are planted,
-       pending rows ``unbuilt:fault:*``.
+       the signoff run in CI and the whole .ci/run time on two cores,
+       with the runs of the planted faults.
    * - B4
      - The plan budgeted 2 pF of switched capacitance at tt 27 C and 1.5 pF
        at ff 75 C for the same netlist. With 2 pF and 10% more MIM
@@ -292,8 +299,9 @@ isolbox on every tub).
        tests/test_pump_benches.py cuts the schematic pump's switches to a
        tenth and runs the load deck at ss_0, which stops once VOUT is below
        1.00 V and falling and prints vout_v of 0.792 V without an abort. The
-       planted fault itself is pending, row
-       ``unbuilt:fault:cts_tenth_output``.
+       cts_tenth_output fault entry does the same on the extracted pump in
+       the signoff run of 2026-12-24: 0.483 V at ss_0 after 22 periods, with
+       no abort.
    * - R3
      - The ring spreads 64 to 79 times from ss 0 C to ff 75 C, not 50. A rerun
        of the plan's static-forward-biased ring gave 1.47 MHz and 93.8 MHz,
@@ -322,9 +330,9 @@ isolbox on every tub).
        the committed irolatch/sizes.py. The build of layouts and netlists
        never regenerates sizes.
      - [[rebuilt]] compares build/sizes.py with irolatch/sizes.py. The CTS
-       fault entries come with the planted faults, pending rows
-       ``unbuilt:fault:cts_tenth_output`` and
-       ``unbuilt:fault:cts_tenth_settling``.
+       fault entries build their copy with ``make gds cells junctions``,
+       which never writes the sizes file, so the patched widths reach the
+       layout, the netlists and the bench junctions.
    * - R5
      - The controller's supply was not stated. A controller in 1.2 V logic on
        VOUT has its input threshold near 0.6 V and never sees the 0.4 V
