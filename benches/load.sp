@@ -23,14 +23,18 @@ Cclkout clkout 0 5f
 * (612230016 of seed 20261223 at ss_0), and the shunt moved pin_uw by 2 ppm
 .options klu rshunt=1e15
 
-* Start every stage node at 27/32 of the steady bench's two-thirds start, VOUT
-* near 0.9 V below the 1.00 V row, so a pump that does not pump cannot pass
+* Start VOUT near 0.9 V below the 1.00 V row, so a pump that does not pump
+* cannot pass. Start the stage nodes at three quarters of their ideal levels,
+* near where the loaded pump settles, but none above VOUT's start. Starting every
+* node at 27/32 of two thirds took 5 to 20 more periods to the same figures
 .param start=0.84375
-.ic v(xdut.out1)={start*4*vdd/3} v(xdut.out2)={start*2*vdd} v(vout)={start*8*vdd/3}
-.ic v(xdut.p1)={start*2*vdd/3} v(xdut.q1)={start*4*vdd/3} v(xdut.p2)={start*2*vdd} v(xdut.q2)={start*4*vdd/3} v(xdut.p3)={start*2*vdd} v(xdut.q3)={start*8*vdd/3}
-.ic v(xdut.xstage1.bn1)={start*2*vdd/3} v(xdut.xstage1.bn2)={start*2*vdd/3} v(xdut.xstage1.wp1)={start*4*vdd/3} v(xdut.xstage1.wp2)={start*4*vdd/3}
-.ic v(xdut.xstage2.bn1)={start*4*vdd/3} v(xdut.xstage2.bn2)={start*4*vdd/3} v(xdut.xstage2.wp1)={start*2*vdd} v(xdut.xstage2.wp2)={start*2*vdd}
-.ic v(xdut.xstage3.bn1)={start*2*vdd} v(xdut.xstage3.bn2)={start*2*vdd} v(xdut.xstage3.wp1)={start*8*vdd/3} v(xdut.xstage3.wp2)={start*8*vdd/3}
+.param inner=0.75
+.ic v(vout)={start*2*4*vdd/3} v(xdut.q3)={start*2*4*vdd/3} v(xdut.xstage3.wp1)={start*2*4*vdd/3} v(xdut.xstage3.wp2)={start*2*4*vdd/3}
+.ic v(xdut.out1)={inner*2*vdd} v(xdut.out2)={inner*3*vdd}
+.ic v(xdut.p1)={inner*vdd} v(xdut.q1)={inner*2*vdd} v(xdut.p2)={inner*3*vdd} v(xdut.q2)={inner*2*vdd} v(xdut.p3)={inner*3*vdd}
+.ic v(xdut.xstage1.bn1)={inner*vdd} v(xdut.xstage1.bn2)={inner*vdd} v(xdut.xstage1.wp1)={inner*2*vdd} v(xdut.xstage1.wp2)={inner*2*vdd}
+.ic v(xdut.xstage2.bn1)={inner*2*vdd} v(xdut.xstage2.bn2)={inner*2*vdd} v(xdut.xstage2.wp1)={inner*3*vdd} v(xdut.xstage2.wp2)={inner*3*vdd}
+.ic v(xdut.xstage3.bn1)={inner*3*vdd} v(xdut.xstage3.bn2)={inner*3*vdd}
 
 * Start the bootstrap capacitor tops at their precharge levels, since T2 has no DC path
 .ic v(xdut.xclock.xdriver.t1)={vdd} v(xdut.xclock.xdriver.t2)=0

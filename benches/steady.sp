@@ -22,13 +22,18 @@ Cclkout clkout 0 5f
 * (612230016 of seed 20261223 at ss_0), and the shunt moved pin_uw by 2 ppm
 .options klu rshunt=1e15
 
-* Start the stage nodes at two thirds of their ideal levels, VOUT near 1.07 V
-* below both output rows, so a pump that does not pump cannot pass
-.ic v(xdut.out1)={4*vdd/3} v(xdut.out2)={2*vdd} v(vout)={8*vdd/3}
-.ic v(xdut.p1)={2*vdd/3} v(xdut.q1)={4*vdd/3} v(xdut.p2)={2*vdd} v(xdut.q2)={4*vdd/3} v(xdut.p3)={2*vdd} v(xdut.q3)={8*vdd/3}
-.ic v(xdut.xstage1.bn1)={2*vdd/3} v(xdut.xstage1.bn2)={2*vdd/3} v(xdut.xstage1.wp1)={4*vdd/3} v(xdut.xstage1.wp2)={4*vdd/3}
-.ic v(xdut.xstage2.bn1)={4*vdd/3} v(xdut.xstage2.bn2)={4*vdd/3} v(xdut.xstage2.wp1)={2*vdd} v(xdut.xstage2.wp2)={2*vdd}
-.ic v(xdut.xstage3.bn1)={2*vdd} v(xdut.xstage3.bn2)={2*vdd} v(xdut.xstage3.wp1)={8*vdd/3} v(xdut.xstage3.wp2)={8*vdd/3}
+* Start VOUT at two thirds of its ideal level, near 1.07 V below both output
+* rows, so a pump that does not pump cannot pass. Start the stage nodes at seven
+* eighths of theirs, near where the pump settles, but none above VOUT's start, so
+* that no charge shared from a stage can lift VOUT. Starting every node at two
+* thirds took 5 to 15 more periods to the same figures (doc/benches.rst)
+.param inner=0.875
+.ic v(vout)={2*4*vdd/3} v(xdut.q3)={2*4*vdd/3} v(xdut.xstage3.wp1)={2*4*vdd/3} v(xdut.xstage3.wp2)={2*4*vdd/3}
+.ic v(xdut.out1)={inner*2*vdd} v(xdut.out2)={inner*3*vdd}
+.ic v(xdut.p1)={inner*vdd} v(xdut.q1)={inner*2*vdd} v(xdut.p2)={inner*3*vdd} v(xdut.q2)={inner*2*vdd} v(xdut.p3)={inner*3*vdd}
+.ic v(xdut.xstage1.bn1)={inner*vdd} v(xdut.xstage1.bn2)={inner*vdd} v(xdut.xstage1.wp1)={inner*2*vdd} v(xdut.xstage1.wp2)={inner*2*vdd}
+.ic v(xdut.xstage2.bn1)={inner*2*vdd} v(xdut.xstage2.bn2)={inner*2*vdd} v(xdut.xstage2.wp1)={inner*3*vdd} v(xdut.xstage2.wp2)={inner*3*vdd}
+.ic v(xdut.xstage3.bn1)={inner*3*vdd} v(xdut.xstage3.bn2)={inner*3*vdd}
 
 * Start the bootstrap capacitor tops at their precharge levels, since T2 has no DC path
 .ic v(xdut.xclock.xdriver.t1)={vdd} v(xdut.xclock.xdriver.t2)=0

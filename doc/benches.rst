@@ -16,8 +16,8 @@ simulated, for doc/runtime.rst.
      - Stop
      - Figures
    * - ``benches/steady.sp``
-     - stage nodes and VOUT at two thirds of their ideal levels, VOUT near
-       1.07 V, 1 pF at VOUT
+     - stage nodes at seven eighths of their ideal levels and VOUT at two
+       thirds, near 1.07 V, 1 pF at VOUT
      - drift under 1 mV per 10 periods, judged as under 0.5 mV between two
        windows of 5 whole periods, or no figure after 300 periods
      - vout_v, pin_uw, fclk_mhz
@@ -28,8 +28,8 @@ simulated, for doc/runtime.rst.
        1 ms
      - started, start_us, settle_us, final_v, fclk_mhz
    * - ``benches/load.sp``
-     - 100 nA sink, every stage node at 27/32 of the steady start, VOUT near
-       0.9 V
+     - 100 nA sink, stage nodes at three quarters of their ideal levels,
+       VOUT near 0.9 V
      - as steady, or early once VOUT sits below 1.00 V and falls between two
        windows of 5 periods, which prints vout_v alone
      - vout_v, ripple_mv, efficiency_pct, fclk_mhz
@@ -125,6 +125,37 @@ from 0.442502 uW to 0.442503 uW. At 1.4 V the shunt draws 1.4 fA a node.
      - vout_v 1.39946 V to 1.39932 V at ss_0, 1.42933 V to 1.42939 V at
        ff_75
 
+Two more changes came with the planted faults, which made CI run past 60
+minutes on two cores. They were measured with ``signoff sim signoff/pump.toml
+steady load --corner ss_0,tt_27,ff_75 --samples 0`` on 2026-12-24, six runs
+at a time on a machine that also ran CI, so the seconds are rough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs
+     - Figures
+   * - stage nodes start at seven eighths of their ideal levels in the
+       steady deck and three quarters in the load deck, instead of two
+       thirds and 27/32 of that. VOUT starts where it did, so the output
+       still has to rise to pass (design review, O3)
+     - steady 57 to 47 periods at ss_0, 57 to 42 at tt_27, 49 to 44 at
+       ff_75. load 92 to 72, 62 to 52, 54 to 49
+     - vout_v moved 0.4 mV at most, pin_uw 0.3% at most, ripple_mv 0.5 mV
+   * - the pump extracted with capacitance only (``parasitics = "c"``,
+       signoff's default and the clock generator's) instead of resistance
+       and capacitance
+     - steady at ss_0 32 s to 22 s, load at ss_0 49 s to 30 s, 10% to 40%
+       less at the other corners
+     - vout_v moved 0.4 mV at most, pin_uw 0.3%. ripple_mv at ff_75 went
+       from 58.5 mV to 61.0 mV
+
+The pump's switches carry microamperes and its clock buffers drive
+picofarads, so its wires drop microvolts and delay edges by picoseconds.
+Resistance extraction adds thousands of nodes for that, which is why it
+cost so much time.
+
 Running
 -------
 
@@ -137,7 +168,7 @@ Results
 -------
 
 Every figure comes from ``signoff run signoff/pump.toml`` on the extracted
-pump (``parasitics = "rc"``), run on 8 cores on a copy of the working tree
+pump (``parasitics = "rc"`` then), run on 8 cores on a copy of the working tree
 whose benches were then committed as 50fcb05 (build/signoff/pump/spec/values.csv
 and each run's log).
 

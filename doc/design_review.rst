@@ -140,8 +140,10 @@ isolbox on every tub).
        because its switches leak only about 3 pA at ss 0 C, so every broken
        Monte Carlo sample would pass.
      - High
-     - Stage nodes and VOUT start at two thirds of their ideal levels, below
-       both output limits, so the output has to rise to pass.
+     - VOUT starts at two thirds of its ideal level, below both output
+       limits, so the output has to rise to pass. The stage nodes start at
+       seven eighths of theirs, below VOUT's start at the last stage, which
+       shortens the run (doc/benches.rst, Simulation settings).
      - tests/test_pump_benches.py runs the steady deck with STOP held high,
        so the clocks never run, and the deck prints no vout_v and no
        pin_uw. The steady bench runs in CI at every corner and sample.

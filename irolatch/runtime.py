@@ -1,4 +1,4 @@
-"""Run-time table of the specification benches."""
+"""Run-time table of the specification benches and the planted faults."""
 
 import argparse
 import os
@@ -6,6 +6,7 @@ import re
 import sys
 
 RUNS = os.path.join("build", "signoff", "pump", "spec")
+FAULTS = os.path.join("build", "signoff", "pump", "faults")
 PERIODS = re.compile(r"^periods = (\S+)\s*$", re.MULTILINE)
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<number>\d+)$")
 
@@ -62,8 +63,10 @@ class Group:
                 f"{sum(self.seconds):.0f}", f"{max(self.seconds):.0f}"]
 
 
-def collect(root):
-    """Groups of every bench run under signoff's spec folder, in bench and corner order."""
+def collect(root, label=""):
+    """Groups of every bench run under signoff's spec folder, in bench and corner order.
+
+    label goes before each bench's name, such as the planted fault that ran it."""
     if not os.path.isdir(root):
         raise TableError(f"{root} is missing: run `signoff run signoff/pump.toml` first")
     groups = {}
@@ -81,8 +84,22 @@ def collect(root):
             periods, seconds = read_run(folder)
             match = SAMPLE.match(run)
             where = f"{match.group('corner')}, Monte Carlo" if match else run
-            groups.setdefault((bench, where), Group(bench, where)).add(periods, seconds)
+            groups.setdefault((bench, where), Group(label + bench, where)).add(periods, seconds)
     return [groups[key] for key in sorted(groups)]
+
+
+def collect_faults(root):
+    """Groups of the bench runs of every planted fault that simulates a row, in fault order.
+
+    A fault judged by a check or a command leaves no spec folder and no row."""
+    if not os.path.isdir(root):
+        raise TableError(f"{root} is missing: run `signoff run signoff/pump.toml` first")
+    groups = []
+    for name in sorted(os.listdir(root)):
+        spec = os.path.join(root, name, "run", "spec")
+        if os.path.isdir(spec):
+            groups += collect(spec, f"{name}: ")
+    return groups
 
 
 def table(groups):
@@ -104,10 +121,11 @@ def table(groups):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m irolatch.runtime", description=__doc__)
     parser.add_argument("--runs", default=RUNS, help="signoff's spec folder")
+    parser.add_argument("--faults", default=FAULTS, help="signoff's faults folder")
     parser.add_argument("--out", help="file for the table, else standard output")
     args = parser.parse_args(argv)
     try:
-        groups = collect(args.runs)
+        groups = collect(args.runs) + collect_faults(args.faults)
     except (TableError, OSError) as error:
         say(f"FAIL: {error}")
         return 1

@@ -94,6 +94,32 @@ def test_missing_or_empty_folders_fail(tmp_path):
 
 def test_writes_the_table(tmp_path):
     make_run(tmp_path / "runs", "steady", "tt_27", "50", 12)
+    make_run(tmp_path / "faults" / "cts_tenth_output" / "run" / "spec", "load", "ss_0", "22", 9)
+    os.makedirs(tmp_path / "faults" / "clk_short")
     out = tmp_path / "table.rst"
-    assert runtime.main(["--runs", str(tmp_path / "runs"), "--out", str(out)]) == 0
-    assert "   * - steady" in out.read_text()
+    assert runtime.main(["--runs", str(tmp_path / "runs"), "--faults", str(tmp_path / "faults"), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "   * - steady" in text and "   * - cts_tenth_output: load" in text
+
+
+def test_fault_runs_are_labelled(tmp_path):
+    say("two faults that simulate a row and one judged by a command")
+    make_run(tmp_path / "aux" / "run" / "spec", "startup", "ss_0", "214", 80)
+    make_run(tmp_path / "cts" / "run" / "spec", "startup", "ss_0", "369", 140)
+    os.makedirs(tmp_path / "guard")
+    rows = [group.row() for group in runtime.collect_faults(str(tmp_path))]
+    assert rows == [["aux: startup", "ss_0", "1", "214", "214", "80", "80"],
+                    ["cts: startup", "ss_0", "1", "369", "369", "140", "140"]]
+
+
+def test_missing_or_broken_fault_runs_fail(tmp_path):
+    with pytest.raises(runtime.TableError, match="is missing"):
+        runtime.collect_faults(str(tmp_path / "nothing"))
+    make_run(tmp_path / "aux" / "run" / "spec", "startup", "ss_0", None, 80)
+    with pytest.raises(runtime.TableError, match="prints no periods"):
+        runtime.collect_faults(str(tmp_path))
+
+
+def test_main_fails_without_the_faults_folder(tmp_path):
+    make_run(tmp_path / "runs", "steady", "tt_27", "50", 12)
+    assert runtime.main(["--runs", str(tmp_path / "runs"), "--faults", str(tmp_path / "none")]) == 1
