@@ -167,10 +167,10 @@ work, use ``signoff sim signoff/pump.toml steady --corner ss_0 --samples 0``.
 Results
 -------
 
-Every figure comes from ``signoff run signoff/pump.toml`` on the extracted
-pump (``parasitics = "rc"`` then), run on 8 cores on a copy of the working tree
-whose benches were then committed as 50fcb05 (build/signoff/pump/spec/values.csv
-and each run's log).
+Every figure comes from the .ci/run on a clean clone of 9175870 on two
+cores, whose ``make test`` ran ``signoff run signoff/pump.toml`` on the
+extracted pump (``parasitics = "c"``), from build/signoff/pump/spec/values.csv
+and each run's log.
 
 .. list-table::
    :header-rows: 1
@@ -185,22 +185,22 @@ and each run's log).
      - ff_75
      - Limit
    * - vout_v, no load, V
-     - 1.426
+     - 1.425
      - 1.425
      - 1.425
      - 1.400
      - 1.403
-     - 1.440
-     - 1.429
+     - 1.439
+     - 1.430
      - at least 1.20, met
    * - settle_us, us
-     - 5.61
-     - 8.52
-     - 3.13
+     - 5.45
+     - 8.31
+     - 3.11
      - 33.8
-     - 7.68
-     - 2.98
-     - 1.67
+     - 7.67
+     - 2.89
+     - 1.60
      - at most 300, met
    * - started
      - 1
@@ -218,77 +218,75 @@ and each run's log).
      - 1.299
      - 1.374
      - 1.430
-     - 1.423
+     - 1.424
      - at least 1.00, met
    * - pin_uw, no load, uW
-     - 1.98
-     - 1.49
+     - 1.99
+     - 1.50
      - 2.98
      - 0.442
      - 1.37
-     - 3.69
-     - 5.62
+     - 3.71
+     - 5.64
      - at most 5 at tt_27 and 15 at ff_75, met
    * - fclk_mhz, no load, MHz
-     - 5.89
-     - 4.53
-     - 8.55
+     - 5.90
+     - 4.54
+     - 8.56
      - 1.40
      - 4.04
-     - 10.67
-     - 15.25
+     - 10.68
+     - 15.28
      - none of the specification's
    * - ripple_mv at 100 nA, mV
-     - 76.7
-     - 75.5
-     - 70.8
-     - 52.9
-     - 83.5
-     - 73.4
-     - 58.5
+     - 77.8
+     - 75.7
+     - 72.8
+     - 52.6
+     - 84.1
+     - 75.2
+     - 60.9
      - stretch, at most 10, missed
    * - efficiency_pct at 100 nA, %
-     - 6.71
-     - 8.73
-     - 4.57
-     - 23.7
-     - 9.31
-     - 3.76
-     - 2.48
+     - 6.69
+     - 8.72
+     - 4.56
+     - 23.6
+     - 9.30
+     - 3.74
+     - 2.47
      - stretch, at least 30, missed
    * - started at VIN = 0.30 V
      - 1
      - 1
      - 1
-     - none
      - 1
      - 1
      - 1
-     - stretch, 1, not measured at ss_0
+     - 1
+     - stretch, 1, met
    * - settle_us at VIN = 0.30 V, us
-     - 39.7
+     - 38.9
      - 86.1
      - 13.2
-     - none
+     - 330
      - 45.2
      - 18.4
      - 4.99
      - none of the specification's
 
 The 40-sample Monte Carlo of the no-load output gave 1.368 V to 1.476 V at
-ss_0 and 1.404 V to 1.450 V at ff_75, against at least 1.12 V. The
+ss_0 and 1.405 V to 1.452 V at ff_75, against at least 1.12 V. The
 layout's bounding box is 14,786 um2 against 15,000 um2, and misses the
 stretch row of 10,000 um2.
 
-The start-up at VIN = 0.30 V (stretch) started at six corners, with final
-values of 1.080 V to 1.100 V. At ss_0 it gave no figure. Its ring runs at
-0.081 MHz there, and ngspice stopped with 'timestep too small' at the
-isolbox of the bootstrap driver's T2 tub, at the first pause of the
-start-up run (62 us in this run, 124 us in an earlier run of the same deck
-on another extraction). A run of the same deck under ``signoff sim`` on
-another build went through and printed started 1 at 444 us and settle_us as
-the bound of 330 us. The start of the pump decks under such aborts is the
-subject of the repairs that follow this issue.
+The start-up at VIN = 0.30 V (stretch) started at all seven corners, with
+final values of 1.080 V to 1.100 V where the deck decided them. At ss_0 its
+ring runs at about 0.08 MHz, VOUT reached 3 VIN at 444 us, and settle_us
+printed as the bound of 330 us. With the RC extraction of the former runs
+ngspice stopped there with 'timestep too small' at the isolbox of the
+bootstrap driver's T2 tub, at the first pause of the start-up run. The
+capacitance-only extraction ran through.
 
 The ripple is the peak-to-peak of VOUT over the last 5 periods with 1 pF at
 VOUT, so it holds each clock edge's charge step. The efficiency is low
@@ -318,7 +316,7 @@ n-well junction. The draws below are scores and gate nothing.
    * - seed 20261230, 40 samples at ss_0 and 40 at ff_75, ``signoff sim
        signoff/pump.toml steady --corner ss_0,ff_75 --samples 40 --seed
        20261230``
-     - the committed decks
+     - the decks of 2d411af, with the RC extraction
      - none
      - 1.373 V at ss_0 (sample 612300017), 1.408 V at ff_75 (sample
        612300034), against at least 1.12 V
@@ -442,6 +440,7 @@ Terminal voltages
 at ff_0 (build/signoff/pump/spec/steady/ff_0/run.sp) for 60 ring periods with
 every MOS node of the extracted pump saved, and judges the voltage across
 every pair of terminals. On the run of the Results above it judged 120
-devices over 52 periods at 10.67 MHz and found 0.675 V at most, across the
-bulk and drain of device x45 of the extracted netlist, against 1.32 V. CI
+devices over 52 periods at 10.69 MHz and found 0.675 V at most, across the
+drain and gate of device x30 of the extracted netlist, a final PMOS between
+VIN and its boosted gate node, against 1.32 V. CI
 runs it after signoff in ``make test``.

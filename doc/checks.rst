@@ -266,9 +266,10 @@ missing deck fails it.
      - a final PMOS, VIN to its boosted gate node GP_A
      - source and drain
      - 0.679 V
-   * - 10.67 MHz, 52 periods of CLKOUT, the pump's steady bench
-     - device x45 of the extracted pump
-     - bulk and drain
+   * - 10.69 MHz, 52 periods of CLKOUT, the pump's steady bench
+     - device x30 of the extracted pump, a final PMOS, VIN to its boosted
+       gate node GP_A
+     - drain and gate
      - 0.675 V
 
 The pump's row comes from the steady deck of the signoff run that
@@ -306,24 +307,23 @@ Planted faults
        devices. It lowers the switch core's finger limit to the kit's
        0.15 um in the copy and draws the narrow PCell's wider contact ends,
        so that the copy passes the kit's LVS on tub, cts_pair and pump
-     - the load row, 0.483 V at ss_0 against 1.00 V. At ss_75 the faulted
-       pump still drifts after 300 periods and prints no figure
+     - the load row, 0.610 V at ss_0 against 1.00 V
    * - cts_tenth_settling
      - the same patch
-     - not caught. The slowest corner, ss_0, settles in 160.3 us against
+     - not caught. The slowest corner, ss_0, settles in 159.6 us against
        300 us. It stays in signoff/pending (design review, B3 and L4)
    * - aux_bulk_ground
      - tests/faults/aux_bulk_ground.patch ties the tie terminal of every
        NMOS and PMOS auxiliary device in cts_pair to VSS, in the layout
        generator and the netlist writer together
      - not caught. The pump starts at all seven corners, final value
-       1.444 V at ss_0 to 1.496 V at ff_0. It stays in signoff/pending
+       1.443 V at ss_0 to 1.497 V at ff_0. It stays in signoff/pending
    * - aux_bulk_ground_output
      - the same patch, the project's own entry
-     - the load row, 0.766 V at ss_0
+     - the load row, 0.847 V at ss_0
 
-The figures come from ``signoff run signoff/pump.toml`` on 8 cores on
-2026-12-24. Each fault's copy runs ``make gds cells junctions``, so the
+The figures come from the .ci/run on a clean clone of 9175870 on two
+cores. Each fault's copy runs ``make gds cells junctions``, so the
 bench junctions follow the faulted layout.
 
 tests/faults/aux_bulk_ground_nmos.patch ties only the NMOS auxiliary devices

@@ -655,7 +655,7 @@ hold it to the sizing's budgets at the seven corners.
      - 0.484 to 74.9, met
    * - swing_pct
      - 64.4 to 86.9
-     - 97.5 to 99.8
+     - 96.8 to 99.8
      - at least 95, met
    * - duty_clk_pct
      - 60.1 to 64.7
@@ -671,8 +671,10 @@ hold it to the sizing's budgets at the seven corners.
      - at least 1, met
 
 The present sizes meet every row at every corner. The closest figures are
-the CLK duty of 53.2% and the swing of 97.5% at ff_75, and the CLKB duty of
-46.7% at ff_0.
+the CLK duty of 53.2% and the swing of 96.8% at ff_75, and the CLKB duty of
+46.7% at ff_0. The present column comes from the .ci/run of 9175870 on two
+cores. Runs before the benches solved with KLU and shunted every node
+gave a swing of 97.5% at ff_75.
 
 Cause of the misses
 ~~~~~~~~~~~~~~~~~~~

@@ -168,13 +168,13 @@ isolbox on every tub).
        self_start row reads the figure started, which prints 0 for a pump
        that runs but never reaches 3 VIN. The NMOS-only case is run once and,
        if it passes, stays as a listed miss.
-     - The aux_bulk_ground fault entry, in the signoff run of 2026-12-24.
+     - The aux_bulk_ground fault entry, in the .ci/run of 9175870.
        Its patch ties the tie terminal of every auxiliary device to VSS. The
-       pump still starts at all seven corners (final value 1.444 V at ss_0),
+       pump still starts at all seven corners (final value 1.443 V at ss_0),
        because a tie on VSS pulls the bulk only while its switch conducts,
        so the row stays pending as ``pump:faults:aux_bulk_ground``. The
        project's own entry aux_bulk_ground_output catches the same patch on
-       the load row, 0.766 V at ss_0. tests/test_startup_rule.py shows the
+       the load row, 0.847 V at ss_0. tests/test_startup_rule.py shows the
        start-up deck deciding started = 0 for a pump that stalls under 3 VIN.
        The NMOS-only case starts at ss_0 and tt_27 and is the listed miss
        ``miss:aux_bulk_ground_nmos_only`` (doc/checks.rst).
@@ -192,7 +192,7 @@ isolbox on every tub).
        tenth at ss 0 C and 1.68 MHz, and the ideal-clock pump took 85.5 us
        (doc/sizing.rst), so the settling row will not catch the fault. The
        cts_tenth_settling fault entry confirms it on the extracted pump in
-       the signoff run of 2026-12-24: 160.3 us at ss_0, the slowest corner.
+       the .ci/run of 9175870: 159.6 us at ss_0, the slowest corner.
        It stays pending as ``pump:faults:cts_tenth_settling``.
    * - B1
      - One deck serves all seven corners, so a fixed 300 us startup run at
@@ -302,7 +302,7 @@ isolbox on every tub).
        tenth and runs the load deck at ss_0, which stops once VOUT is below
        1.00 V and falling and prints vout_v of 0.792 V without an abort. The
        cts_tenth_output fault entry does the same on the extracted pump in
-       the signoff run of 2026-12-24: 0.483 V at ss_0 after 22 periods, with
+       the .ci/run of 9175870: 0.610 V at ss_0 after 22 periods, with
        no abort.
    * - R3
      - The ring spreads 64 to 79 times from ss 0 C to ff 75 C, not 50. A rerun

@@ -26,11 +26,11 @@ doc/runtime_table.rst``.
 Bench runs in CI
 ----------------
 
-The figures come from the .ci/run on a clean clone of 50fcb05 with an
-empty HOME, held to two cores of this machine (``taskset -c 0,1``). Its
-decks differ from the committed ones only by the node shunt of
-doc/benches.rst, Simulation settings, which moved no run time that a
-scratch run could see.
+The figures come from the .ci/run on a clean clone of 9175870 with an
+empty HOME, held to two cores of this machine (``taskset -c 0,1``). signoff
+runs two benches at a time. The planted faults ran four copies at once on
+the same two cores, so their seconds overstate their CPU time by about 1.6
+(2,113 s of runs in 664 s of the faults group).
 
 .. list-table::
    :header-rows: 1
@@ -42,50 +42,76 @@ scratch run could see.
      - Seconds a period
    * - steady, seven corners
      - 7
-     - 364
-     - 256
-     - 0.70
+     - 324
+     - 229
+     - 0.71
    * - steady, 40 samples at ss_0
      - 40
-     - 2241
-     - 1771
-     - 0.79
+     - 1991
+     - 1194
+     - 0.60
    * - steady, 40 samples at ff_75
      - 40
-     - 1965
-     - 778
-     - 0.40
+     - 1785
+     - 583
+     - 0.33
    * - startup, seven corners at 0.40 V
      - 7
      - 539
-     - 202
-     - 0.37
+     - 145
+     - 0.27
    * - startup, seven corners at 0.30 V (stretch)
      - 7
-     - 492
-     - 281
-     - 0.57
+     - 522
+     - 218
+     - 0.42
    * - load, seven corners
      - 7
-     - 444
-     - 174
-     - 0.39
+     - 389
+     - 115
+     - 0.30
    * - clock, seven corners
      - 7
      - 438
-     - 191
-     - 0.44
-   * - all
+     - 197
+     - 0.45
+   * - all specification benches
      - 115
-     - 6483
-     - 3656
-     - 0.56
+     - 5988
+     - 2681
+     - 0.45
+   * - fault cts_tenth_output, load row, seven corners
+     - 7
+     - 1069
+     - 520
+     - 0.49
+   * - fault cts_tenth_settling, settling row, seven corners
+     - 7
+     - 1714
+     - 842
+     - 0.49
+   * - fault aux_bulk_ground, self_start row, seven corners
+     - 7
+     - 889
+     - 428
+     - 0.48
+   * - fault aux_bulk_ground_output, load row, seven corners
+     - 7
+     - 669
+     - 323
+     - 0.48
+   * - all planted faults
+     - 28
+     - 4341
+     - 2113
+     - 0.49
 
-A period at ss_0 costs about twice one at ff_75, since the slow corner's
-edges are long against its period and take more time points. The Monte
-Carlo is two thirds of the bench time. The start-up at 0.30 V at ss_0 spent
-78 s on a probe of 11 periods at 0.08 MHz and then stopped on 'timestep too
-small' (doc/benches.rst, Results).
+The faulted pumps run longer than the intact one. Switches at a tenth of
+their width settle slowly, so the start-up deck needs 190 to 369 periods to
+decide the final value, and the load deck 136 to 265. The Monte Carlo is
+still two thirds of the specification benches. A period at ss_0 costs about
+twice one at ff_75, since the slow corner's edges are long against its
+period and take more time points.
 
 The whole table, generated from the same run:
 
@@ -103,42 +129,35 @@ Whole CI
      - about 3 minutes
    * - own tests, ``pytest -q tests``, beside the kit LVS, the layout checks,
        the terminal-voltage bench and signoff
-     - 807 s, 724 passed and 4 listed misses
+     - 978 s, 754 passed and 4 listed misses
    * - signoff drc, lvs and pex of 64 cells
-     - 32 s and 126 s
+     - 42 s and 150 s
    * - signoff spec, every bench run above, two at a time
-     - 1865 s
-   * - signoff faults
-     - 10 s
+     - 1354 s
+   * - signoff faults, eight entries
+     - 664 s
    * - the whole .ci/run
-     - 36 min 18 s of wall time, 69 min 37 s of user CPU time
+     - 40 min 36 s of wall time, 74 min 46 s of user CPU time
 
-That leaves about 24 minutes of the 60 that CI allows. The rerun of three
-Monte Carlo samples after signoff (``make seeded-samples``, doc/benches.rst)
-came later and adds three steady runs at ss_0, about two minutes on one
-core, which this run did not hold. ``make test`` runs the
-own tests two jobs at a time beside signoff, so that neither core waits
-while the tests hold one.
+That leaves about 19 minutes of the 60 that CI allows. The .ci/run of
+8655301, with the faults planted but before the levers below, took 56 min
+34 s, with 1900 s of spec and 1102 s of faults.
 
 Levers
 ------
 
-The benches fit because of three changes to the decks, measured on the ss_0
-steady deck (doc/benches.rst, Simulation settings). The KLU solver halved
-the run time with the same figures. Capping the probe's step at 2 ns instead
-of 0.5 ns cut a probe that had been a third of the run. A step cap of a
+The benches fit because of five changes to the decks, measured on signoff's
+decks (doc/benches.rst, Simulation settings). The KLU solver halved the run
+time with the same figures. Capping the probe's step at 2 ns instead of
+0.5 ns cut a probe that had been a third of the run. A step cap of a
 hundredth of the period instead of a two-hundredth cut a fifth, and moved
 vout_v by 0.6 mV. The drift rule of 1 mV per 10 periods is judged between
-windows of 5 periods, which stops the steady run at about 50 periods
-instead of 60 to 67. The start-up deck gives its final value and its 90%
-crossing from one run from zero, instead of a final-value run followed by a
-start-up run.
+windows of 5 periods. The start-up deck gives its final value and its 90%
+crossing from one run from zero.
 
-No corner or sample was dropped. The clk_short fault came after this run.
-Its copy rebuilds the pump's layout in about 4 s and runs LVS on the pump,
-and signoff's faults group took 46 s with it on three cores. The other
-planted faults of the pump (pending rows ``unbuilt:fault:*``) add bench runs
-when they are planted. Each fault entry
-repeats its row at every corner, so a faulted pump has to decide its
-figure early, as the load deck's early stop and the start-up deck's stall
-rule do.
+With the planted faults CI ran to 56 minutes, so two more changes came. The
+steady and load decks start their stage nodes nearer their settled levels,
+which cut 5 to 20 periods a run with the same figures. The pump is
+extracted with capacitance only, as the clock generator already was, which
+cut 30% to 40% of a run's time and moved vout_v by 0.4 mV at most. No
+corner, sample or fault was dropped.

@@ -70,7 +70,7 @@ The pump is 176.445 um by 83.8 um, which signoff's area figure gives as 14,786 u
 
 ### Measured figures
 
-The specification's rows on the extracted pump (`parasitics = "rc"`) at the seven corners, from `signoff run signoff/pump.toml` on 8 cores on a copy of the working tree whose benches were then committed as 50fcb05. CI runs the same command in `make test`. doc/benches.rst gives every corner, and doc/runtime.rst the cost of every run.
+The specification's rows on the extracted pump (`parasitics = "c"`) at the seven corners, from the .ci/run on a clean clone of 9175870 on two cores, whose `make test` runs `signoff run signoff/pump.toml`. doc/benches.rst gives every corner, and doc/runtime.rst the cost of every run.
 
 | Row | Limit | Worst of seven corners |
 |---|---|---|
@@ -79,12 +79,14 @@ The specification's rows on the extracted pump (`parasitics = "rc"`) at the seve
 | settling to 90% | at most 300 us | 33.8 us at ss 0 C |
 | self-start | 1 | 1 at every corner |
 | output at 100 nA | at least 1.00 V | 1.299 V at ss 0 C |
-| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.98 uW, 5.62 uW |
+| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.99 uW, 5.64 uW |
 | area | 15,000 um2 | 14,786 um2 |
-| self-start at VIN = 0.30 V (stretch) | 1 | 1 at six corners, no figure at ss 0 C, where ngspice stopped with 'timestep too small' |
-| ripple at 100 nA (stretch) | 10 mV | 83.5 mV at ss 75 C, missed |
-| efficiency at 100 nA (stretch) | 30% | 2.48% at ff 75 C, missed |
+| self-start at VIN = 0.30 V (stretch) | 1 | 1 at every corner |
+| ripple at 100 nA (stretch) | 10 mV | 84.1 mV at ss 75 C, missed |
+| efficiency at 100 nA (stretch) | 30% | 2.47% at ff 75 C, missed |
 | area (stretch) | 10,000 um2 | 14,786 um2, missed |
+
+Of the planted faults, the switches at a tenth of their width fail the output row at 100 nA (0.610 V at ss 0 C), and the auxiliary bulk ties on VSS fail it too (0.847 V). Neither is caught by the row that the specification names for it, settling and self-start, and both stay in signoff/pending with their figures (doc/checks.rst).
 
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
@@ -99,7 +101,7 @@ The pictures are rendered by `make pictures` from the built layouts of the cells
 | input power of the pump with its clock path, tt 27 C and ff 75 C | 1.41 uW and 4.25 uW | `python3 -m irolatch.clock_study path --jobs 3` |
 | lowest clock swing and duty that the sizing assumes | 0.38 V, 0.45 to 0.55 | `make sizes` |
 | output at the worst clock, ss 0 C, 100 nA | 1.212 V | `python3 -m pytest -s tests/test_sizing_predictions.py` |
-| clockgen on its extracted netlist, seven corners | 1.40 to 15.3 MHz, swing 97.5% to 99.8%, CLK and CLKB duty 46.7% to 53.2%, parked at every corner | `signoff run signoff/pump.toml` |
+| clockgen on its extracted netlist, seven corners | 1.40 to 15.3 MHz, swing 96.8% to 99.8%, CLK and CLKB duty 46.7% to 53.2%, parked at every corner | `signoff run signoff/pump.toml` |
 
 doc/sizing.rst explains the equations, alpha, the window and every prediction with the simulation that it was compared with. doc/clock_study.rst holds the clock path.
 
