@@ -11,9 +11,9 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
 
-all: requirements sizes gds netlists junctions
+all: requirements sizes gds netlists junctions controller
 
 # Install the Python packages that the project imports
 requirements: build/requirements.stamp
@@ -47,6 +47,7 @@ junctions: gds
 	$(PYTHON) -m irolatch.library junctions build/junctions --gds build/gds
 	$(PYTHON) benches/clock_include.py --gds build/gds --out build/clock_bench
 	$(PYTHON) benches/pump_include.py --gds build/gds --out build/pump_bench
+	$(PYTHON) benches/regulation_include.py --out build/pump_bench
 
 # Render the pictures that the README shows
 pictures: gds
@@ -100,6 +101,56 @@ COUNT ?= 4
 size-review: requirements
 	$(PYTHON) -m irolatch.size_review --seed $(SEED) --count $(COUNT)
 
+# Name the controller's tools and outputs
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+CONTROLLER := build/controller
+CONTROLLER_BENCH := tests/controller/burst_controller_tb.v
+
+# Bench one design at both park levels
+# Judge the log rather than vvp's status, since vvp ends 0 after a runtime error.
+define controller_run
+	for park in 0 1; do \
+		run=$(CONTROLLER)/$(2)_park$$park; \
+		echo "controller bench: $(1) with CLKOUT parked at $$park"; \
+		$(IVERILOG) -g2012 -Wall -Wno-timescale -Pburst_controller_tb.PARK_LEVEL=$$park \
+			-o $$run.vvp $(CONTROLLER_BENCH) $(1) || exit 1; \
+		$(VVP) -n $$run.vvp 2>&1 | tee $$run.log; \
+		if grep -q -E "FAIL|ERROR|FATAL|error" $$run.log || ! grep -q "^controller bench: PASS$$" $$run.log; then \
+			echo "controller bench: FAIL: $(1) with CLKOUT parked at $$park, see $$run.log"; exit 1; \
+		fi; \
+	done
+endef
+
+# Build the burst controller's library for ngspice's d_cosim, for benches/regulation.sp
+controller: $(CONTROLLER)/burst_controller.so
+
+$(CONTROLLER)/burst_controller.so: rtl/burst_controller.v irolatch/controller.py
+	$(PYTHON) -m irolatch.controller rtl/burst_controller.v --out $(CONTROLLER)
+
+# Run the burst controller's bench on the RTL, then on the netlist that Yosys writes from it
+controller-bench:
+	for tool in $(IVERILOG) $(VVP) $(YOSYS); do \
+		command -v $$tool >/dev/null 2>&1 || { echo "controller bench: missing tool $$tool"; exit 1; }; \
+	done
+	mkdir -p $(CONTROLLER)
+	$(call controller_run,rtl/burst_controller.v,rtl)
+	$(YOSYS) -q -l $(CONTROLLER)/yosys.log -s rtl/synth.ys
+	cat $(CONTROLLER)/burst_controller_stat.txt
+	$(call controller_run,$(CONTROLLER)/burst_controller_synth.v,synth)
+
+# Draw the regulation bench's waveforms from signoff's run folders
+# Set REGULATION_RUNS to X/spec/regulation to draw a `signoff sim --out X` run.
+# signoff names the 100 nA row's folder after its at value, tt_27_iload_1e-07.
+REGULATION_RUNS ?= build/signoff/pump/spec/regulation
+REGULATION_PLOT := $(PYTHON) -m irolatch.regulation_plot
+regulation-plots: requirements
+	$(REGULATION_PLOT) $(REGULATION_RUNS)/tt_27 doc/pictures/regulation_tt27_no_load.png \
+		--title "Regulation bench at tt, 0.4 V, 27 C with no load"
+	$(REGULATION_PLOT) $(REGULATION_RUNS)/tt_27_iload_1e-07 doc/pictures/regulation_tt27_100na.png \
+		--title "Regulation bench at tt, 0.4 V, 27 C with a 100 nA load"
+
 # Run the own tests
 unit: all
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff --ignore=tests/outside_ci
@@ -117,7 +168,7 @@ signoff: all
 
 # Run the own tests beside signoff, two jobs at a time, since the tests take one
 # core for about nine minutes and CI has two. Then judge what signoff's runs left.
-checks: unit kit-lvs guard-ring tub-tie centroid antenna terminal-voltage
+checks: unit kit-lvs guard-ring tub-tie centroid antenna terminal-voltage controller-bench
 
 test:
 	$(MAKE) -j2 --output-sync=line --no-print-directory checks signoff

@@ -256,6 +256,97 @@ if clk_rises >= needed_rises
   else
     echo clock bench: the clock slowed so that the run ended before the park was decided
   end
+
+  * Interpolate the crossings of VIN/2 from the vectors, since a meas that finds no
+  * crossing leaves no vector and stops the deck's later lines
+  let before = time[0,points-2]
+  let span = time[1,points-1] - before
+  let never = 2 * time_now
+  let level = v(stop)
+  let change = level[1,points-1] - level[0,points-2]
+  let stop_at = before + span * (threshold - level[0,points-2]) / (change + (change eq 0))
+  let above = level gt threshold
+  let stop_up = (above[1,points-1] - above[0,points-2]) gt 0
+  let stop_down = (above[0,points-2] - above[1,points-1]) gt 0
+  let level = v(clk)
+  let change = level[1,points-1] - level[0,points-2]
+  let clk_at = before + span * (threshold - level[0,points-2]) / (change + (change eq 0))
+  let above = level gt threshold
+  let clk_up = (above[1,points-1] - above[0,points-2]) gt 0
+  let clk_edge = above[1,points-1] ne above[0,points-2]
+  let level = v(clkb)
+  let change = level[1,points-1] - level[0,points-2]
+  let clkb_at = before + span * (threshold - level[0,points-2]) / (change + (change eq 0))
+  let above = level gt threshold
+  let clkb_edge = above[1,points-1] ne above[0,points-2]
+
+  * Find the STOP pulse
+  let stop_rise = vecmin(stop_at * stop_up + never * (1 - stop_up))
+  let after_rise = stop_down * (stop_at gt stop_rise)
+  let stop_fall = vecmin(stop_at * after_rise + never * (1 - after_rise))
+  let pulse_end = time_now
+  if stop_fall < time_now
+    let pulse_end = stop_fall
+  end
+
+  if stop_rise < time_now
+    * Find the last CLK or CLKB edge while STOP is high
+    let clk_pulse = (clk_at gt stop_rise) * (clk_at lt pulse_end)
+    let clkb_pulse = (clkb_at gt stop_rise) * (clkb_at lt pulse_end)
+    let last_edge = stop_rise
+    let last_clk = vecmax(clk_at * clk_edge * clk_pulse)
+    if last_clk > last_edge
+      let last_edge = last_clk
+    end
+    let last_clkb = vecmax(clkb_at * clkb_edge * clkb_pulse)
+    if last_clkb > last_edge
+      let last_edge = last_clkb
+    end
+
+    * Decide the park only when CLK stays low and CLKB high with no edge over the
+    * period before the end of the pulse, so that a clock still running prints nothing
+    let quiet = (time gt pulse_end - period) * (time lt pulse_end)
+    let clk_quiet = vecmax(v(clk) - 2 * supply * (1 - quiet))
+    let clkb_quiet = vecmin(v(clkb) + 2 * supply * (1 - quiet))
+    let park_time = (last_edge - stop_rise) / period
+    echo clock bench: last edge $&park_time periods after STOP rose with CLK up to $&clk_quiet V and CLKB down to $&clkb_quiet V at the end of the pulse
+    let settled = 0
+    if last_edge < pulse_end - period
+      if clk_quiet < threshold
+        if clkb_quiet > threshold
+          let settled = 1
+          echo "park_periods = $&park_time"
+        end
+      end
+    end
+
+    * Count CLK rises while STOP is high, up to the run's end only for a parked clock
+    let park_count = floor(mean(clk_up * clk_pulse) * (points - 1) + 0.5)
+    let decided = settled + (stop_fall lt time_now)
+    if decided > 0
+      echo "park_rises = $&park_count"
+    end
+  end
+
+  if stop_fall < time_now
+    * Find the first CLK rises after STOP falls
+    let restart = clk_up * (clk_at gt stop_fall)
+    let first_rise_at = vecmin(clk_at * restart + never * (1 - restart))
+    if first_rise_at < time_now
+      let restart_time = (first_rise_at - stop_fall) / period
+      echo "restart_periods = $&restart_time"
+      let restart = restart * (clk_at gt first_rise_at)
+      let second_rise_at = vecmin(clk_at * restart + never * (1 - restart))
+      if second_rise_at < time_now
+        let whole_time = (second_rise_at - stop_fall) / period
+        echo clock bench: first whole CLK period ends $&whole_time periods after STOP fell
+      end
+    else
+      echo clock bench: no CLK rise after STOP fell so no restart figure
+    end
+  else
+    echo clock bench: STOP did not fall within the run so no restart figure
+  end
 else
   echo clock bench: too few CLK rises before STOP rose so no figures
 end

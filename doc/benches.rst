@@ -444,3 +444,193 @@ devices over 52 periods at 10.69 MHz and found 0.675 V at most, across the
 drain and gate of device x30 of the extracted netlist, a final PMOS between
 VIN and its boosted gate node, against 1.32 V. CI
 runs it after signoff in ``make test``.
+
+Regulation bench
+----------------
+
+``benches/regulation.sp`` closes the loop around the pump. A comparator in
+the bench compares VOUT with a threshold, the burst controller of
+rtl/burst_controller.v parks the ring through STOP, and a reservoir
+capacitor beside the 1 pF load holds the rail in the band of 1.20 V plus or
+minus 60 mV. ngspice runs the controller's Verilog through its d_cosim model.
+
+You build the controller's library and the bench's include with make.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Output
+   * - ``make controller``
+     - build/controller/burst_controller.so, built by ngspice's vlnggen
+       script from rtl/burst_controller.v through ``python3 -m
+       irolatch.controller``, with the compiler flags of the environment
+       cleared
+   * - ``make junctions``
+     - build/pump_bench/regulation.spice, with ``reservoir`` and
+       ``threshold`` from RESERVOIR_PF and THRESHOLD_V of irolatch/sizes.py,
+       written by benches/regulation_include.py
+
+The bench wires the pump and the loop as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Bench node or value
+   * - pump
+     - ``xdut vin vout stop clkout 0 pump``
+   * - load
+     - 1 pF, the reservoir and a current sink of ``iload`` at VOUT, 0 unless
+       a row sets ``at = {iload = 100e-9}``
+   * - comparator
+     - ABOVE at VIN while VOUT lies above the source Vreference, which holds
+       the threshold
+   * - controller
+     - ABOVE and CLKOUT into adc_bridges that compare each with VIN / 2,
+       STOP out of a dac_bridge, driven at VIN times its output, so a dead
+       VIN drives nothing
+   * - start
+     - stage nodes and VOUT at two thirds of their ideal levels, VOUT near
+       1.07 V below the band, bootstrap tops at their precharge levels
+
+The deck finds the period on CLKOUT first, as the other decks do, and then
+runs as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Run
+     - Stop
+   * - 100 nA
+     - three bursts after the first park, each judged as the loop ran it
+     - at the STOP rise that ends the third, plus 5 periods for the last
+       peak, or at 400 CLKOUT rises or 1000 periods of time
+   * - none
+     - the first burst from below, then 20 parked periods for the droop
+       rate, then the reference stepped 0.1 V above VOUT so that ABOVE falls
+       as if VOUT had drooped to the threshold
+     - 5 periods after the step
+
+A park with no load lasts thousands of periods, so the no-load trough is
+the threshold less the droop over the restart latency and less the dip that
+the first clock edges after the restart draw from VOUT. A controller that
+does not restart within 5 periods of ABOVE's fall gives no trough in either
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - peak_v
+     - highest VOUT from its first rise through 1.14 V to the run's end
+   * - trough_v
+     - lowest VOUT after the first park at 100 nA, the extrapolated trough
+       with no load
+   * - bursts
+     - STOP falls after the first park
+   * - pin_uw
+     - VIN times the mean input current from the second STOP rise to the
+       fourth, two whole burst cycles, at 100 nA only
+   * - cycle_us
+     - mean burst cycle over the same window, at 100 nA only
+   * - restart_ns, turn_ns, dip_mv
+     - with no load, the first CLKOUT rise and VOUT's turn upward after
+       ABOVE's fall, and the dip beyond the droop
+   * - fclk_mhz, periods
+     - as in the other decks
+
+The ring runs with its step capped at a hundredth of the period. The deck
+lifts the cap while the pump is parked by setting ngspice's
+``nostepsizelimit``, which each resume reads again. It puts the cap back 5
+periods after STOP rises, for the peak that follows the park, and 2
+periods before VOUT reaches the threshold by its predicted droop, because
+the comparator's switch point is no breakpoint of the solver. If the
+controller library is missing, the deck quits with exit code 1 before its
+first run and prints no figure.
+
+The figures below come from RESERVOIR_PF = 13 and THRESHOLD_V = 1.165 at
+tt_27. The schematic runs went through the tests' run helper, one ngspice on
+one core of this machine each. The extracted runs came from ``signoff sim``
+of the proposed rows on a scratch copy of signoff/pump.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, no load
+     - Schematic, 100 nA
+     - Extracted, no load
+     - Extracted, 100 nA
+   * - peak_v, V
+     - 1.1996
+     - 1.2063
+     - 1.1938
+     - 1.1947
+   * - trough_v, V
+     - 1.1632
+     - 1.1627
+     - 1.1615
+     - 1.1613
+   * - bursts
+     - 1
+     - 3
+     - 1
+     - 3
+   * - pin_uw, uW
+     - none
+     - 0.233
+     - none
+     - 0.307
+   * - cycle_us, us
+     - none
+     - 7.07
+     - none
+     - 5.58
+   * - fclk_mhz, MHz
+     - 6.767
+     - 6.767
+     - 5.889
+     - 5.889
+   * - periods
+     - 20
+     - 25
+     - 26
+     - 31
+   * - run time, s
+     - 6
+     - 10
+     - 12
+     - 21
+
+A schematic run with the cap kept through the parks gave the same figures to
+0.03 mV and 0.01% in 21 s at 100 nA. ngspice lowers trtol to 1 for the
+XSPICE elements at every resume. ``set xtrtol=7`` moved the figures by
+0.04 mV and 0.08% at most and saved no time, so the deck keeps the default.
+
+tests/test_regulation.py holds the bench to its cases at tt_27 on the
+schematic pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - a stand-in pump, VOUT from a PWL source, with its highest peak and
+       lowest trough first or last
+     - the highest peak and the lowest trough in either order
+   * - a 1 nF reservoir at 100 nA, VOUT under 1.14 V, bound of 40 CLKOUT
+       rises
+     - no peak_v, trough_v or pin_uw
+   * - tests/faults/controller_no_restart.patch, built into its own library
+     - no trough_v at no load and at 100 nA
+   * - a controller library that does not exist
+     - exit code 1 and no figure
+   * - pin_uw at 100 nA
+     - the input charge of each burst cycle from the waveform times the
+       burst rate, within 3%, and above the 4 VIN times 100 nA that the
+       load alone draws
+   * - the no-load trough rule applied to the 100 nA droop
+     - the loaded run's trough, up to 1 mV below it and 0.2 mV above

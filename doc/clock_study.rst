@@ -638,9 +638,10 @@ from ring_oscillator, the driver's input pair, the driver bootstrap cell,
 phase_generator and buffers. Its clock bench, benches/clock.sp, drives the
 three-stage pump with the block, attaches the junctions of the block and the
 pump by hierarchical name, and prints fclk_mhz, swing_pct, duty_clk_pct,
-duty_clkb_pct, cross_pct, pin_uw and parked. The rows clock_frequency,
-clock_swing, clock_duty, clock_duty_b and clock_parked of signoff/pump.toml
-hold it to the sizing's budgets at the seven corners.
+duty_clkb_pct, cross_pct, pin_uw and parked, and the park and restart
+figures below. The rows clock_frequency, clock_swing, clock_duty,
+clock_duty_b and clock_parked of signoff/pump.toml hold it to the sizing's
+budgets at the seven corners.
 
 .. list-table:: clock rows on the extracted block, ``signoff run signoff/pump.toml``, seven corners
    :header-rows: 1
@@ -675,6 +676,108 @@ the CLK duty of 53.2% and the swing of 96.8% at ff_75, and the CLKB duty of
 46.7% at ff_0. The present column comes from the .ci/run of 9175870 on two
 cores. Runs before the benches solved with KLU and shunted every node
 gave a swing of 97.5% at ff_75.
+
+Park and restart
+~~~~~~~~~~~~~~~~
+
+The burst controller's band rests on two latencies of the block, which the
+clock bench times from the STOP pulse that it already applies. STOP rises
+about 50 periods into the run and stays high for about 10 periods. Each
+figure counts from STOP's crossing of VIN / 2 to crossings of VIN / 2 on CLK
+and CLKB, interpolated between time points, in periods of the counted
+window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Printed when
+   * - park_rises
+     - CLK rises after STOP rises, until STOP falls. The pump still pumps
+       in these periods
+     - STOP falls within the run, or the clocks are parked at its end
+   * - park_periods
+     - time from STOP's rise to the last CLK or CLKB edge before the park.
+       A ring that parks at once gives less than 1
+     - CLK stays low and CLKB high, with no edge, over the period before
+       STOP falls
+   * - restart_periods
+     - time from STOP's fall to the first CLK rise
+     - STOP falls and CLK rises within the run
+
+The run log also gives the time from STOP's fall to the second CLK rise,
+where the first whole period after the restart ends. The rows
+clock_park_rises (at most 1), clock_park_time (at most 1.5) and
+clock_restart (at most 1.5) of signoff/pump.toml hold the figures to the
+budgets CLOCK_PARK_RISES and CLOCK_RESTART_PERIODS of irolatch/sizes.py, from
+which the sizing sizes the regulation loop (doc/regulation.rst).
+
+.. list-table:: park and restart on the schematic, ``signoff sim`` with ``--schematic``, one STOP phase per corner
+   :header-rows: 1
+
+   * - Corner
+     - MHz
+     - park_rises
+     - park_periods
+     - restart_periods
+     - first whole period ends
+   * - tt_27
+     - 6.772
+     - 1
+     - 0.818
+     - 0.910
+     - 1.902
+   * - tt_0
+     - 5.268
+     - 1
+     - 0.836
+     - 0.913
+     - 1.905
+   * - tt_75
+     - 9.652
+     - 1
+     - 0.834
+     - 0.899
+     - 1.892
+   * - ss_0
+     - 1.677
+     - 1
+     - 0.826
+     - 0.895
+     - 1.890
+   * - ss_75
+     - 4.701
+     - 1
+     - 0.808
+     - 0.902
+     - 1.895
+   * - ff_0
+     - 11.97
+     - 1
+     - 0.856
+     - 0.917
+     - 1.908
+   * - ff_75
+     - 16.74
+     - 1
+     - 0.812
+     - 0.896
+     - 1.889
+
+A recount of the saved STOP, CLK and CLKB waveforms with numpy gave the
+same figures within 3e-6 periods at every corner, the digits that the deck
+prints.
+
+The park depends on where in the period STOP rises, and the deck applies one
+phase. Scratch copies of the deck that moved STOP's rise in eighths of a
+period, at tt_27, ss_0 and ff_75, gave park_rises of 0 or 1 and
+park_periods from 0.13 to 0.85. The restart starts from the parked state, so
+it hardly moves with the phase, 0.895 to 0.910 periods.
+
+On the extracted block, ``signoff sim signoff/pump.toml clock`` at the seven
+corners on 2026-12-24 gave park_rises 1, park_periods 0.781 to 0.928 and
+restart_periods 0.950 to 0.975.
 
 Cause of the misses
 ~~~~~~~~~~~~~~~~~~~

@@ -1,13 +1,14 @@
 Design review findings
 ======================
 
-This page is the project's table of the faults that three reviews of the plan
+This page is the project's table of the faults that four reviews of the plan
 found in the architecture of the pump. For each finding you find the case that
 fails, how severe it is, how the architecture now answers it, and the test or
 run that covers the fix.
 
-The pump and its specification benches are built and run in CI. The burst
-controller is not built yet. Where a test comes with a later part, the row
+The pump, its specification benches, the burst controller and its first
+co-simulation at tt 27 C are built and run in CI. Where a test comes with a
+later part, the row
 names that part and the row of the signoff pending list that stands for it,
 such as ``unbuilt:bench:regulation``. A limit named below is the specification's.
 
@@ -16,8 +17,8 @@ Findings
 
 The table follows the order of the reviews. The first review comes first,
 with the clock path, mode changes, benches and planted faults, and budgets.
-The four cases of the second review (S1 to S4) and the five findings of the
-third review (R1 to R5) follow. The second review simulated nothing. The third
+The four cases of the second review (S1 to S4), the five findings of the
+third review (R1 to R5) and the five of the fourth (F1 to F5) follow. The second review simulated nothing. The third
 review ran short schematic simulations with ideal clocks at the landed switch
 sizes (10 um switches, 1 um auxiliary devices, 0.13 um channels, the kit's
 isolbox on every tub).
@@ -117,13 +118,14 @@ isolbox on every tub).
        with the clocks parked in opposite states.
      - High
      - The ring stops at one fixed phase, with CLK low and CLKB high.
-     - The parked-droop bench at 0 and 100 nA and the band of the regulation
-       co-simulation. Comes with the clock generator block and the
-       controller, pending rows ``unbuilt:cell:pump`` and
-       ``unbuilt:bench:regulation``. The clock_parked row of the clockgen
-       block holds on the extracted block at all seven corners: STOP high
-       parks CLK low and CLKB high within 5 periods and the clock returns
-       within 5 periods (benches/clock.sp).
+     - The clock_parked row of the clockgen block holds on the extracted
+       block at all seven corners. STOP high parks CLK low and CLKB high
+       within 5 periods and the clock returns within 5 periods
+       (benches/clock.sp). The regulation rows hold the band on the
+       extracted pump at tt 27 C, at 0 and 100 nA (doc/regulation.rst). The
+       parked-droop bench and its test with both clocks parked low come with
+       the regulation across the corners, pending row
+       ``unbuilt:bench:regulation``.
    * - P1
      - The first plan sampled the comparator on a slow clock. While the ring
        is stopped, a 1 pF output at 100 nA falls about 0.1 V per
@@ -131,9 +133,12 @@ isolbox on every tub).
      - High
      - The controller restarts the ring as soon as the comparator bit falls,
        without waiting for a clock, and counts its minimum burst on CLK.
-     - The regulation co-simulation at 0 and 100 nA. Comes with the
-       controller, pending rows ``unbuilt:bench:controller`` and
-       ``unbuilt:bench:regulation``.
+     - The controller drops STOP as soon as ABOVE falls and counts its
+       minimum burst on CLKOUT (rtl/burst_controller.v). Its Icarus bench
+       checks the restart without a clock edge at every phase, and the
+       planted fault controller_clock_restart, which restarts only on a
+       clock edge, fails it. The regulation rows hold the band at tt 27 C,
+       at 0 and 100 nA (doc/regulation.rst).
    * - O3
      - The steady bench started near the final state and stopped on a drift
        test. A pump whose clocks never move keeps its initial output,
@@ -233,9 +238,11 @@ isolbox on every tub).
      - The input becomes STOP, whose low level runs the ring, and the
        controller's restart is level-sensitive. The co-simulation limits the
        controller's output to its real supply from a cold start.
-     - The cold-start case of the regulation co-simulation. Comes with the
-       controller and the pump, pending rows ``unbuilt:bench:controller``,
-       ``unbuilt:bench:regulation`` and ``unbuilt:cell:pump``.
+     - The controller's Icarus bench powers it up in all eight states and
+       finds STOP low whenever ABOVE is low. The regulation bench drives
+       STOP at VIN times the controller's output, so a dead VIN drives
+       nothing. The cold-start run from VIN at 0 V comes with the regulation
+       across the corners, pending row ``unbuilt:bench:regulation``.
    * - S2
      - The controller counts its minimum burst on the clock, but the pump had
        no clock port. A bench that reaches CLK by its hierarchical name would
@@ -246,9 +253,10 @@ isolbox on every tub).
      - LVS of the pump with CLKOUT, and a co-simulation that reaches the
        controller only through ports. The clockgen block carries CLKOUT as a
        port, hung on the ring's R1 inside the buffers block, and passes LVS
-       with it (signoff run, kit LVS). Comes with the pump, pending rows
-       ``unbuilt:cell:pump``, ``unbuilt:view:symbol`` and
-       ``unbuilt:view:lef``.
+       with it (signoff run, kit LVS). The pump carries CLKOUT as a port and
+       passes LVS, and the regulation bench reaches the controller through
+       STOP and CLKOUT only. The symbol and the LEF are pending rows
+       ``unbuilt:view:symbol`` and ``unbuilt:view:lef``.
    * - S3
      - One clock lifts a 1 pF output by about a third of its gap to the
        no-load output, from 1.20 V to about 1.30 V, past the 1.26 V top of
@@ -257,8 +265,10 @@ isolbox on every tub).
      - A reservoir capacitor of about 10 pF at VOUT outside the pump cell, a
        one-clock minimum burst, and the band judged on the peaks and troughs
        of VOUT.
-     - The regulation co-simulation. Comes with the controller, pending row
-       ``unbuilt:bench:regulation``.
+     - The sizing chose a 13 pF reservoir and a one-clock minimum burst,
+       and the regulation rows judge the peaks and troughs. At tt 27 C a
+       burst lifts VOUT from the threshold of 1.165 V to 1.195 V
+       (doc/regulation.rst).
    * - S4
      - The startup run ended at the 90% crossing. For a final value below
        1.33 V that stops the run before 3 VIN, so started reads 0. At
@@ -321,8 +331,8 @@ isolbox on every tub).
        tied ring of 0.5 um devices with its STOP NOR, CLKOUT buffer and the
        path runs at 1.675 MHz and 16.73 MHz, a spread of 10, inside the
        sizing's window of 0.484 MHz to 105 MHz (doc/clock_study.rst). The
-       clock generator's frequency rows come with the clock generator
-       block, pending row ``unbuilt:cell:pump``.
+       clock generator's frequency row holds on the extracted block at the
+       seven corners in CI.
    * - R4
      - If the build regenerates the committed sizes file, [[rebuilt]]
        compares it with itself, and in a fault's copy the build overwrites
@@ -343,8 +353,72 @@ isolbox on every tub).
      - Medium
      - The controller runs from VIN. The comparator carries VOUT's state into
        the VIN domain, and the co-simulation bridges switch at VIN / 2.
-     - The regulation co-simulation. Comes with the controller, pending rows
-       ``unbuilt:bench:controller`` and ``unbuilt:bench:regulation``.
+     - The controller runs from VIN in benches/regulation.sp, whose bridges
+       compare ABOVE and CLKOUT with VIN / 2 and drive STOP at VIN. The
+       controller reaches the pump only through STOP and CLKOUT, and the
+       band holds at tt 27 C (doc/regulation.rst).
+   * - F1
+     - With no load VOUT falls after a park only by leakage, so the next
+       park lasts about 1,250 periods at tt 27 C and 19,600 at ss 0 C. A
+       bench that stops when the first park begins never sees a trough, and
+       a controller that never restarts would pass.
+     - High
+     - The no-load row is judged on the peak of the first burst from below,
+       and its trough on the parked droop rate and the measured restart
+       latency. The parked-droop run is bounded by a window counted in the
+       periods measured before the park.
+     - benches/regulation.sp measures the droop over 20 parked periods and
+       then steps its reference above VOUT to measure the restart.
+       tests/test_regulation.py patches the controller so that it never
+       restarts after its first park, and the deck prints no trough at 0 and
+       100 nA.
+   * - F2
+     - At 100 nA one burst cycle costs 2 to 33 clock periods of simulation,
+       and ten bursts a run at seven corners would not fit CI beside the
+       specification benches.
+     - High
+     - No step cap while STOP is high, two or three bursts after entering
+       the band, the CI rows at tt 27 C, ss 0 C and ff 0 C, and every run's
+       periods and seconds in doc/runtime.rst before the rows join CI.
+     - The loaded run stops after three bursts and lifts the step cap
+       while the ring is parked. It took 31 periods at tt 27 C
+       (doc/runtime.rst). The rows at ss 0 C and ff 0 C come with the
+       regulation across the corners, pending row
+       ``unbuilt:bench:regulation``.
+   * - F3
+     - The clock_parked row allowed 5 periods each way. A one-clock burst
+       and a 5-period park at ff 0 C and a 5-period restart at ss 0 C and
+       100 nA need 128 mV of a 120 mV band.
+     - Medium
+     - The clock bench measures the park and restart latencies, with rows
+       that the band allows, and the sizing code sizes the reservoir and the
+       threshold from them.
+     - The clock rows clock_park_rises, clock_park_time and clock_restart
+       hold on the extracted clock generator at all seven corners. The
+       sizing chose 13 pF and 1.165 V for a rise of 82.6 mV and a droop of
+       13.3 mV (doc/regulation.rst). The band rows at ss 0 C and ff 0 C come
+       with the regulation across the corners.
+   * - F4
+     - At tt 27 C the pump and its clock path switch about 1.84 pF per
+       period, which caps the efficiency under regulation near 38%, against
+       the 30% stretch row and a 35% goal.
+     - Medium
+     - The efficiency figure is set against this cap, and the switched
+       capacitance is the lever.
+     - At tt 27 C and 100 nA the pump drew 0.306 uW under regulation, and
+       the input charge per burst gives the same figure by hand
+       (doc/regulation.rst). The efficiency row comes with the regulation
+       across the corners, pending row ``unbuilt:bench:regulation``.
+   * - F5
+     - The ripple under burst control is at least the net rise of one
+       burst, about 15 mV into 11 pF, so the 10 mV stretch row would need 40
+       to 70 pF for bursts of two or three periods.
+     - Low
+     - The ripple under regulation is reported against the pumped periods
+       per burst, the reservoir is sized by the band, and the stretch row
+       stays printed as missed with this reason.
+     - Comes with the regulation across the corners, pending row
+       ``unbuilt:bench:regulation``.
 
 What the reviewers found sound
 ------------------------------

@@ -117,6 +117,33 @@ The whole table, generated from the same run:
 
 .. include:: runtime_table.rst
 
+Regulation runs
+---------------
+
+The regulation rows (doc/regulation.rst) joined CI after the run above.
+Their runs were timed first with ``signoff sim signoff/pump.toml regulation
+--corner tt_27`` on the extracted pump, two runs at a time on a machine that
+also ran CI, on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Periods
+     - Seconds
+   * - regulation at tt_27, no load, the first burst, 20 parked periods and
+       the restart
+     - 26
+     - 9 to 12
+   * - regulation at tt_27 and 100 nA, three bursts
+     - 31
+     - 15 to 17
+
+The clock deck's park and restart figures come from the STOP pulse that it
+already applied, so its runs kept their 61 to 64 periods. The own tests of
+the regulation bench and its plot ran 19 cases in 62 s on the schematic
+pump, and ``make controller-bench`` runs in a few seconds.
+
 Whole CI
 --------
 

@@ -58,6 +58,12 @@ CLOCK_HIGH_HZ = 74900000.0    # highest clock of the power row at ff 75 C
 CLOCK_SWING_MIN = 0.38      # lowest swing at the pumping capacitors, V
 CLOCK_DUTY_MIN = 0.45
 CLOCK_DUTY_MAX = 0.55
+CLOCK_PARK_RISES = 1       # CLK rises after STOP rises
+CLOCK_RESTART_PERIODS = 1.5  # periods from STOP's fall to the first CLK rise
+
+# Burst controller's loop, outside the pump cell (fourth review, F3)
+RESERVOIR_PF = 13.0      # reservoir capacitor at VOUT beside the 1 pF load, pF
+THRESHOLD_V = 1.165     # comparator threshold on VOUT, V
 
 # Predictions at these sizes, compared with simulations in tests/test_sizing.py
 PREDICTIONS = {

@@ -88,6 +88,18 @@ The specification's rows on the extracted pump (`parasitics = "c"`) at the seven
 
 Of the planted faults, the switches at a tenth of their width fail the output row at 100 nA (0.610 V at ss 0 C), and the auxiliary bulk ties on VSS fail it too (0.847 V). Neither is caught by the row that the specification names for it, settling and self-start, and both stay in signoff/pending with their figures (doc/checks.rst).
 
+### Burst regulation
+
+The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase. These figures come from `signoff sim signoff/pump.toml regulation --corner tt_27` on the extracted pump with the controller in ngspice's d_cosim, and the regulation rows judge them in CI at tt 27 C.
+
+| Figure at tt 27 C | No load | 100 nA | Target |
+|---|---|---|---|
+| highest VOUT | 1.195 V | 1.195 V | at most 1.26 V |
+| lowest VOUT | 1.161 V | 1.161 V | at least 1.14 V |
+| input power | | 0.306 uW | |
+
+The sizing chose a 13 pF reservoir and a threshold of 1.165 V (RESERVOIR_PF and THRESHOLD_V of irolatch/sizes.py).
+
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
 ## Sizing
@@ -111,12 +123,12 @@ On a fresh machine with the tools below, two commands do everything.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells and lists the tub and well junctions into build/junctions |
-| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie, centroid and antenna checks and the terminal-voltage bench, two at a time beside `signoff run signoff/pump.toml` with the pump's benches, then the terminal-voltage bench on the extracted clock generator and pump, the rerun of three Monte Carlo samples that once voided (`make seeded-samples`) and the run-time table |
+| `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells, lists the tub and well junctions into build/junctions and builds the burst controller's library for the regulation bench into build/controller |
+| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie, centroid and antenna checks, the terminal-voltage bench and the burst controller's Icarus bench (`make controller-bench`), two at a time beside `signoff run signoff/pump.toml` with the pump's benches, then the terminal-voltage bench on the extracted clock generator and pump, the rerun of three Monte Carlo samples that once voided (`make seeded-samples`) and the run-time table |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff does not judge the project's own rows of signoff/pending (faults, benches and views not built yet, and listed misses), so the run can end `SIGNOFF PASS` while they stand, and no release is cut until the list is empty.
 
-Other targets are `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make seeded-samples`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make controller`, `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make seeded-samples`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
 `make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed, and with seed 20261225 and twelve sizes each, 60 of 60 passed (runs of `python3 -m irolatch.size_review` on commit ee811ee, whose generators are the ones here).
 
@@ -132,7 +144,9 @@ A test case that fails stays in the suite. Its row in signoff/pending starts wit
 | IHP SG13G2 kit under PDK_ROOT | models, rules, PCells |
 | ngspice 45 | benches and the junction test |
 | Magic and Netgen | extraction and LVS inside signoff |
-| OpenVAF, Verilator, Icarus Verilog | the Verilog-A view and the burst controller, when built |
+| Icarus Verilog and Yosys | the burst controller's bench, on the RTL and on the synthesized netlist |
+| Verilator, through ngspice's vlnggen script | the burst controller's library for d_cosim |
+| OpenVAF | the Verilog-A view, when built |
 | `signoff` | the project's sign-off command |
 | Python 3.11 with the packages of requirements.txt | generators, checks and tests |
 
@@ -142,7 +156,8 @@ Every package the design needs is served by the registries here, so none is repl
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | the findings of the design review of the plan and the second review, with the test that covers each |
+| doc/design_review.rst | the findings of the four reviews of the plan, with the test that covers each |
+| doc/regulation.rst | the burst controller, the loop's sizing and the regulation bench's figures |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
 | doc/checks.rst | the own checks: guard ring, tub tie, centroid, antenna, the KLayout LVS run and the terminal-voltage bench |
 | doc/sizing.rst | the sizing code, its equations, the frequency window and its predictions against simulation |
