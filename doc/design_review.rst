@@ -406,8 +406,8 @@ isolbox on every tub).
      - The efficiency figure is set against this cap, and the switched
        capacitance is the lever.
      - At tt 27 C and 100 nA the pump drew 0.306 uW under regulation, and
-       the input charge per burst gives the same figure by hand
-       (doc/regulation.rst). The efficiency row comes with the regulation
+       a hand calculation from the input charge per burst gives the same
+       figure (doc/regulation.rst). The efficiency row comes with the regulation
        across the corners, pending row ``unbuilt:bench:regulation``.
    * - F5
      - The ripple under burst control is at least the net rise of one

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from irolatch import controller, sizes, spice
-from test_pump_benches import FIGURE, run
+from test_pump_benches import FIGURE, inside, run
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -122,13 +122,7 @@ def rising(time, values, level):
 
 def charge(time, current, start, stop):
     """Integral of a current between two times, by trapezoids with the ends interpolated."""
-    def at(moment):
-        for index in range(1, len(time)):
-            if time[index] >= moment:
-                share = (moment - time[index - 1]) / (time[index] - time[index - 1])
-                return current[index - 1] + share * (current[index] - current[index - 1])
-        raise AssertionError(f"the table ends before {moment}")
-    points = [(start, at(start))] + [(t, i) for t, i in zip(time, current) if start < t < stop] + [(stop, at(stop))]
+    points = inside(time, current, start, stop)
     return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
 
 
