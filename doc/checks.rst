@@ -321,6 +321,12 @@ Planted faults
    * - aux_bulk_ground_output
      - the same patch, the project's own entry
      - the load row, 0.847 V at ss_0
+   * - controller_clock_restart
+     - tests/faults/controller_clock_restart.patch takes the asynchronous
+       clear off the burst controller's flip-flops and drives STOP from the
+       second one alone, so STOP falls only at a rising CLKOUT edge
+     - the controller's Icarus bench, ``make controller-bench``, which
+       stops at power-up with STOP high while ABOVE is low
 
 The figures come from the .ci/run on a clean clone of 9175870 on two
 cores. Each fault's copy runs ``make gds cells junctions``, so the
@@ -331,5 +337,8 @@ to VSS. It is the NMOS-only case of design review finding L3 and has no
 fault entry, since it runs outside CI. ``make outside-ci`` runs its test,
 tests/outside_ci/test_aux_bulk_nmos.py, on the schematic pump at ss_0 and
 tt_27. The pump starts at both corners, so the case is a listed miss.
-tests/test_fault_patches.py checks that such a patch without an entry still
-applies to the tree.
+tests/faults/controller_no_restart.patch, a controller that never restarts
+after its first park, has no entry either. tests/test_regulation.py builds
+it into its own library and runs the regulation deck with it, which prints
+no trough at 0 and 100 nA (fourth review, F1). tests/test_fault_patches.py
+checks that such a patch without an entry still applies to the tree.

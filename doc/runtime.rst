@@ -139,8 +139,9 @@ also ran CI, on 2026-12-24.
      - 31
      - 15 to 17
 
-The clock deck's park and restart figures come from the STOP pulse that it
-already applied, so its runs kept their 61 to 64 periods. The own tests of
+In the .ci/run of 66bee1b on two cores they took 11 s and 16 s. The clock
+deck's park and restart figures come from the STOP pulse that it already
+applied, so its runs kept their 61 to 64 periods. The own tests of
 the regulation bench and its plot ran 19 cases in 62 s on the schematic
 pump, and ``make controller-bench`` runs in a few seconds.
 
@@ -167,6 +168,12 @@ Whole CI
      - 40 min 36 s of wall time, 74 min 46 s of user CPU time
 
 That leaves about 19 minutes of the 60 that CI allows. The .ci/run of
+66bee1b, with the burst controller, its bench and the regulation rows, took
+42 min 22 s on two cores (80 min 40 s of user CPU time), with 1553 s of
+spec, 702 s of faults and 1171 s of own tests, 785 passed and 4 listed
+misses. Its faults group failed on the controller fault's expected text,
+which make's echo of the recipe printed on the clean copy too. The entry now
+matches the bench's own message. The .ci/run of
 8655301, with the faults planted but before the levers below, took 56 min
 34 s, with 1900 s of spec and 1102 s of faults.
 
