@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from irolatch import controller, sizes, spice
-from test_pump_benches import FIGURE, inside, run
+from test_pump_benches import FIGURE, inside, read_waves, run
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -99,15 +99,6 @@ def no_restart_library(tmp_path_factory):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     return controller.build(folder / "rtl" / "burst_controller.v", folder / "library")
-
-
-def read_waves(path):
-    """Columns of a wrdata table with one time scale, by name."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(word) for word in line.split()] for line in handle if line.strip()]
-    assert rows, f"{path} holds no rows"
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def rising(time, values, level):
