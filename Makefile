@@ -140,16 +140,22 @@ controller-bench:
 	cat $(CONTROLLER)/burst_controller_stat.txt
 	$(call controller_run,$(CONTROLLER)/burst_controller_synth.v,synth)
 
-# Draw the regulation bench's waveforms from signoff's run folders
-# Set REGULATION_RUNS to X/spec/regulation to draw a `signoff sim --out X` run.
-# signoff names the 100 nA row's folder after its at value, tt_27_iload_1e-07.
-REGULATION_RUNS ?= build/signoff/pump/spec/regulation
+# Draw the regulation and cold-start benches' waveforms from signoff's run folders
+# Set SPEC_RUNS to X/spec to draw a `signoff sim --out X` run. signoff names
+# the 100 nA row's folder after its at value, tt_27_iload_1e-07.
+SPEC_RUNS ?= build/signoff/pump/spec
 REGULATION_PLOT := $(PYTHON) -m irolatch.regulation_plot
 regulation-plots: requirements
-	$(REGULATION_PLOT) $(REGULATION_RUNS)/tt_27 doc/pictures/regulation_tt27_no_load.png \
+	$(REGULATION_PLOT) $(SPEC_RUNS)/regulation/tt_27 doc/pictures/regulation_tt27_no_load.png \
 		--title "Regulation bench at tt, 0.4 V, 27 C with no load"
-	$(REGULATION_PLOT) $(REGULATION_RUNS)/tt_27_iload_1e-07 doc/pictures/regulation_tt27_100na.png \
+	$(REGULATION_PLOT) $(SPEC_RUNS)/regulation/tt_27_iload_1e-07 doc/pictures/regulation_tt27_100na.png \
 		--title "Regulation bench at tt, 0.4 V, 27 C with a 100 nA load"
+	$(REGULATION_PLOT) $(SPEC_RUNS)/regulation/ss_0_iload_1e-07 doc/pictures/regulation_ss0_100na.png \
+		--title "Regulation bench at ss, 0.4 V, 0 C with a 100 nA load"
+	$(REGULATION_PLOT) $(SPEC_RUNS)/regulation/ff_0_iload_1e-07 doc/pictures/regulation_ff0_100na.png \
+		--title "Regulation bench at ff, 0.4 V, 0 C with a 100 nA load"
+	$(REGULATION_PLOT) $(SPEC_RUNS)/cold_start/ss_0 doc/pictures/cold_start_ss0.png --bench cold_start \
+		--title "Cold-start bench at ss, 0.4 V, 0 C"
 
 # Run the own tests
 unit: all

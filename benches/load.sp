@@ -4,14 +4,19 @@
 .param vdd=0.4
 .csparam supply_level={vdd}
 
-* Pump with a 100 nA sink and 1 pF. STOP holds the ring for the first nanoseconds and
+* Set the default load of the specification's row. A row's at = {iload = ...}
+* overrides it, since the last .param wins
+.param iload=100n
+.csparam load_level={iload}
+
+* Pump with the load current and 1 pF. STOP holds the ring for the first nanoseconds and
 * then falls to VSS, since a ring released from its balanced operating point
 * takes microseconds of numerical noise to start
 Vin vin 0 {vdd}
 Vstop stop 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 xdut vin vout stop clkout 0 pump
 Cload vout 0 1p
-Iload vout 0 100n
+Iload vout 0 {iload}
 Cclkout clkout 0 5f
 
 * Tub and well junctions that extraction drops
@@ -51,7 +56,7 @@ let drift_periods = 5
 let drift_limit = 0.5e-3
 * Decide a failed run once VOUT sits below the load row and falls over a whole window
 let fail_level = 1.00
-let load_current = 100e-9
+let load_current = load_level
 let probe_rises = 4
 * Give up on a clock slower than half the lowest that the clock rows allow (0.484 MHz)
 let slowest_hz = 0.242e6
@@ -120,7 +125,7 @@ if rises >= probe_rises
   let drift_periods = 5
   let drift_limit = 0.5e-3
   let fail_level = 1.00
-  let load_current = 100e-9
+  let load_current = load_level
   let probe_rises = 4
   let slowest_hz = 0.242e6
   let probe_bound = (probe_rises + 1) / slowest_hz

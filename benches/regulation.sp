@@ -344,6 +344,14 @@ while $main_run = 1
       end
     end
   else
+    * End a loaded run whose last judged park is over, since at a slow corner
+    * a park may end before the settling window and its peak lies behind it
+    if loaded = 1
+      if parks >= 1 + $judged_bursts
+        let decided = 1
+        break
+      end
+    end
     if stepped = 1
       if time_now >= step_time + $restart_periods * period - slack
         let decided = 1
@@ -401,7 +409,22 @@ if decided = 1
     meas tran input_charge integ i(vin) from=$&park_second to=$&park_last
     let pin_uw = -1e6 * supply * input_charge / (park_last - park_second)
     let cycle_us = 1e6 * (park_last - park_second) / ($judged_bursts - 1)
+    * Take the output power at the mean VOUT over the same whole burst cycles
+    meas tran vout_area integ v(vout) from=$&park_second to=$&park_last
+    let vout_mean = vout_area / (park_last - park_second)
+    let pout_uw = 1e6 * load_current * vout_mean
+    let efficiency_pct = 100 * pout_uw / pin_uw
+    * Count the periods pumped in those cycles, and the ripple from the second park on
+    let cycled = (moments gt park_second) * (moments le park_last)
+    let pumped_periods = floor(mean(clock_up * cycled) * count + 0.5) / ($judged_bursts - 1)
+    let steady = time ge park_second
+    let ripple_mv = 1e3 * (vecmax(vout_wave - 10 * (1 - steady)) - vecmin(vout_wave + 10 * (1 - steady)))
     echo "cycle_us = $&cycle_us"
+    echo "vout_mean_v = $&vout_mean"
+    echo "pout_uw = $&pout_uw"
+    echo "efficiency_pct = $&efficiency_pct"
+    echo "pumped_periods = $&pumped_periods"
+    echo "ripple_mv = $&ripple_mv"
     echo "peak_v = $&peak_v"
     echo "trough_v = $&trough_v"
     echo "pin_uw = $&pin_uw"

@@ -28,8 +28,9 @@ simulated, for doc/runtime.rst.
        1 ms
      - started, start_us, settle_us, final_v, fclk_mhz
    * - ``benches/load.sp``
-     - 100 nA sink, stage nodes at three quarters of their ideal levels,
-       VOUT near 0.9 V
+     - sink of ``iload``, 100 nA unless a row or ``signoff sim --at``
+       sets it, stage nodes at three quarters of their ideal levels, VOUT
+       near 0.9 V
      - as steady, or early once VOUT sits below 1.00 V and falls between two
        windows of 5 periods, which prints vout_v alone
      - vout_v, ripple_mv, efficiency_pct, fclk_mhz
@@ -503,10 +504,11 @@ runs as follows.
    * - Load
      - Run
      - Stop
-   * - 100 nA
+   * - 100 nA or 1 uA
      - three bursts after the first park, each judged as the loop ran it
      - at the STOP rise that ends the third, plus 5 periods for the last
-       peak, or at 400 CLKOUT rises or 1000 periods of time
+       peak, or when that park ends first, or at 400 CLKOUT rises or 1000
+       periods of time
    * - none
      - the first burst from below, then 20 parked periods for the droop
        rate, then the reference stepped 0.1 V above VOUT so that ABOVE falls
@@ -535,7 +537,16 @@ run.
      - VIN times the mean input current from the second STOP rise to the
        fourth, two whole burst cycles, at 100 nA only
    * - cycle_us
-     - mean burst cycle over the same window, at 100 nA only
+     - mean burst cycle over the same window, with a load only
+   * - vout_mean_v, pout_uw, efficiency_pct
+     - mean VOUT over the same window, the load current times it, and that
+       output power over pin_uw, with a load only
+   * - pumped_periods
+     - CLKOUT rises in the same window for each burst cycle, with a load
+       only
+   * - ripple_mv
+     - highest less lowest VOUT from the second STOP rise to the run's end,
+       with a load only
    * - restart_ns, turn_ns, dip_mv
      - with no load, the first CLKOUT rise and VOUT's turn upward after
        ABOVE's fall, and the dip beyond the droop
@@ -634,3 +645,112 @@ schematic pump.
        load alone draws
    * - the no-load trough rule applied to the 100 nA droop
      - the loaded run's trough, up to 1 mV below it and 0.2 mV above
+   * - vout_mean_v, efficiency_pct, pumped_periods and ripple_mv at 100 nA
+     - the same figures from the waveform, and the efficiency under the
+       ideal three-stage pump's VOUT over 4 VIN
+   * - 100 nA at ss_0, where a park lasts about 3 periods
+     - at least 3 bursts, a trough in the band and no bound reached
+
+At ss_0 and 100 nA a park lasts about 3 periods, under the 5 of the
+settling window. A first version of the deck waited for that window and
+ran into its bound of 400 CLKOUT rises after 89 parks with no figure. The
+deck now ends the loaded run when the park that follows the judged bursts
+ends, and the ss_0 case holds it there.
+
+Cold-start bench
+----------------
+
+``benches/cold_start.sp`` starts the regulated pump from nothing (second
+review, S1). It wires the pump, the reservoir, the comparator and the
+controller as the regulation bench does, with no load current. The probe
+run holds VIN to find the period. The cold-start run then steps VIN from
+0 V to 0.40 V in 1 ns, with every node at zero and no .ic, as the
+start-up bench does. The controller drives STOP at VIN times its output, so
+it drives nothing while VIN is dead, and its bridges read a dead VIN as
+unknown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - started
+     - 1 when VOUT entered the band at 1.14 V and the ring parked once. 0
+       when STOP rose before the entry, when fewer than 2 CLKOUT rises came
+       in the first 20 periods, or at 1 ms or 3000 periods without entry
+   * - band_us
+     - time of the first sample at or above 1.14 V
+   * - peak_v
+     - highest VOUT from the entry to the end, 5 periods after the first
+       park or when it ends
+   * - fclk_mhz, periods
+     - as in the other decks
+
+The deck writes cold_start_waveform for ``make regulation-plots``. If the
+controller library is missing, it quits with exit code 1 and prints no
+figure. tests/test_cold_start.py runs it at tt_27 on the schematic pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - the cold start as built
+     - every node at zero when VIN steps, started 1, a peak between the
+       threshold and 1.26 V
+   * - the printed entry against the waveform
+     - the first sample in the band lies at band_us
+   * - STOP held at VIN through the cold-start run
+     - started 0 and no band_us or peak_v
+   * - a controller library that does not exist
+     - exit code 1 and no figure
+
+Parked-droop bench
+------------------
+
+``benches/droop.sp`` measures how fast VOUT falls while the ring is parked
+(fourth review, F1, and design review, L1). VOUT and the reservoir start at
+the top of the band, 1.26 V, with every stage node at its ideal level
+scaled by 1.26 V over 4 VIN. The ring runs until it has given four CLKOUT
+rises, which measure its period. Then STOP rises, and the deck judges 20
+periods of that period after 3 more for the park.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - droop_mv_us
+     - VOUT's fall from its highest sample in the 3 periods after STOP's
+       rise to the window's end, over that time, in mV per us. A rise
+       prints negative
+   * - droop_mv_period
+     - the same per period of the measured clock
+   * - clk_top_v, clkb_bottom_v
+     - highest CLK and lowest CLKB in the window
+   * - parked
+     - 1 when CLK stays below a tenth of VIN and CLKB above nine tenths
+   * - park_v, park_peak_v, fclk_mhz, periods
+     - VOUT when STOP rose and its peak after, and as in the other decks
+
+The droop starts at the peak after the park, so that it holds the charge
+that a wrongly parked pump shares back from VOUT at once. A ring that gives
+no four rises prints no figures. tests/test_droop.py runs it at tt_27 on
+the schematic pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - the pump as built, no load
+     - parked 1, CLK low and CLKB high, droop under PARKED_DROOP_MV_US
+   * - tests/faults/clocks_parked_low.patch, CLK and CLKB both parked low
+     - parked 0, and a droop over 100 times the intact pump's
+   * - 100 nA
+     - between 100 nA over the reservoir and load with 3 pF more, and
+       100 nA over them alone plus the no-load droop
+   * - STOP held high from the start
+     - no droop and 0 periods
+   * - the rows parked_droop and parked_droop_load
+     - their bound equals PARKED_DROOP_MV_US of irolatch/sizes.py

@@ -154,78 +154,424 @@ same room to both edges of the band.
 The rise uses the sizing's open-circuit output of 1.55 V, above the
 extracted pump's 1.44 V at ff 0 C, so it overstates the rise.
 
-The regulation bench
---------------------
+The regulation benches
+----------------------
 
-benches/regulation.sp runs the loop on the extracted pump (doc/benches.rst,
-Regulation bench). It starts below the band, so a pump that never regulates
-cannot pass. The loaded run judges three bursts after the first park. With
-no load a park lasts thousands of periods, so the run measures the parked
-droop rate over 20 periods and then steps the comparator's reference above
-VOUT, as if VOUT had drooped to the threshold. The trough is the threshold
-less the droop over the measured restart latency and less the dip that the
-first clock edges draw from VOUT (fourth review, F1). A controller that never
-restarts gives no trough.
+Three benches run the loop on the extracted pump. doc/benches.rst gives
+how each runs and what it prints.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt 27 C
-     - No load
-     - 100 nA
-     - Target
-   * - peak_v
-     - 1.1949 V
-     - 1.1950 V
-     - at most 1.26 V
-   * - trough_v
-     - 1.1615 V
-     - 1.1613 V
-     - at least 1.14 V
-   * - bursts
-     - 1
-     - 3
-     -
-   * - pin_uw
-     -
-     - 0.306 uW
-     -
-   * - burst cycle
-     -
-     - 5.64 us
-     -
-   * - restart latency, ABOVE's fall to the first CLKOUT rise
-     - 143 ns, 0.84 periods
-     -
-     -
+   * - Bench
+     - What it shows
+     - Rows of signoff/pump.toml
+   * - benches/regulation.sp
+     - the band with no load, at 100 nA and at 1 uA, the input power,
+       efficiency and ripple under regulation
+     - regulation_peak, regulation_trough, regulation_peak_load,
+       regulation_trough_load, regulation_efficiency,
+       regulation_efficiency_1ua, regulation_ripple (stretch)
+   * - benches/cold_start.sp
+     - VIN stepped from 0 V with every node at zero, the controller
+       unpowered until VIN rises, the reservoir in place
+     - cold_start, cold_start_time, cold_start_peak
+   * - benches/droop.sp
+     - STOP held high from the top of the band, at 0 and 100 nA
+     - parked_droop, parked_droop_load, parked_clocks,
+       parked_clocks_load
 
-The figures come from ``signoff sim signoff/pump.toml regulation --corner
-tt_27`` on the extracted pump on 2026-12-24. The rows regulation_peak,
-regulation_trough, regulation_peak_load and regulation_trough_load of
-signoff/pump.toml judge them in CI at tt 27 C only. They are targets of the
-regulation, not limits of the specification. The other corners, the cold
-start and the parked droop are pending (row ``unbuilt:bench:regulation``).
+Every row is a target of the regulation or a budget of its loop, not a
+limit of the specification. CI runs the band and the efficiency at tt 27 C,
+ss 0 C and ff 0 C, which bound the droop and the overshoot, the cold start
+and the droop at tt 27 C, ss 0 C and ff 75 C, the slowest clock and the
+highest leakage, and the 1 uA point at ff 0 C. ``signoff run
+signoff/pump_benches.toml`` adds the same rows at the seven corners as rows
+named seven_..., outside CI.
+
+The figures on this page come from ``signoff sim signoff/pump_benches.toml
+regulation cold_start droop --out build/signoff/pump_benches_sim`` on the
+tree of the commit that added the benches, on 2026-12-24. Every row of that
+run was met, except the stretch row of the ripple.
+
+The band at the seven corners
+-----------------------------
+
+With no load the run judges the first burst from below, and takes its
+trough from the parked droop and the restart latency (fourth review, F1).
+At 100 nA it judges three burst cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak, no load
+     - Trough, no load
+     - Restart after ABOVE falls
+     - Peak, 100 nA
+     - Trough, 100 nA
+   * - tt_27
+     - 1.1949 V
+     - 1.1615 V
+     - 143 ns
+     - 1.1950 V
+     - 1.1613 V
+   * - tt_0
+     - 1.1971 V
+     - 1.1620 V
+     - 185 ns
+     - 1.1905 V
+     - 1.1615 V
+   * - tt_75
+     - 1.1910 V
+     - 1.1607 V
+     - 99 ns
+     - 1.1991 V
+     - 1.1607 V
+   * - ss_0
+     - 1.1911 V
+     - 1.1622 V
+     - 600 ns
+     - 1.1748 V
+     - 1.1592 V
+   * - ss_75
+     - 1.1928 V
+     - 1.1603 V
+     - 209 ns
+     - 1.1891 V
+     - 1.1599 V
+   * - ff_0
+     - 1.1984 V
+     - 1.1616 V
+     - 80 ns
+     - 1.2015 V
+     - 1.1618 V
+   * - ff_75
+     - 1.1930 V
+     - 1.1604 V
+     - 57 ns
+     - 1.2034 V
+     - 1.1605 V
+   * - target
+     - at most 1.26 V
+     - at least 1.14 V
+     -
+     - at most 1.26 V
+     - at least 1.14 V
+
+The highest peak, 1.2034 V at ff 75 C and 100 nA, keeps 57 mV to the top
+of the band, and the lowest trough, 1.1592 V at ss 0 C and 100 nA, keeps
+19 mV to its bottom. The sizing predicted a rise of 82.6 mV above the
+threshold at ff 0 C, against 33.4 mV measured there with no load, because it takes the
+sizing's open-circuit output and three pumped periods at their full share
+(Sizing the loop). The pump reaches the band at every corner, since its
+free-running output at 100 nA is at least 1.299 V (doc/benches.rst).
 
 .. image:: pictures/regulation_tt27_100na.png
 
+.. image:: pictures/regulation_ss0_100na.png
+
+.. image:: pictures/regulation_ff0_100na.png
+
 .. image:: pictures/regulation_tt27_no_load.png
 
-``make regulation-plots`` draws both pictures with ``python3 -m
-irolatch.regulation_plot`` from the waveform that the deck writes into each
-run folder. These two come from a second run of the same command, on the
-working tree of this commit, whose figures equal those above to the printed
-digit. Its folder is the one in each picture's footer. The no-load picture
-ends after the reference step, where VOUT rises again by the bench's design,
-and its trough is the extrapolated figure, which the trace never reaches.
+``make regulation-plots SPEC_RUNS=build/signoff/pump_benches_sim/spec``
+draws these pictures and the cold-start one below with ``python3 -m
+irolatch.regulation_plot`` from the waveforms that the decks write into
+each run folder. The folder is in each picture's footer. The no-load
+picture ends after the reference step, where VOUT rises again by the
+bench's design, and its trough is the extrapolated figure, which the trace
+never reaches.
 
-Input power under regulation
-----------------------------
+Cold start
+----------
 
-At 100 nA the pump draws 0.306 uW under regulation against 1.98 uW free
-running with no load. Over the two burst cycles that pin_uw spans, VIN
-delivered 8.61 pC, and 0.40 V times 8.61 pC over two cycles of 5.64 us gives
-0.305 uW, the deck's figure. With VOUT near 1.18 V the 100 nA load takes
-0.118 uW, about 39% of the input, against 6.7% for the free-running pump at
-100 nA. That lies at the cap of about 38% that the fourth review (F4) set
-from the clock path's switched capacitance, and the efficiency row under
-regulation is pending with the other corners.
+VIN steps from 0 V to 0.40 V in 1 ns with every node at zero. The
+controller runs from VIN, so it drives nothing while VIN is dead, and STOP
+at 0 V runs the ring (second review, S1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Entry into the band at 1.14 V
+     - Peak before the first park
+     - Periods simulated
+   * - tt_27
+     - 16.3 us
+     - 1.1955 V
+     - 108
+   * - tt_0
+     - 24.8 us
+     - 1.1913 V
+     - 122
+   * - tt_75
+     - 9.3 us
+     - 1.1909 V
+     - 89
+   * - ss_0
+     - 103.8 us
+     - 1.1862 V
+     - 155
+   * - ss_75
+     - 23.9 us
+     - 1.1926 V
+     - 107
+   * - ff_0
+     - 8.2 us
+     - 1.1939 V
+     - 98
+   * - ff_75
+     - 4.5 us
+     - 1.1930 V
+     - 78
+   * - target
+     - at most 1 ms
+     - at most 1.26 V
+     -
+
+Started is 1 at every corner. The 1 ms target is the time bound of the
+specification's self-start row, here applied to the rail with its 14 pF.
+At ss 0 C the ring starts about 4 us after VIN's step, and VOUT then rises
+at about 11.5 mV per us into the reservoir.
+
+.. image:: pictures/cold_start_ss0.png
+
+Parked droop
+------------
+
+STOP rises with VOUT at the top of the band. The droop runs from VOUT's
+peak after the park over 20 periods of the clock measured before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Droop, no load
+     - Droop, 100 nA
+     - CLK low and CLKB high
+   * - tt_27
+     - 0.003 mV/us
+     - 6.20 mV/us
+     - 1, 1
+   * - tt_0
+     - -0.081 mV/us
+     - 6.10 mV/us
+     - 1, 1
+   * - tt_75
+     - 0.188 mV/us
+     - 6.41 mV/us
+     - 1, 1
+   * - ss_0
+     - -0.131 mV/us
+     - 6.44 mV/us
+     - 1, 1
+   * - ss_75
+     - 0.036 mV/us
+     - 6.31 mV/us
+     - 1, 1
+   * - ff_0
+     - 0.013 mV/us
+     - 6.17 mV/us
+     - 1, 1
+   * - ff_75
+     - 0.836 mV/us
+     - 6.99 mV/us
+     - 1, 1
+   * - budget
+     - -1 to 13.6 mV/us
+     - -1 to 13.6 mV/us
+     - 1
+
+The budget PARKED_DROOP_MV_US of irolatch/sizes.py is the droop that takes
+VOUT from the threshold to the bottom of the band over the restart budget
+and one more period at the sizing's slowest clock at ss 0 C,
+(1.165 V - 1.14 V) x 1.342 MHz / 2.5. A negative droop is a rise. At ss 0 C
+and tt 0 C the stages still share their last charge into VOUT after the
+park. The lower bound of -1 mV/us refuses a ring that still pumps, which
+lifts VOUT by about 14 mV per us at ss 0 C.
+
+At 100 nA the load alone would droop 100 nA over 14 pF, 7.14 mV/us. The
+measured 6.1 to 6.4 mV/us outside ff 75 C match 100 nA over 15.5 to
+16.4 pF, the reservoir and the load with the capacitance that the pump's
+output node and its last stage add. At ff 75 C the leakage of 0.84 mV/us
+adds to it.
+
+Design review finding L1 asked for a test of a pump parked with both
+clocks low. tests/faults/clocks_parked_low.patch gates phase B with STOP
+in the schematic, so that a parked ring holds CLK and CLKB both low, and
+tests/test_droop.py parks it at tt 27 C with no load. It droops 9.60 mV/us
+against 0.011 mV/us for the pump as built, and parked reads 0. The
+waveform shows why the latched pump differs from the plan's. VOUT falls
+31 mV within about 150 ns of the park, while Q3 shares its charge back,
+and then stays within 0.3 mV, since the cross-coupled switches of every
+stage turn off. The plan's pump lost 64 mV in 100 ns into 1 pF and went on
+falling. So the droop rows alone do not catch this parking at tt 27 C,
+where 9.60 mV/us lies under the 13.6 mV/us budget, and the rows
+parked_clocks and parked_clocks_load do.
+
+Efficiency under regulation
+---------------------------
+
+The regulation bench divides the output power, the load current times the
+mean VOUT, by the input power over the same two whole burst cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 nA, under regulation
+     - Input power
+     - Burst cycle
+     - Pumped periods a cycle
+     - 100 nA, free running
+   * - tt_27
+     - 38.6%
+     - 0.306 uW
+     - 5.64 us
+     - 3
+     - 6.71%
+   * - tt_0
+     - 38.3%
+     - 0.308 uW
+     - 5.38 us
+     - 3
+     - 8.73%
+   * - tt_75
+     - 37.8%
+     - 0.313 uW
+     - 5.75 us
+     - 3
+     - 4.57%
+   * - ss_0
+     - 33.0%
+     - 0.354 uW
+     - 5.27 us
+     - 4
+     - 23.7%
+   * - ss_75
+     - 36.0%
+     - 0.327 uW
+     - 4.96 us
+     - 3
+     - 9.31%
+   * - ff_0
+     - 39.8%
+     - 0.297 uW
+     - 6.22 us
+     - 3
+     - 3.76%
+   * - ff_75
+     - 34.1%
+     - 0.347 uW
+     - 5.72 us
+     - 3
+     - 2.48%
+
+The free-running column is the efficiency row of the load bench in the
+.ci/run of 9175870. Free running, the pump reaches 2.5% to 23.7% at
+100 nA. Under burst control it reaches 33.0% to 39.8%, above the
+specification's stretch row of 30% at every corner. At 1 uA the loop runs where the free-running output at
+1 uA clears 1.26 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Free-running output at 1 uA
+     - 1 uA, under regulation
+     - Input power
+     - Burst cycle
+   * - tt_27
+     - 1.142 V, below the band's top, not run
+     -
+     -
+     -
+   * - tt_75
+     - 1.281 V
+     - 39.2%
+     - 2.98 uW
+     - 0.79 us
+   * - ff_0
+     - 1.334 V
+     - 40.8%
+     - 2.87 uW
+     - 0.64 us
+   * - ff_75
+     - 1.360 V
+     - 40.0%
+     - 2.94 uW
+     - 0.67 us
+
+The free-running outputs at 1 uA come from ``signoff sim signoff/pump.toml
+load --at iload=1e-6`` at six corners on the same tree. tt 0 C and ss 75 C
+fell below 1.00 V, where the load bench stops, and ss 0 C was not run.
+
+A hand calculation checks the figure at tt 27 C and 100 nA (fourth review,
+F4). Free running with no load, the pump with its clock path draws
+1.982 uW at 5.891 MHz, 0.336 pJ a period. A burst cycle of 5.635 us
+delivers 100 nA x 5.635 us = 0.564 pC in 3 pumped periods, 0.188 pC a
+period. A three-stage pump draws 4 times that from VIN, so a pumped period
+takes 0.336 pJ + 4 x 0.40 V x 0.188 pC = 0.637 pJ and delivers
+1.180 V x 0.188 pC = 0.222 pJ, an efficiency of 34.8%. The bench gives
+38.6%, from an input charge of 4.304 pC a cycle against 4.78 pC by the
+hand calculation. The hand calculation charges every pumped period the
+no-load period's switching energy, which also holds the charge that the
+no-load stages share back. It is 11% high on the input charge, well inside
+a factor of 2.
+
+The fourth review (F4) put the cap of a pumped period at about 38% at
+tt 27 C from the clock path's switched capacitance. The bench reaches it.
+The efficiency can rise further only with less switched capacitance, which
+doc/pump_attempts.rst tries.
+
+Ripple under regulation
+-----------------------
+
+The ripple is the highest less the lowest VOUT from the second park to the
+end of the loaded run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple at 100 nA
+     - Pumped periods a cycle
+     - Ripple at 1 uA
+   * - tt_27
+     - 33.6 mV
+     - 3
+     -
+   * - tt_0
+     - 28.9 mV
+     - 3
+     -
+   * - tt_75
+     - 38.3 mV
+     - 3
+     - 22.4 mV
+   * - ss_0
+     - 14.8 mV
+     - 4
+     -
+   * - ss_75
+     - 29.1 mV
+     - 3
+     -
+   * - ff_0
+     - 39.5 mV
+     - 3
+     - 22.8 mV
+   * - ff_75
+     - 42.7 mV
+     - 3
+     - 31.7 mV
+
+The stretch row regulation_ripple (10 mV, the specification's stretch
+ripple) misses at every corner. Each burst pumps at least 3 periods, the
+two CLKOUT rises of the minimum burst and the one rise that the ring gives
+after STOP, and each pumped period lifts VOUT by 4 to 14 mV into the 14 pF
+at VOUT. The fourth review (F5) found that 10 mV would need 19 to 23 pF for
+each pumped period, and 40 to 70 pF for bursts of two or three periods,
+two to three times the pump's area in MIM. The reservoir stays at the 13 pF that the band needs (F3), and the
+stretch row stays printed as missed.

@@ -1,4 +1,4 @@
-"""Waveform pictures of the regulation bench."""
+"""Waveform pictures of the regulation and cold-start benches."""
 
 import argparse
 import math
@@ -10,12 +10,17 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WAVEFORM = "regulation_waveform"
 LOG = "run.log"
 DECK = "run.sp"
 BAND_LOW = 1.14          # V, the band of benches/regulation.sp
 BAND_HIGH = 1.26         # V
-FIGURES = ("peak_v", "trough_v", "bursts")
+# Waveform file and printed figures of each bench
+BENCHES = {
+    "regulation": ("regulation_waveform", ("peak_v", "trough_v", "bursts")),
+    "cold_start": ("cold_start_waveform", ("band_us", "peak_v")),
+}
+WAVEFORM, FIGURES = BENCHES["regulation"]
+UNITS = {"peak_v": ("V", 4), "trough_v": ("V", 4), "band_us": ("us", 2)}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 THRESHOLD = re.compile(r"^\s*\.param\b.*?\bthreshold\s*=\s*(" + NUMBER + r")(?![\w.])", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+\"?(\S*regulation\.spice)\"?\s*$", re.IGNORECASE | re.MULTILINE)
@@ -38,7 +43,7 @@ def read_waveform(path):
     wrdata writes one time and value pair of columns for each vector, here
     VOUT, STOP and CLKOUT, so every pair's time must be the row's time."""
     if not os.path.isfile(path):
-        raise PlotError(f"{path} is missing: run benches/regulation.sp, which writes it at its end")
+        raise PlotError(f"{path} is missing: run the bench, which writes it at its end")
     time, vout, stop = [], [], []
     width = None
     with open(path, errors="replace") as handle:
@@ -71,14 +76,14 @@ def read_waveform(path):
     return time, vout, stop
 
 
-def read_figures(path):
-    """peak_v, trough_v and bursts as the run printed them, the last value of each."""
+def read_figures(path, names=FIGURES):
+    """The bench's figures as the run printed them, the last value of each."""
     if not os.path.isfile(path):
         raise PlotError(f"{path} is missing")
     with open(path, errors="replace") as handle:
         text = handle.read()
     figures = {}
-    for name in FIGURES:
+    for name in names:
         found = re.findall(r"^" + name + r" = (\S+)\s*$", text, re.MULTILINE)
         if not found:
             raise PlotError(f"{path} prints no {name}, so the run decided no figures to draw against")
@@ -89,9 +94,10 @@ def read_figures(path):
         if not math.isfinite(value):
             raise PlotError(f"{path} prints {name} {found[-1]}, no finite number")
         figures[name] = value
-    if figures["bursts"] != int(figures["bursts"]):
-        raise PlotError(f"{path} prints bursts {figures['bursts']:g}, no whole count")
-    figures["bursts"] = int(figures["bursts"])
+    if "bursts" in figures:
+        if figures["bursts"] != int(figures["bursts"]):
+            raise PlotError(f"{path} prints bursts {figures['bursts']:g}, no whole count")
+        figures["bursts"] = int(figures["bursts"])
     return figures, text
 
 
@@ -117,14 +123,15 @@ def read_threshold(folder):
     return float(found[-1])
 
 
-def read_run(folder):
+def read_run(folder, bench="regulation"):
     """Everything that the picture shows, read whole before any drawing."""
-    path = os.path.join(folder, WAVEFORM)
+    waveform, names = BENCHES[bench]
+    path = os.path.join(folder, waveform)
     say(f"reading {path}")
     time, vout, stop = read_waveform(path)
     say(f"{len(time)} points from {time[0] * 1e6:g} us to {time[-1] * 1e6:g} us")
-    figures, log = read_figures(os.path.join(folder, LOG))
-    say(f"figures: peak_v {figures['peak_v']:g} V, trough_v {figures['trough_v']:g} V, bursts {figures['bursts']}")
+    figures, log = read_figures(os.path.join(folder, LOG), names)
+    say("figures: " + ", ".join(f"{name} {value:g}" for name, value in figures.items()))
     threshold = read_threshold(folder)
     say(f"threshold {threshold:g} V")
     steps = [(float(level), float(moment)) for level, moment in STEP.findall(log)]
@@ -149,9 +156,11 @@ def draw(run, folder, out, title):
         top.axhline(level, color=colour, linestyle=style, linewidth=1.0)
         top.annotate(label, xy=(1, level), xycoords=("axes fraction", "data"), xytext=(4, 0),
                      textcoords="offset points", ha="left", va="center", fontsize=8, color=colour)
-    figures = run["figures"]
-    top.text(0.01, 0.97, f"printed figures\npeak_v {figures['peak_v']:.4f} V\ntrough_v {figures['trough_v']:.4f} V\n"
-             f"bursts {figures['bursts']}", transform=top.transAxes, ha="left", va="top", fontsize=8,
+    lines = ["printed figures"]
+    for name, value in run["figures"].items():
+        unit, digits = UNITS.get(name, ("", 0))
+        lines.append(f"{name} {value:.{digits}f} {unit}".rstrip())
+    top.text(0.01, 0.97, "\n".join(lines), transform=top.transAxes, ha="left", va="top", fontsize=8,
              bbox={"facecolor": "white", "edgecolor": "0.7", "boxstyle": "round,pad=0.3"})
     top.set_ylabel("VOUT (V)")
     top.set_title(title, fontsize=11)
@@ -184,17 +193,18 @@ def draw(run, folder, out, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
-    parser.add_argument("folder", help="run folder of benches/regulation.sp")
+    parser.add_argument("folder", help="run folder of benches/regulation.sp or benches/cold_start.sp")
     parser.add_argument("out", help="PNG file to write")
     parser.add_argument("--title", help="title of the picture, else the run folder's name")
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="regulation", help="bench that made the run")
     args = parser.parse_args(argv)
     folder = os.path.normpath(args.folder)
     try:
-        run = read_run(folder)
+        run = read_run(folder, args.bench)
     except (PlotError, OSError) as error:
         say(f"FAIL: {error}")
         return 1
-    title = args.title or f"Regulation bench, {os.path.basename(folder)}"
+    title = args.title or f"{args.bench.replace('_', ' ').capitalize()} bench, {os.path.basename(folder)}"
     try:
         draw(run, folder, args.out, title)
     except OSError as error:

@@ -64,6 +64,7 @@ CLOCK_RESTART_PERIODS = 1.5  # periods from STOP's fall to the first CLK rise
 # Burst controller's loop, outside the pump cell (fourth review, F3)
 RESERVOIR_PF = 13.0      # reservoir capacitor at VOUT beside the 1 pF load, pF
 THRESHOLD_V = 1.165     # comparator threshold on VOUT, V
+PARKED_DROOP_MV_US = 13.6    # fastest parked droop that keeps the trough in the band
 
 # Predictions at these sizes, compared with simulations in tests/test_sizing.py
 PREDICTIONS = {

@@ -596,6 +596,16 @@ def loop_droop(frequency, total_cap):
     return LOAD * (RESTART_PERIODS + 1) / frequency / total_cap
 
 
+def droop_budget(threshold, frequency):
+    """Fastest parked droop of VOUT that keeps the trough in the band, V/s.
+
+    VOUT may fall from the threshold to the band's bottom over the restart
+    latency and one more period, as loop_droop counts them."""
+    if not BAND_LOW < threshold < BAND_HIGH or not frequency > 0:
+        raise SizingError(f"threshold {threshold} V and clock {frequency} Hz give no droop budget")
+    return (threshold - BAND_LOW) * frequency / (RESTART_PERIODS + 1)
+
+
 def regulation(fast, slow_frequency):
     """Reservoir and threshold of the burst controller's loop (fourth review, F3).
 
@@ -662,6 +672,7 @@ def render(chosen, clock, design, window, predicted, loop):
         "# Burst controller's loop, outside the pump cell (fourth review, F3)",
         f"RESERVOIR_PF = {round(loop[0] * 1e12, 3)!r}      # reservoir capacitor at VOUT beside the 1 pF load, pF",
         f"THRESHOLD_V = {round(loop[1], 3)!r}     # comparator threshold on VOUT, V",
+        f"PARKED_DROOP_MV_US = {significant(loop[4] * 1e-3, 3)!r}    # fastest parked droop that keeps the trough in the band",
         "",
         "# Predictions at these sizes, compared with simulations in tests/test_sizing.py",
         "PREDICTIONS = {",
@@ -678,7 +689,9 @@ def run(folder, clock, design, rows=None):
     chosen, tried, verdict = choose(clock, rows, folder)
     predicted = predictions(chosen, clock, folder)
     fast_cold = measure("ff_0", {"chosen": (chosen.nmos, chosen.pmos)}, os.path.join(folder, "regulation"))["chosen"]
-    loop = regulation(fast_cold, clock.frequency["ss_0"] / FREQUENCY_MARGIN)
+    slow = clock.frequency["ss_0"] / FREQUENCY_MARGIN
+    loop = regulation(fast_cold, slow)
+    loop = loop + (droop_budget(loop[1], slow),)
     report = {"verdict": verdict, "tried": tried, "chosen": chosen, "predicted": predicted,
               "window": (chosen.low, chosen.high), "spread": clock.spread, "clock": clock, "loop": loop}
     return render(chosen, clock, design, (chosen.low, chosen.high), predicted, loop), report
@@ -697,9 +710,10 @@ def print_report(report):
     say(f"ring at ss 0 C {above:.3g} times the low end, at ff 75 C {below:.3g} times below the high end")
     for key, value in report["predicted"].items():
         say(f"predicted {key} = {value:g}")
-    reservoir, threshold, rise, droop = report["loop"]
+    reservoir, threshold, rise, droop, budget = report["loop"]
     say(f"loop: reservoir {reservoir * 1e12:.3g} pF, threshold {threshold:.3f} V, rise {rise * 1e3:.1f} mV at ff 0 C"
         f" and droop {droop * 1e3:.1f} mV at ss 0 C and 100 nA")
+    say(f"loop: parked droop of at most {budget * 1e-3:.3g} mV/us keeps the trough in the band at ss 0 C")
 
 
 def main(argv=None):

@@ -2,6 +2,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -50,6 +52,27 @@ def deck(bench, corner, changes=()):
     text = text.replace(".include $ROOT/build/pump_bench/junctions.spice", ".include junctions.spice")
     header = f"* {bench} at {corner}\n" + corners.corner(corner).header() + ".include cells.spice\n"
     return header + text.split("\n", 1)[1]
+
+
+def patched_cells(folder, patch, expect):
+    """The schematic of every library cell from a copy of irolatch/ with a fault patch applied.
+
+    expect is a line that the patched netlists must hold, so that a patch that
+    no longer lands fails the case instead of simulating the intact pump."""
+    copy = os.path.join(folder, "tree")
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        if name.startswith("irolatch/"):
+            os.makedirs(os.path.dirname(os.path.join(copy, name)), exist_ok=True)
+            shutil.copyfile(os.path.join(ROOT, name), os.path.join(copy, name))
+    say(f"applying {os.path.relpath(patch, ROOT)} in {copy}")
+    subprocess.run(["patch", "-p1", "-d", copy, "-i", patch], check=True, capture_output=True, text=True)
+    cells = os.path.join(copy, "cells")
+    subprocess.run([sys.executable, "-m", "irolatch.netlists", cells], cwd=copy, check=True, capture_output=True)
+    text = "".join(open(os.path.join(cells, name)).read() for name in sorted(os.listdir(cells)))
+    if expect not in text:
+        pytest.fail(f"the netlists patched by {os.path.basename(patch)} hold no line {expect!r}")
+    return text
 
 
 def cut_switches(text):

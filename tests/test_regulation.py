@@ -48,9 +48,9 @@ def changes(folder, load=0.0, library=LIBRARY, more=(), reservoir_pf=None):
             *more]
 
 
-def bench(folder, load=0.0, library=LIBRARY, more=(), reservoir_pf=None):
+def bench(folder, load=0.0, library=LIBRARY, more=(), reservoir_pf=None, corner=CORNER):
     os.makedirs(folder, exist_ok=True)
-    return run("regulation", CORNER, str(folder), changes(str(folder), load, library, more, reservoir_pf))
+    return run("regulation", corner, str(folder), changes(str(folder), load, library, more, reservoir_pf))
 
 
 def printed(folder):
@@ -232,6 +232,39 @@ def test_input_power_against_the_waveform_and_a_hand_calculation(loaded):
     floor = 1e6 * 4 * VIN * LOAD
     say(f"hand: the load alone draws {floor:.4f} uW through the pump, against {figures['pin_uw']:.4f} uW")
     assert floor < figures["pin_uw"]
+
+
+def test_efficiency_ripple_and_pumped_periods_against_the_waveform(loaded):
+    folder, figures = loaded
+    columns = read_waves(folder / "waves.txt")
+    time, vout, clock = columns["time"], columns["v(vout)"], columns["v(clkout)"]
+    start, end = figures["window_from"], figures["window_to"]
+
+    # Recompute the mean VOUT, the output power and the efficiency over the window
+    points = inside(time, vout, start, end)
+    mean = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:])) / (end - start)
+    efficiency = 100 * LOAD * mean / (1e-6 * figures["pin_uw"])
+    say(f"waveform: mean VOUT {mean:.5f} V, efficiency {efficiency:.3f}% against {figures['efficiency_pct']:.3f}%")
+    assert mean == pytest.approx(figures["vout_mean_v"], abs=1e-4)
+    assert efficiency == pytest.approx(figures["efficiency_pct"], rel=1e-3)
+    # Check it under the ideal three-stage pump's VOUT / (4 VIN)
+    assert efficiency < 100 * mean / (4 * VIN)
+
+    # Count CLKOUT rises in the two burst cycles, and the ripple from the second park on
+    rises = [moment for moment in rising(time, clock, VIN / 2) if start < moment <= end]
+    steady = [v for t, v in zip(time, vout) if t >= start]
+    ripple = 1e3 * (max(steady) - min(steady))
+    say(f"waveform: {len(rises)} CLKOUT rises in two cycles, ripple {ripple:.3f} mV against {figures['ripple_mv']:.3f} mV")
+    assert figures["pumped_periods"] == pytest.approx(len(rises) / 2, abs=0.5)
+    assert ripple == pytest.approx(figures["ripple_mv"], abs=0.05)
+
+
+def test_loaded_run_ends_on_a_park_shorter_than_the_settling_window(built, tmp_path):
+    say("running the bench at ss_0 and 100 nA, where a park lasts about 3 periods, under the 5 of the settling window")
+    figures = bench(tmp_path, LOAD, corner="ss_0")
+    assert figures["bursts"] >= 3
+    assert BAND_LOW < figures["trough_v"] < sizes.THRESHOLD_V < figures["peak_v"]
+    assert "reached the bound" not in printed(tmp_path)
 
 
 def test_run_below_the_band_prints_no_peak_or_trough(built, tmp_path):

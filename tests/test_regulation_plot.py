@@ -101,3 +101,32 @@ def test_log_without_peak_fails(tmp_path, capsys):
     log = "".join(line + "\n" for line in FIGURES.splitlines() if not line.startswith("peak_v"))
     folder = make_run(tmp_path / "run", rows(), log=log)
     fails(folder, tmp_path / "regulation.png", capsys, "prints no peak_v")
+
+
+def cold_run(folder, log):
+    """A cold-start run folder, whose waveform file has the cold-start bench's name."""
+    made = make_run(folder, log=log)
+    with open(os.path.join(made, "cold_start_waveform"), "w") as handle:
+        handle.write("\n".join(rows()) + "\n")
+    return made
+
+
+def test_cold_start_run_draws_a_png(tmp_path, capsys):
+    folder = cold_run(tmp_path / "cold", "started = 1\nband_us = 16.281\npeak_v = 1.1955\nperiods = 108\n")
+    out = tmp_path / "cold.png"
+    say(f"drawing {out} from a made-up cold-start run")
+    code = regulation_plot.main([folder, str(out), "--bench", "cold_start"])
+    printed = capsys.readouterr().out
+    assert code == 0
+    assert "band_us 16.281" in printed and "trough_v" not in printed
+    with open(out, "rb") as handle:
+        assert handle.read(8) == PNG_SIGNATURE
+
+
+def test_cold_start_run_without_entry_fails(tmp_path, capsys):
+    folder = cold_run(tmp_path / "cold", "started = 0\nperiods = 20\n")
+    say("drawing a cold-start run that printed no band entry")
+    code = regulation_plot.main([folder, str(tmp_path / "cold.png"), "--bench", "cold_start"])
+    printed = capsys.readouterr().out
+    assert code == 1 and "prints no band_us" in printed
+    assert not os.path.exists(tmp_path / "cold.png")
