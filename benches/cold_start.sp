@@ -44,8 +44,11 @@ Bstop stop 0 V = V(vin) * max(V(stop_level), V(hold))
 * Tub and well junctions that extraction drops
 .include $ROOT/build/pump_bench/junctions.spice
 
-* Solve with KLU and shunt every node with 1e15 ohm, as the other pump decks do
-.options klu rshunt=1e15
+* Solve with ngspice's default sparse solver and shunt every node with 1e15 ohm.
+* Keep KLU out of this deck, since it stopped on 'timestep too small' at a
+* bootstrap tub 14.3 us into the cold start at ss_0, where the default solver
+* and gear with KLU both ran through to the same entry within 0.1 us
+.options rshunt=1e15
 
 * Guide the probe's operating point, as benches/startup.sp does. A nodeset
 * only seeds the solver, so neither run starts from it.

@@ -386,7 +386,7 @@ Sizes
      - 0.6, 2.2 um, 2
      - two stacked inverters from r3 to the driver bootstrap, 0.5 um
    * - DRIVER_CAP, DRIVER_DEVICE_W, DRIVER_LENGTH
-     - 4.0 um, 0.5 um, 0.5 um
+     - 3.5 um, 0.5 um, 0.5 um
      - driver bootstrap, CB1 and CB2 side, NB and PB widths and length
    * - PHASE_FIRST_NMOS_W, PHASE_FIRST_PMOS_W
      - 1.2, 2.4 um
@@ -410,7 +410,10 @@ Sizes
      - 3.0, 4.0 um
      - final pair, 0.13 um
 
-These sizes were set on the extracted clock generator (Extraction, below).
+These sizes were set on the extracted clock generator (Extraction, below),
+with the driver's capacitors at 4.0 um. The switched-capacitance attempt of
+doc/pump_attempts.rst then took them to 3.5 um, which held every clock row
+at the seven corners.
 The results table, the attempts and the charge split that follow ran at the
 former sizes of attempt 2, DRIVER_CAP 2.5 um, every phase generator NMOS
 0.6 um and PMOS 1.2 um, FINAL_CAP 4.0 um and FINAL_NMOS_W 2.0 um, which met

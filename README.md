@@ -11,7 +11,7 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 | tub | One NMOS charge-transfer switch (1.5 um of 0.35 um, 1 finger) and its 0.3 um auxiliary bulk-tie NMOS, alone in a p-well isolated by nBuLay and an NWell ring with an n+ tap, inside a p+ guard ring | D, G, S, TIE, B, ISO, VSS |
 | cts_pair | The four switches of one latched stage. Two NMOS switches, each in its own tub, and two PMOS switches (15 um of 0.26 um, 3 fingers, 1.5 um auxiliary), each in its own n-well, with the four auxiliary devices that tie each bulk to the stage node | IN, OUT, P, Q, VOUT, VSS |
 | stacked_inverter_tied, _dynamic, _static | One stage of the ring oscillator, two series NMOS and two series PMOS (0.3 um and 1.2 um of 0.5 um) with all gates on A. The option sets the bodies. Tied puts them on the rails, and the ring uses it. Dynamic puts both NMOS in one tub with the p-well on A and the PMOS n-well on A. Static puts the p-well on BN and the n-well on BP | A, Y, VIN, VSS, and BN, BP for static |
-| bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter. bootstrap is the driver behind the ring (4 x 4 um capacitors), bootstrap_final the last stage of each tapered buffer (6 x 6 um) | IN, INB, OUT, OUTB, VIN, VSS |
+| bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT swings from 0 to about 2 VIN and OUTB from about -VIN to VIN, both in phase with IN, to drive the gates of a final inverter. bootstrap is the driver behind the ring (3.5 x 3.5 um capacitors), bootstrap_final the last stage of each tapered buffer (6 x 6 um) | IN, INB, OUT, OUTB, VIN, VSS |
 | cap_array | The six pumping capacitors (stages 1 to 3, branches P and Q) as one common-centroid array of equal cap_cmim units, each capacitor with its own pair of plates | P1 to P3, Q1 to Q3 (top plates), P1_BOTTOM to Q3_BOTTOM |
 | stop_nor | The ring's NOR stage, a stacked inverter stage with a 0.3 um STOP NMOS to VSS and a 4.8 um STOP PMOS in series on the VIN side, 0.5 um channels, bodies on the rails | A, STOP, Y, VIN, VSS |
 | ring_oscillator | Block of four stacked_inverter_tied stages and stop_nor in a ring. STOP low runs it, STOP high stops it with R5 low and R1, R3 high | STOP, R1, R3, VIN, VSS |
@@ -22,7 +22,7 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 
 In the tub, TIE is the source of the auxiliary device, so the bulk B follows TIE while the gate G is high. In cts_pair every TIE is tied to its switch's stage node (P or Q). That is the lower terminal of an NMOS switch while it conducts, and the higher terminal of a PMOS switch. The tub rings connect to VOUT and the guard rings to VSS. In stacked_inverter and bootstrap the tub rings connect to VIN. The pump therefore holds tub rings on two nets, six on VOUT in its stages and three on VIN in the clock generator's bootstrap cells. In the static option keep BN at or below VIN, because a higher BN forward-biases the p-well into the ring.
 
-The bootstrap cell at the pump's sizes falls short of its own transient test, which loads it with 20 fF, several times the gates that it drives in the clock path. With 10 ns input edges at tt 27 C, OUT reaches 0.291 V against 0.64 V and OUTB falls only to 0.101 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). In the clock path the same cell serves the extracted clock generator, which meets its swing and duty rows at the seven corners (doc/clock_study.rst, Extraction).
+The bootstrap cell at the pump's sizes falls short of its own transient test, which loads it with 20 fF, several times the gates that it drives in the clock path. With 10 ns input edges at tt 27 C, OUT reaches 0.251 V against 0.64 V and OUTB falls only to 0.109 V against -0.24 V (tests/test_bootstrap.py, listed as `miss:bootstrap_swing` in signoff/pending). In the clock path the same cell serves the extracted clock generator, which meets its swing and duty rows at the seven corners (doc/clock_study.rst, Extraction).
 
 Every generator reads its sizes from `irolatch/sizes.py`, accepts a bounded range of each parameter and refuses the rest with a clear error. The library keeps each primitive drawn at a fixed list of sizes beside the pump's sizes, so that DRC and LVS hold the whole range on every run. Each list holds the two ends of the range and a few uneven sizes. For the switches it also holds the eight random sizes (seed 20261223) on which the generators once broke the grid rules.
 
@@ -90,15 +90,20 @@ Of the planted faults, the switches at a tenth of their width fail the output ro
 
 ### Burst regulation
 
-The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase. These figures come from `signoff sim signoff/pump.toml regulation --corner tt_27` on the extracted pump with the controller in ngspice's d_cosim, and the regulation rows judge them in CI at tt 27 C.
+The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase. These figures come from `signoff sim signoff/pump_benches.toml regulation cold_start droop` at the seven corners on the extracted pump with the controller in ngspice's d_cosim. CI judges the band and the efficiency at tt 27 C, ss 0 C and ff 0 C, and the cold start and the parked droop at tt 27 C, ss 0 C and ff 75 C.
 
-| Figure at tt 27 C | No load | 100 nA | Target |
-|---|---|---|---|
-| highest VOUT | 1.195 V | 1.195 V | at most 1.26 V |
-| lowest VOUT | 1.161 V | 1.161 V | at least 1.14 V |
-| input power | | 0.306 uW | |
+| Figure | Worst of seven corners | Target |
+|---|---|---|
+| highest VOUT, no load and 100 nA | 1.203 V at ff 75 C, 100 nA | at most 1.26 V |
+| lowest VOUT, no load and 100 nA | 1.159 V at ss 0 C, 100 nA | at least 1.14 V |
+| cold start from VIN at 0 V, entry into the band | 103.8 us at ss 0 C | at most 1 ms |
+| parked droop, 100 nA | 6.99 mV/us at ff 75 C | at most 13.6 mV/us |
+| parked droop, no load | 0.84 mV/us at ff 75 C | at most 13.6 mV/us |
+| efficiency at 100 nA | 33.0% at ss 0 C (39.8% best), against 2.5% to 23.7% free running | 30% (stretch) |
+| efficiency at 1 uA, where the free-running output clears 1.26 V | 39.2% at tt 75 C | 30% (stretch) |
+| ripple at 100 nA | 42.7 mV at ff 75 C, 3 pumped periods a burst | 10 mV (stretch), missed |
 
-The sizing chose a 13 pF reservoir and a threshold of 1.165 V (RESERVOIR_PF and THRESHOLD_V of irolatch/sizes.py).
+The sizing chose a 13 pF reservoir and a threshold of 1.165 V (RESERVOIR_PF and THRESHOLD_V of irolatch/sizes.py). The ripple row misses because every burst pumps at least three periods into 14 pF (doc/regulation.rst, Ripple under regulation).
 
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
@@ -123,12 +128,12 @@ On a fresh machine with the tools below, two commands do everything.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells, lists the tub and well junctions into build/junctions and builds the burst controller's library for the regulation bench into build/controller |
+| `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells, lists the tub and well junctions into build/junctions and builds the burst controller's library for the regulation and cold-start benches into build/controller |
 | `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie, centroid and antenna checks, the terminal-voltage bench and the burst controller's Icarus bench (`make controller-bench`), two at a time beside `signoff run signoff/pump.toml` with the pump's benches, then the terminal-voltage bench on the extracted clock generator and pump, the rerun of three Monte Carlo samples that once voided (`make seeded-samples`) and the run-time table |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff does not judge the project's own rows of signoff/pending (faults, benches and views not built yet, and listed misses), so the run can end `SIGNOFF PASS` while they stand, and no release is cut until the list is empty.
 
-Other targets are `make controller`, `make pictures`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make seeded-samples`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make controller`, `make pictures`, `make regulation-plots`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make seeded-samples`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
 `make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed, and with seed 20261225 and twelve sizes each, 60 of 60 passed (runs of `python3 -m irolatch.size_review` on commit ee811ee, whose generators are the ones here).
 
@@ -157,11 +162,12 @@ Every package the design needs is served by the registries here, so none is repl
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the findings of the four reviews of the plan, with the test that covers each |
-| doc/regulation.rst | the burst controller, the loop's sizing and the regulation bench's figures |
+| doc/regulation.rst | the burst controller, the loop's sizing, and the band, cold start, parked droop, efficiency and ripple at the seven corners |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
 | doc/checks.rst | the own checks: guard ring, tub tie, centroid, antenna, the KLayout LVS run and the terminal-voltage bench |
 | doc/sizing.rst | the sizing code, its equations, the frequency window and its predictions against simulation |
 | doc/benches.rst | the pump's specification benches, how to run them, and their figures on the extracted pump at every corner |
+| doc/pump_attempts.rst | the attempts to improve the pump beyond its rows, such as its switched capacitance |
 | doc/runtime.rst | the periods and seconds of every bench run in CI, and the time of .ci/run on two cores |
 | doc/clock_study.rst | the clock path at schematic level, its body options, sizes and figures at three corners |
 | signoff/pending | everything that is not met or not built yet |
