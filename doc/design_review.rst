@@ -6,11 +6,11 @@ found in the architecture of the pump. For each finding you find the case that
 fails, how severe it is, how the architecture now answers it, and the test or
 run that covers the fix.
 
-The pump, its specification benches, the burst controller and its first
-co-simulation at tt 27 C are built and run in CI. Where a test comes with a
+The pump, its specification benches, the burst controller and the
+regulation benches are built and run in CI. Where a test comes with a
 later part, the row
 names that part and the row of the signoff pending list that stands for it,
-such as ``unbuilt:bench:regulation``. A limit named below is the specification's.
+such as ``unbuilt:view:lef``. A limit named below is the specification's.
 
 Findings
 --------
@@ -121,11 +121,15 @@ isolbox on every tub).
      - The clock_parked row of the clockgen block holds on the extracted
        block at all seven corners. STOP high parks CLK low and CLKB high
        within 5 periods and the clock returns within 5 periods
-       (benches/clock.sp). The regulation rows hold the band on the
-       extracted pump at tt 27 C, at 0 and 100 nA (doc/regulation.rst). The
-       parked-droop bench and its test with both clocks parked low come with
-       the regulation across the corners, pending row
-       ``unbuilt:bench:regulation``.
+       (benches/clock.sp). The rows parked_clocks and parked_clocks_load
+       judge CLK low and CLKB high on the extracted pump while it is parked
+       from the band top, and the parked-droop bench gives 0.83 mV/us at
+       most with no load at the seven corners. A copy parked with both
+       clocks low (tests/faults/clocks_parked_low.patch, tests/test_droop.py)
+       droops 9.61 mV/us against 0.011 mV/us at tt 27 C. In this latched
+       pump most of that is a one-time dip of 31 mV, not a lasting
+       backflow (doc/regulation.rst, Parked droop). The regulation rows hold
+       the band on the extracted pump, at 0 and 100 nA (doc/regulation.rst).
    * - P1
      - The first plan sampled the comparator on a slow clock. While the ring
        is stopped, a 1 pF output at 100 nA falls about 0.1 V per
@@ -137,8 +141,9 @@ isolbox on every tub).
        minimum burst on CLKOUT (rtl/burst_controller.v). Its Icarus bench
        checks the restart without a clock edge at every phase, and the
        planted fault controller_clock_restart, which restarts only on a
-       clock edge, fails it. The regulation rows hold the band at tt 27 C,
-       at 0 and 100 nA (doc/regulation.rst).
+       clock edge, fails it. The regulation rows hold the band at the
+       seven corners, at 0 and 100 nA, with the parked droop at 100 nA at
+       6.97 mV/us at most (doc/regulation.rst).
    * - O3
      - The steady bench started near the final state and stopped on a drift
        test. A pump whose clocks never move keeps its initial output,
@@ -241,8 +246,11 @@ isolbox on every tub).
      - The controller's Icarus bench powers it up in all eight states and
        finds STOP low whenever ABOVE is low. The regulation bench drives
        STOP at VIN times the controller's output, so a dead VIN drives
-       nothing. The cold-start run from VIN at 0 V comes with the regulation
-       across the corners, pending row ``unbuilt:bench:regulation``.
+       nothing. benches/cold_start.sp steps VIN from 0 V with every node at
+       zero, and VOUT enters the band at every corner, in 101.7 us at
+       ss 0 C at worst (rows cold_start and cold_start_time, doc/regulation.rst).
+       A cold start with STOP held at VIN prints started 0
+       (tests/test_cold_start.py).
    * - S2
      - The controller counts its minimum burst on the clock, but the pump had
        no clock port. A bench that reaches CLK by its hierarchical name would
@@ -266,8 +274,10 @@ isolbox on every tub).
        one-clock minimum burst, and the band judged on the peaks and troughs
        of VOUT.
      - The sizing chose a 13 pF reservoir and a one-clock minimum burst,
-       and the regulation rows judge the peaks and troughs. At tt 27 C a
-       burst lifts VOUT from the threshold of 1.165 V to 1.195 V
+       and the regulation rows judge the peaks and troughs. Over the seven
+       corners the highest peak is 1.204 V at ff 75 C and 100 nA and the
+       lowest trough 1.159 V at ss 0 C and 100 nA, so a burst lifts VOUT
+       from the threshold of 1.165 V by 39 mV at most
        (doc/regulation.rst).
    * - S4
      - The startup run ended at the 90% crossing. For a final value below
@@ -356,7 +366,7 @@ isolbox on every tub).
      - The controller runs from VIN in benches/regulation.sp, whose bridges
        compare ABOVE and CLKOUT with VIN / 2 and drive STOP at VIN. The
        controller reaches the pump only through STOP and CLKOUT, and the
-       band holds at tt 27 C (doc/regulation.rst).
+       band holds at the seven corners (doc/regulation.rst).
    * - F1
      - With no load VOUT falls after a park only by leakage, so the next
        park lasts about 1,250 periods at tt 27 C and 19,600 at ss 0 C. A
@@ -381,10 +391,11 @@ isolbox on every tub).
        the band, the CI rows at tt 27 C, ss 0 C and ff 0 C, and every run's
        periods and seconds in doc/runtime.rst before the rows join CI.
      - The loaded run stops after three bursts and lifts the step cap
-       while the ring is parked. It took 31 periods at tt 27 C
-       (doc/runtime.rst). The rows at ss 0 C and ff 0 C come with the
-       regulation across the corners, pending row
-       ``unbuilt:bench:regulation``.
+       while the ring is parked. CI runs the band at tt 27 C, ss 0 C and
+       ff 0 C, and signoff/pump_benches.toml the seven corners outside CI.
+       A loaded run took 25 to 62 periods and a cold start 78 to 152,
+       and every regulation, cold-start and droop run's periods and
+       seconds stand in doc/runtime.rst.
    * - F3
      - The clock_parked row allowed 5 periods each way. A one-clock burst
        and a 5-period park at ff 0 C and a 5-period restart at ss 0 C and
@@ -396,8 +407,8 @@ isolbox on every tub).
      - The clock rows clock_park_rises, clock_park_time and clock_restart
        hold on the extracted clock generator at all seven corners. The
        sizing chose 13 pF and 1.165 V for a rise of 82.6 mV and a droop of
-       13.3 mV (doc/regulation.rst). The band rows at ss 0 C and ff 0 C come
-       with the regulation across the corners.
+       13.3 mV (doc/regulation.rst). The band rows hold at ss 0 C and
+       ff 0 C in CI, and at the seven corners outside CI.
    * - F4
      - At tt 27 C the pump and its clock path switch about 1.84 pF per
        period, which caps the efficiency under regulation near 38%, against
@@ -405,10 +416,13 @@ isolbox on every tub).
      - Medium
      - The efficiency figure is set against this cap, and the switched
        capacitance is the lever.
-     - At tt 27 C and 100 nA the pump drew 0.306 uW under regulation, and
-       a hand calculation from the input charge per burst gives the same
-       figure (doc/regulation.rst). The efficiency row comes with the regulation
-       across the corners, pending row ``unbuilt:bench:regulation``.
+     - Under regulation at 100 nA the efficiency is 33.8% to 40.0% over
+       the seven corners, against 2.5% to 24.1% free running, and 39.4% to
+       41.0% at 1 uA where the free-running output clears 1.26 V. A hand
+       calculation from the input charge per burst gives 35.2% against
+       39.0% at tt 27 C (doc/regulation.rst). The switched-capacitance
+       attempt took the driver's capacitors to 3.5 um and saved 22 fF, and
+       the clock sizes cannot reach 1.2 pF (doc/pump_attempts.rst).
    * - F5
      - The ripple under burst control is at least the net rise of one
        burst, about 15 mV into 11 pF, so the 10 mV stretch row would need 40
@@ -417,8 +431,11 @@ isolbox on every tub).
      - The ripple under regulation is reported against the pumped periods
        per burst, the reservoir is sized by the band, and the stretch row
        stays printed as missed with this reason.
-     - Comes with the regulation across the corners, pending row
-       ``unbuilt:bench:regulation``.
+     - The regulation bench prints the ripple and the pumped periods a
+       burst. With the 13 pF reservoir the ripple at 100 nA is 15.7 mV at
+       ss 0 C, with 4 pumped periods, to 42.9 mV at ff 75 C, with 3, and
+       the stretch row regulation_ripple stays printed as missed
+       (doc/regulation.rst, Ripple under regulation).
 
 What the reviewers found sound
 ------------------------------

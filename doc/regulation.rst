@@ -191,7 +191,7 @@ named seven_..., outside CI.
 
 The figures on this page come from ``signoff sim signoff/pump_benches.toml
 regulation cold_start droop --out build/signoff/pump_benches_sim`` on the
-tree of the commit that added the benches, on 2026-12-24. Every row of that
+tree of e42c3ef, on 2026-12-24. Every row of that
 run was met, except the stretch row of the ripple.
 
 The band at the seven corners
@@ -211,47 +211,47 @@ At 100 nA it judges three burst cycles.
      - Peak, 100 nA
      - Trough, 100 nA
    * - tt_27
-     - 1.1949 V
+     - 1.1965 V
      - 1.1615 V
      - 143 ns
-     - 1.1950 V
-     - 1.1613 V
+     - 1.1955 V
+     - 1.1614 V
    * - tt_0
-     - 1.1971 V
-     - 1.1620 V
+     - 1.1903 V
+     - 1.1621 V
      - 185 ns
-     - 1.1905 V
-     - 1.1615 V
+     - 1.1909 V
+     - 1.1616 V
    * - tt_75
-     - 1.1910 V
-     - 1.1607 V
+     - 1.1925 V
+     - 1.1610 V
      - 99 ns
-     - 1.1991 V
-     - 1.1607 V
+     - 1.1995 V
+     - 1.1609 V
    * - ss_0
-     - 1.1911 V
+     - 1.1946 V
      - 1.1622 V
      - 600 ns
-     - 1.1748 V
+     - 1.1749 V
      - 1.1592 V
    * - ss_75
-     - 1.1928 V
-     - 1.1603 V
+     - 1.1966 V
+     - 1.1607 V
      - 209 ns
-     - 1.1891 V
-     - 1.1599 V
+     - 1.1902 V
+     - 1.1602 V
    * - ff_0
-     - 1.1984 V
-     - 1.1616 V
+     - 1.1995 V
+     - 1.1617 V
      - 80 ns
-     - 1.2015 V
-     - 1.1618 V
+     - 1.2018 V
+     - 1.1619 V
    * - ff_75
-     - 1.1930 V
-     - 1.1604 V
+     - 1.1941 V
+     - 1.1607 V
      - 57 ns
-     - 1.2034 V
-     - 1.1605 V
+     - 1.2037 V
+     - 1.1606 V
    * - target
      - at most 1.26 V
      - at least 1.14 V
@@ -259,10 +259,10 @@ At 100 nA it judges three burst cycles.
      - at most 1.26 V
      - at least 1.14 V
 
-The highest peak, 1.2034 V at ff 75 C and 100 nA, keeps 57 mV to the top
+The highest peak, 1.2037 V at ff 75 C and 100 nA, keeps 56 mV to the top
 of the band, and the lowest trough, 1.1592 V at ss 0 C and 100 nA, keeps
 19 mV to its bottom. The sizing predicted a rise of 82.6 mV above the
-threshold at ff 0 C, against 33.4 mV measured there with no load, because it takes the
+threshold at ff 0 C, against 34.5 mV measured there with no load, because it takes the
 sizing's open-circuit output and three pumped periods at their full share
 (Sizing the loop). The pump reaches the band at every corner, since its
 free-running output at 100 nA is at least 1.299 V (doc/benches.rst).
@@ -298,32 +298,32 @@ at 0 V runs the ring (second review, S1).
      - Peak before the first park
      - Periods simulated
    * - tt_27
-     - 16.3 us
-     - 1.1955 V
-     - 108
+     - 16.1 us
+     - 1.1923 V
+     - 107
    * - tt_0
-     - 24.8 us
-     - 1.1913 V
-     - 122
+     - 24.6 us
+     - 1.1902 V
+     - 121
    * - tt_75
-     - 9.3 us
-     - 1.1909 V
+     - 9.2 us
+     - 1.1960 V
      - 89
    * - ss_0
-     - 103.8 us
-     - 1.1862 V
-     - 155
+     - 101.7 us
+     - 1.1866 V
+     - 152
    * - ss_75
-     - 23.9 us
-     - 1.1926 V
-     - 107
+     - 23.5 us
+     - 1.1960 V
+     - 106
    * - ff_0
-     - 8.2 us
-     - 1.1939 V
+     - 8.1 us
+     - 1.1980 V
      - 98
    * - ff_75
      - 4.5 us
-     - 1.1930 V
+     - 1.1967 V
      - 78
    * - target
      - at most 1 ms
@@ -333,7 +333,7 @@ at 0 V runs the ring (second review, S1).
 Started is 1 at every corner. The 1 ms target is the time bound of the
 specification's self-start row, here applied to the rail with its 14 pF.
 At ss 0 C the ring starts about 4 us after VIN's step, and VOUT then rises
-at about 11.5 mV per us into the reservoir.
+at about 11.7 mV per us into the reservoir.
 
 .. image:: pictures/cold_start_ss0.png
 
@@ -349,34 +349,34 @@ peak after the park over 20 periods of the clock measured before it.
    * - Corner
      - Droop, no load
      - Droop, 100 nA
-     - CLK low and CLKB high
+     - Parked, no load and 100 nA
    * - tt_27
-     - 0.003 mV/us
-     - 6.20 mV/us
+     - 0.005 mV/us
+     - 6.21 mV/us
      - 1, 1
    * - tt_0
-     - -0.081 mV/us
-     - 6.10 mV/us
+     - -0.074 mV/us
+     - 6.11 mV/us
      - 1, 1
    * - tt_75
-     - 0.188 mV/us
+     - 0.185 mV/us
      - 6.41 mV/us
      - 1, 1
    * - ss_0
-     - -0.131 mV/us
-     - 6.44 mV/us
+     - -0.102 mV/us
+     - 6.45 mV/us
      - 1, 1
    * - ss_75
-     - 0.036 mV/us
-     - 6.31 mV/us
+     - 0.035 mV/us
+     - 6.32 mV/us
      - 1, 1
    * - ff_0
      - 0.013 mV/us
      - 6.17 mV/us
      - 1, 1
    * - ff_75
-     - 0.836 mV/us
-     - 6.99 mV/us
+     - 0.828 mV/us
+     - 6.97 mV/us
      - 1, 1
    * - budget
      - -1 to 13.6 mV/us
@@ -394,20 +394,23 @@ lifts VOUT by about 14 mV per us at ss 0 C.
 At 100 nA the load alone would droop 100 nA over 14 pF, 7.14 mV/us. The
 measured 6.1 to 6.4 mV/us outside ff 75 C match 100 nA over 15.5 to
 16.4 pF, the reservoir and the load with the capacitance that the pump's
-output node and its last stage add. At ff 75 C the leakage of 0.84 mV/us
+output node and its last stage add. At ff 75 C the leakage of 0.83 mV/us
 adds to it.
 
 Design review finding L1 asked for a test of a pump parked with both
 clocks low. tests/faults/clocks_parked_low.patch gates phase B with STOP
 in the schematic, so that a parked ring holds CLK and CLKB both low, and
-tests/test_droop.py parks it at tt 27 C with no load. It droops 9.60 mV/us
+tests/test_droop.py parks it at tt 27 C with no load. It droops 9.61 mV/us
 against 0.011 mV/us for the pump as built, and parked reads 0. The
-waveform shows why the latched pump differs from the plan's. VOUT falls
-31 mV within about 150 ns of the park, while Q3 shares its charge back,
-and then stays within 0.3 mV, since the cross-coupled switches of every
-stage turn off. The plan's pump lost 64 mV in 100 ns into 1 pF and went on
-falling. So the droop rows alone do not catch this parking at tt 27 C,
-where 9.60 mV/us lies under the 13.6 mV/us budget, and the rows
+waveform of the same run shows how this latched pump differs from the
+finding. VOUT falls 31 mV within about 200 ns of its peak after the park,
+while Q3, whose plate CLKB now holds low, draws charge from VOUT. Over
+the next 3 us it falls only 1 mV more. The finding read its 64 mV in
+100 ns into 1 pF as charge flowing back to VIN. Here the loss stops once
+the stage nodes settle, which suggests that the cross-coupled switches
+turn off, and the run did not probe the switches to show it. So the droop
+rows alone do not catch this parking at tt 27 C,
+where 9.61 mV/us lies under the 13.6 mV/us budget, and the rows
 parked_clocks and parked_clocks_load do.
 
 Efficiency under regulation
@@ -426,53 +429,56 @@ mean VOUT, by the input power over the same two whole burst cycles.
      - Pumped periods a cycle
      - 100 nA, free running
    * - tt_27
-     - 38.6%
-     - 0.306 uW
-     - 5.64 us
+     - 39.0%
+     - 0.303 uW
+     - 5.71 us
      - 3
-     - 6.71%
+     - 6.79%
    * - tt_0
-     - 38.3%
-     - 0.308 uW
-     - 5.38 us
+     - 38.7%
+     - 0.305 uW
+     - 5.45 us
      - 3
-     - 8.73%
+     - 8.84%
    * - tt_75
-     - 37.8%
-     - 0.313 uW
-     - 5.75 us
+     - 38.2%
+     - 0.310 uW
+     - 5.83 us
      - 3
-     - 4.57%
+     - 4.62%
    * - ss_0
-     - 33.0%
-     - 0.354 uW
-     - 5.27 us
+     - 33.8%
+     - 0.346 uW
+     - 5.42 us
      - 4
-     - 23.7%
+     - 24.07%
    * - ss_75
-     - 36.0%
-     - 0.327 uW
-     - 4.96 us
+     - 37.0%
+     - 0.318 uW
+     - 5.14 us
      - 3
-     - 9.31%
+     - 9.53%
    * - ff_0
-     - 39.8%
-     - 0.297 uW
-     - 6.22 us
+     - 40.0%
+     - 0.296 uW
+     - 6.28 us
      - 3
-     - 3.76%
+     - 3.79%
    * - ff_75
-     - 34.1%
-     - 0.347 uW
-     - 5.72 us
+     - 34.4%
+     - 0.344 uW
+     - 5.77 us
      - 3
-     - 2.48%
+     - 2.50%
 
-The free-running column is the efficiency row of the load bench in the
-.ci/run of 9175870. Free running, the pump reaches 2.5% to 23.7% at
-100 nA. Under burst control it reaches 33.0% to 39.8%, above the
-specification's stretch row of 30% at every corner. At 1 uA the loop runs where the free-running output at
-1 uA clears 1.26 V.
+The free-running column is the efficiency figure of the load bench from
+``signoff sim signoff/pump.toml load steady --samples 0`` at the seven
+corners on the same tree. Free running, the pump reaches 2.50% to 24.1% at
+100 nA. Under burst control it reaches 33.8% to 40.0%, above the
+specification's stretch row of 30% at every corner. At 1 uA the loop runs
+where the free-running output at 1 uA clears 1.26 V, at tt 75 C, ff 0 C
+and ff 75 C. At tt 27 C it gave 1.151 V, under the band's top, so the loop
+does not run there.
 
 .. list-table::
    :header-rows: 1
@@ -482,39 +488,36 @@ specification's stretch row of 30% at every corner. At 1 uA the loop runs where 
      - 1 uA, under regulation
      - Input power
      - Burst cycle
-   * - tt_27
-     - 1.142 V, below the band's top, not run
-     -
-     -
-     -
    * - tt_75
-     - 1.281 V
-     - 39.2%
-     - 2.98 uW
-     - 0.79 us
+     - 1.286 V
+     - 39.4%
+     - 2.96 uW
+     - 0.80 us
    * - ff_0
-     - 1.334 V
-     - 40.8%
-     - 2.87 uW
-     - 0.64 us
+     - 1.338 V
+     - 41.0%
+     - 2.85 uW
+     - 0.65 us
    * - ff_75
-     - 1.360 V
-     - 40.0%
-     - 2.94 uW
+     - 1.364 V
+     - 39.9%
+     - 2.95 uW
      - 0.67 us
 
 The free-running outputs at 1 uA come from ``signoff sim signoff/pump.toml
-load --at iload=1e-6`` at six corners on the same tree. tt 0 C and ss 75 C
-fell below 1.00 V, where the load bench stops, and ss 0 C was not run.
+load --at iload=1e-6`` at the seven corners on the same tree. tt 0 C and
+ss 75 C fell below 1.00 V, where the load bench stops, and the run at
+ss 0 C stopped on 'timestep too small' at 1.49 us as its output
+collapsed, which design review finding R2 describes.
 
 A hand calculation checks the figure at tt 27 C and 100 nA (fourth review,
 F4). Free running with no load, the pump with its clock path draws
-1.982 uW at 5.891 MHz, 0.336 pJ a period. A burst cycle of 5.635 us
-delivers 100 nA x 5.635 us = 0.564 pC in 3 pumped periods, 0.188 pC a
+1.969 uW at 5.898 MHz, 0.334 pJ a period. A burst cycle of 5.709 us
+delivers 100 nA x 5.709 us = 0.571 pC in 3 pumped periods, 0.190 pC a
 period. A three-stage pump draws 4 times that from VIN, so a pumped period
-takes 0.336 pJ + 4 x 0.40 V x 0.188 pC = 0.637 pJ and delivers
-1.180 V x 0.188 pC = 0.222 pJ, an efficiency of 34.8%. The bench gives
-38.6%, from an input charge of 4.304 pC a cycle against 4.78 pC by the
+takes 0.334 pJ + 4 x 0.40 V x 0.190 pC = 0.638 pJ and delivers
+1.180 V x 0.190 pC = 0.225 pJ, an efficiency of 35.2%. The bench gives
+39.0%, from an input charge of 4.32 pC a cycle against 4.79 pC by the
 hand calculation. The hand calculation charges every pumped period the
 no-load period's switching energy, which also holds the charge that the
 no-load stages share back. It is 11% high on the input charge, well inside
@@ -539,33 +542,33 @@ end of the loaded run.
      - Pumped periods a cycle
      - Ripple at 1 uA
    * - tt_27
-     - 33.6 mV
+     - 34.0 mV
      - 3
      -
    * - tt_0
-     - 28.9 mV
+     - 29.4 mV
      - 3
      -
    * - tt_75
-     - 38.3 mV
+     - 38.5 mV
      - 3
-     - 22.4 mV
+     - 22.8 mV
    * - ss_0
-     - 14.8 mV
+     - 15.7 mV
      - 4
      -
    * - ss_75
-     - 29.1 mV
+     - 29.9 mV
      - 3
      -
    * - ff_0
-     - 39.5 mV
+     - 39.8 mV
      - 3
-     - 22.8 mV
+     - 23.0 mV
    * - ff_75
-     - 42.7 mV
+     - 42.9 mV
      - 3
-     - 31.7 mV
+     - 31.8 mV
 
 The stretch row regulation_ripple (10 mV, the specification's stretch
 ripple) misses at every corner. Each burst pumps at least 3 periods, the

@@ -90,18 +90,18 @@ Of the planted faults, the switches at a tenth of their width fail the output ro
 
 ### Burst regulation
 
-The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase. These figures come from `signoff sim signoff/pump_benches.toml regulation cold_start droop` at the seven corners on the extracted pump with the controller in ngspice's d_cosim. CI judges the band and the efficiency at tt 27 C, ss 0 C and ff 0 C, and the cold start and the parked droop at tt 27 C, ss 0 C and ff 75 C.
+The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase. These figures come from `signoff sim signoff/pump_benches.toml regulation cold_start droop` on e42c3ef at the seven corners on the extracted pump with the controller in ngspice's d_cosim. CI judges the band and the efficiency at tt 27 C, ss 0 C and ff 0 C, and the cold start and the parked droop at tt 27 C, ss 0 C and ff 75 C.
 
 | Figure | Worst of seven corners | Target |
 |---|---|---|
-| highest VOUT, no load and 100 nA | 1.203 V at ff 75 C, 100 nA | at most 1.26 V |
+| highest VOUT, no load and 100 nA | 1.204 V at ff 75 C, 100 nA | at most 1.26 V |
 | lowest VOUT, no load and 100 nA | 1.159 V at ss 0 C, 100 nA | at least 1.14 V |
-| cold start from VIN at 0 V, entry into the band | 103.8 us at ss 0 C | at most 1 ms |
-| parked droop, 100 nA | 6.99 mV/us at ff 75 C | at most 13.6 mV/us |
-| parked droop, no load | 0.84 mV/us at ff 75 C | at most 13.6 mV/us |
-| efficiency at 100 nA | 33.0% at ss 0 C (39.8% best), against 2.5% to 23.7% free running | 30% (stretch) |
-| efficiency at 1 uA, where the free-running output clears 1.26 V | 39.2% at tt 75 C | 30% (stretch) |
-| ripple at 100 nA | 42.7 mV at ff 75 C, 3 pumped periods a burst | 10 mV (stretch), missed |
+| cold start from VIN at 0 V, entry into the band | 101.7 us at ss 0 C | at most 1 ms |
+| parked droop, 100 nA | 6.97 mV/us at ff 75 C | at most 13.6 mV/us |
+| parked droop, no load | 0.83 mV/us at ff 75 C | at most 13.6 mV/us |
+| efficiency at 100 nA | 33.8% at ss 0 C (40.0% best), against 2.5% to 24.1% free running | 30% (stretch) |
+| efficiency at 1 uA, where the free-running output clears 1.26 V | 39.4% at tt 75 C | 30% (stretch) |
+| ripple at 100 nA | 42.9 mV at ff 75 C, 3 pumped periods a burst | 10 mV (stretch), missed |
 
 The sizing chose a 13 pF reservoir and a threshold of 1.165 V (RESERVOIR_PF and THRESHOLD_V of irolatch/sizes.py). The ripple row misses because every burst pumps at least three periods into 14 pF (doc/regulation.rst, Ripple under regulation).
 
