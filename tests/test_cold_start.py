@@ -7,10 +7,10 @@ import sys
 import pytest
 
 from irolatch import sizes, spice
-from test_pump_benches import FIGURE, GDS, HERE, run
+from test_pump_benches import FIGURE, HERE, run
+from test_regulation import LIBRARY, built, printed  # noqa: F401
 
 BENCHES = os.path.join(os.path.dirname(HERE), "benches")
-LIBRARY = os.path.join(os.path.dirname(HERE), "build", "controller", "burst_controller.so")
 CORNER = "tt_27"
 BAND_LOW = 1.14
 BAND_HIGH = 1.26
@@ -33,19 +33,6 @@ def bench(folder, library=LIBRARY, more=()):
                ("$ROOT/build/controller/burst_controller.so", str(library)),
                *more]
     return run("cold_start", CORNER, str(folder), changes)
-
-
-def printed(folder):
-    with open(os.path.join(folder, "ngspice.log")) as handle:
-        return handle.read()
-
-
-@pytest.fixture(scope="module")
-def built():
-    if not os.path.isdir(GDS):
-        pytest.fail(f"{GDS} is missing; run make gds first")
-    if not os.path.isfile(LIBRARY):
-        pytest.fail(f"{LIBRARY} is missing; run make controller first")
 
 
 # Write the waveform of the cold-start run
