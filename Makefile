@@ -11,9 +11,9 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions lef pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
 
-all: requirements sizes gds netlists junctions controller
+all: requirements sizes gds netlists junctions lef controller
 
 # Install the Python packages that the project imports
 requirements: build/requirements.stamp
@@ -48,6 +48,11 @@ junctions: gds
 	$(PYTHON) benches/clock_include.py --gds build/gds --out build/clock_bench
 	$(PYTHON) benches/pump_include.py --gds build/gds --out build/pump_bench
 	$(PYTHON) benches/regulation_include.py --out build/pump_bench
+
+# Write the pump's LEF abstract. Copy build/lef/pump.lef over views/pump.lef
+# when the layout changes; signoff's rebuilt check compares the two
+lef: gds
+	$(PYTHON) -m irolatch.lef build/gds/pump.gds --out build/lef/pump.lef
 
 # Render the pictures that the README shows
 pictures: gds
