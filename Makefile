@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions lef pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions lef views pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
 
 all: requirements sizes gds netlists junctions lef controller
 
@@ -53,6 +53,12 @@ junctions: gds
 # when the layout changes; signoff's rebuilt check compares the two
 lef: gds
 	$(PYTHON) -m irolatch.lef build/gds/pump.gds --out build/lef/pump.lef
+
+# Export the regulation testbench's netlist from its xschem schematic.
+# Renew the committed one with `python3 -m irolatch.views netlist --out views`
+XSCHEM ?= xschem
+views:
+	$(PYTHON) -m irolatch.views netlist --out build/views --xschem $(XSCHEM)
 
 # Render the pictures that the README shows
 pictures: gds
