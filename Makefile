@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions lef views pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted seeded-samples outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions lef views pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted after-signoff veriloga outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
 
 all: requirements sizes gds netlists junctions lef controller
 
@@ -172,9 +172,15 @@ regulation-plots: requirements
 unit: all
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff --ignore=tests/outside_ci
 
-# Rerun the Monte Carlo samples that once voided, on signoff's extracted steady deck
-seeded-samples: requirements
+# Run the tests that read signoff's runs: the Monte Carlo samples that once
+# voided, and the Verilog-A model against the extracted pump at tt 27 C
+after-signoff: requirements
 	$(PYTHON) -m pytest -q tests/after_signoff
+
+# Compare the pump's Verilog-A model with signoff's extracted pump at tt 27 C,
+# and write build/veriloga/comparison.rst for the datasheet
+veriloga: requirements
+	$(PYTHON) -m irolatch.veriloga compare
 
 # Run the cases kept out of CI for their cost, such as the NMOS-only fault of design review L3
 outside-ci: requirements gds
@@ -189,7 +195,7 @@ checks: unit kit-lvs guard-ring tub-tie centroid antenna terminal-voltage contro
 
 test:
 	$(MAKE) -j2 --output-sync=line --no-print-directory checks signoff
-	$(MAKE) --no-print-directory terminal-voltage-extracted seeded-samples runtime
+	$(MAKE) --no-print-directory terminal-voltage-extracted after-signoff runtime veriloga
 
 clean:
 	rm -rf build

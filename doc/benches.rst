@@ -335,7 +335,7 @@ at ss_0. gmin and source stepping found no solution there. So the decks keep
 their .ic and .nodeset sets, the STOP hold and the rerun as O3 asks, and
 shunt every node (Simulation settings, above).
 
-``make seeded-samples`` runs tests/after_signoff/test_seeded_samples.py after
+``make after-signoff`` runs tests/after_signoff/test_seeded_samples.py after
 signoff in ``make test``. It reruns signoff's extracted steady deck at ss_0
 with the seeds of samples 612230012, 612230016 and 612230017, and each must
 print vout_v of at least 1.12 V. On the extraction of the seed 20261230

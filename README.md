@@ -129,11 +129,11 @@ On a fresh machine with the tools below, two commands do everything.
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of requirements.txt, writes build/sizes.py, draws every library cell into build/gds, writes its netlist into build/cells, lists the tub and well junctions into build/junctions and builds the burst controller's library for the regulation and cold-start benches into build/controller |
-| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie, centroid and antenna checks, the terminal-voltage bench and the burst controller's Icarus bench (`make controller-bench`), two at a time beside `signoff run signoff/pump.toml` with the pump's benches, then the terminal-voltage bench on the extracted clock generator and pump, the rerun of three Monte Carlo samples that once voided (`make seeded-samples`) and the run-time table |
+| `make test` | Runs the own tests, the kit's KLayout LVS deck on every cell, the guard-ring, tub-tie, centroid and antenna checks, the terminal-voltage bench and the burst controller's Icarus bench (`make controller-bench`), two at a time beside `signoff run signoff/pump.toml` with the pump's benches, then the terminal-voltage bench on the extracted clock generator and pump, the rerun of three Monte Carlo samples that once voided (`make after-signoff`), the Verilog-A model against the extracted pump at tt 27 C (`make veriloga`) and the run-time table |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff does not judge the project's own rows of signoff/pending (faults, benches and views not built yet, and listed misses), so the run can end `SIGNOFF PASS` while they stand, and no release is cut until the list is empty.
 
-Other targets are `make controller`, `make pictures`, `make regulation-plots`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make seeded-samples`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make controller`, `make pictures`, `make regulation-plots`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make after-signoff`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
 `make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed, and with seed 20261225 and twelve sizes each, 60 of 60 passed (runs of `python3 -m irolatch.size_review` on commit ee811ee, whose generators are the ones here).
 
