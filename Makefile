@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions lef views pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted after-signoff veriloga outside-ci runtime size-review unit controller controller-bench regulation-plots signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions lef views pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted after-signoff veriloga outside-ci runtime size-review unit controller controller-bench regulation-plots datasheet signoff checks test clean
 
 all: requirements sizes gds netlists junctions lef controller
 
@@ -167,6 +167,27 @@ regulation-plots: requirements
 		--title "Regulation bench at ff, 0.4 V, 0 C with a 100 nA load"
 	$(REGULATION_PLOT) $(SPEC_RUNS)/cold_start/ss_0 doc/pictures/cold_start_ss0.png --bench cold_start \
 		--title "Cold-start bench at ss, 0.4 V, 0 C"
+
+# Regenerate the datasheet's tables and plots from a signoff run
+# Set DATASHEET_RUNS to the spec folder of a run of signoff/pump_benches.toml,
+# DATASHEET_RUN to the words that name it, and LOAD_SWEEPS to the spec folders
+# of `signoff sim signoff/pump.toml load --at iload=...` runs
+DATASHEET_CONFIG ?= signoff/pump_benches.toml
+DATASHEET_RUNS ?= build/datasheet/benches/spec
+DATASHEET_RUN ?= $(error set DATASHEET_RUN to the name of the run in $(DATASHEET_RUNS))
+LOAD_SWEEPS ?= build/datasheet/load_sweep_typical/spec build/datasheet/load_sweep_slow/spec
+LOAD_RUN ?= $(error set LOAD_RUN to the name of the load sweeps in $(LOAD_SWEEPS))
+datasheet: requirements lef
+	$(PYTHON) -m irolatch.datasheet --values $(DATASHEET_RUNS)/values.csv --run "$(DATASHEET_RUN)" \
+		--config $(DATASHEET_CONFIG) $(foreach sweep,$(LOAD_SWEEPS),--load-values $(sweep)/values.csv) \
+		--load-run "$(LOAD_RUN)" --lef views/pump.lef --out doc
+	$(REGULATION_PLOT) $(DATASHEET_RUNS)/cold_start/tt_27 doc/pictures/datasheet_cold_start.png --bench cold_start \
+		--title "Cold-start bench at tt, 0.4 V, 27 C"
+	$(PYTHON) -m irolatch.veriloga compare --runs $(DATASHEET_RUNS) --out build/veriloga
+	{ printf '%s\n\n' ".. Copied by make datasheet from build/veriloga/comparison.rst, do not edit." \
+		"Figures of $(DATASHEET_RUN) and of the model views/pump.va."; \
+		cat build/veriloga/comparison.rst; } > doc/datasheet_model.rst
+	@echo "datasheet: regenerated the tables and plots of doc/datasheet.rst from $(DATASHEET_RUNS)"
 
 # Run the own tests
 unit: all

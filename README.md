@@ -107,6 +107,18 @@ The sizing chose a 13 pF reservoir and a threshold of 1.165 V (RESERVOIR_PF and 
 
 The pictures are rendered by `make pictures` from the built layouts of the cells at the pump's sizes. doc/pictures/stop_nor.png holds the NOR stage alone.
 
+## Views
+
+Beside its layout and schematic the pump has four views for the blocks that use it. doc/datasheet.rst gathers them with the specification's figures.
+
+| View | File | Made by | Checked by |
+|---|---|---|---|
+| xschem symbol | views/pump.sym | drawn | tests/test_views_schematic.py exports views/regulation_tb.sch with `xschem -n -x -q` and compares its pump instance and every card with benches/regulation.sp |
+| testbench schematic | views/regulation_tb.sch, its netlist views/regulation_tb.spice | drawn, netlist by `make views` | the same test |
+| LEF abstract | views/pump.lef | `make lef` writes build/lef/pump.lef from the layout | signoff's lef check, and its rebuilt check against build/lef/pump.lef |
+| Verilog-A model | views/pump.va with its parameters views/pump_tt27.spice | written, parameters fitted by `python3 -m irolatch.veriloga fit` | `make veriloga` compiles it with OpenVAF and compares it with the extracted pump at tt 27 C after signoff, failing beyond 10% |
+| datasheet | doc/datasheet.rst | `make datasheet` renders its tables and plots from a run of signoff/pump_benches.toml and the load sweeps | the tests of tests/test_datasheet.py |
+
 ## Sizing
 
 `make sizes` runs `python3 -m irolatch.sizing build/sizes.py`. It measures the switches' operating points at ss 0 C, tt 27 C and ff 75 C, chooses the switch widths and lengths whose frequency window, from the lowest clock of the 100 nA row at ss 0 C to the highest clock of the 15 uW row at ff 75 C, is widest, predicts the pump's figures and writes them with the sizes into build/sizes.py. The build never writes irolatch/sizes.py. To change the sizes, copy build/sizes.py over it and run `make cells`. Signoff's rebuilt check fails while the two differ.
@@ -133,7 +145,7 @@ On a fresh machine with the tools below, two commands do everything.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff does not judge the project's own rows of signoff/pending (faults, benches and views not built yet, and listed misses), so the run can end `SIGNOFF PASS` while they stand, and no release is cut until the list is empty.
 
-Other targets are `make controller`, `make pictures`, `make regulation-plots`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make after-signoff`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make lef`, `make views`, `make veriloga`, `make datasheet`, `make controller`, `make pictures`, `make regulation-plots`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make after-signoff`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
 `make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed, and with seed 20261225 and twelve sizes each, 60 of 60 passed (runs of `python3 -m irolatch.size_review` on commit ee811ee, whose generators are the ones here).
 
@@ -148,10 +160,11 @@ A test case that fails stays in the suite. Its row in signoff/pending starts wit
 | KLayout 0.30 with the kit's SG13_dev PCells (KLAYOUT_PATH set to the kit's klayout folder) | drawing, pictures, KLayout LVS |
 | IHP SG13G2 kit under PDK_ROOT | models, rules, PCells |
 | ngspice 45 | benches and the junction test |
+| xschem | the symbol and the testbench schematic's netlist |
 | Magic and Netgen | extraction and LVS inside signoff |
 | Icarus Verilog and Yosys | the burst controller's bench, on the RTL and on the synthesized netlist |
 | Verilator, through ngspice's vlnggen script | the burst controller's library for d_cosim |
-| OpenVAF | the Verilog-A view, when built |
+| OpenVAF | compiling the Verilog-A view for ngspice |
 | `signoff` | the project's sign-off command |
 | Python 3.11 with the packages of requirements.txt | generators, checks and tests |
 
@@ -161,6 +174,7 @@ Every package the design needs is served by the registries here, so none is repl
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the pump's datasheet: ports, pin-out, views, the specification's figures at every corner and the Monte Carlo, regulation, load and the behavioural model |
 | doc/design_review.rst | the findings of the four reviews of the plan, with the test that covers each |
 | doc/regulation.rst | the burst controller, the loop's sizing, and the band, cold start, parked droop, efficiency and ripple at the seven corners |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
