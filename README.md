@@ -70,23 +70,23 @@ The pump is 176.445 um by 83.8 um, which signoff's area figure gives as 14,786 u
 
 ### Measured figures
 
-The specification's rows on the extracted pump (`parasitics = "c"`) at the seven corners, from the .ci/run on a clean clone of 9175870 on two cores, whose `make test` runs `signoff run signoff/pump.toml`. doc/benches.rst gives every corner, and doc/runtime.rst the cost of every run.
+The specification's rows on the extracted pump (`parasitics = "c"`) at the seven corners, from the .ci/run on a clean clone of 93a0a8b on two cores on 2026-12-24, whose `make test` runs `signoff run signoff/pump.toml`. doc/benches.rst gives every corner, and doc/runtime.rst the cost of every run.
 
 | Row | Limit | Worst of seven corners |
 |---|---|---|
-| no-load output | at least 1.20 V | 1.400 V at ss 0 C |
-| no-load output, 40-sample Monte Carlo at ss 0 C and ff 75 C | at least 1.12 V | 1.368 V |
-| settling to 90% | at most 300 us | 33.8 us at ss 0 C |
+| no-load output | at least 1.20 V | 1.416 V at ss 0 C |
+| no-load output, 40-sample Monte Carlo at ss 0 C and ff 75 C | at least 1.12 V | 1.357 V |
+| settling to 90% | at most 300 us | 33.7 us at ss 0 C |
 | self-start | 1 | 1 at every corner |
-| output at 100 nA | at least 1.00 V | 1.299 V at ss 0 C |
-| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.99 uW, 5.64 uW |
+| output at 100 nA | at least 1.00 V | 1.313 V at ss 0 C |
+| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.97 uW, 5.59 uW |
 | area | 15,000 um2 | 14,786 um2 |
 | self-start at VIN = 0.30 V (stretch) | 1 | 1 at every corner |
-| ripple at 100 nA (stretch) | 10 mV | 84.1 mV at ss 75 C, missed |
-| efficiency at 100 nA (stretch) | 30% | 2.47% at ff 75 C, missed |
+| ripple at 100 nA (stretch) | 10 mV | 78.3 mV at ss 75 C, missed |
+| efficiency at 100 nA (stretch) | 30% | 2.50% at ff 75 C, missed |
 | area (stretch) | 10,000 um2 | 14,786 um2, missed |
 
-Of the planted faults, the switches at a tenth of their width fail the output row at 100 nA (0.610 V at ss 0 C), and the auxiliary bulk ties on VSS fail it too (0.847 V). Neither is caught by the row that the specification names for it, settling and self-start, and both stay in signoff/pending with their figures (doc/checks.rst).
+Of the planted faults, the switches at a tenth of their width fail the output row at 100 nA (0.613 V at ss 0 C), and the auxiliary bulk ties on VSS fail it too (0.857 V). Neither is caught by the row that the specification names for it, settling and self-start, and both stay in signoff/pending with their figures (doc/checks.rst).
 
 ### Burst regulation
 
