@@ -11,7 +11,7 @@ SOURCES := $(wildcard irolatch/*.py irolatch/primitives/*.py irolatch/blocks/*.p
 # TMPDIR, because the kit's PCell library writes modules under fixed names there
 KLAYOUT_RUN := $(PYTHON) -m irolatch.klayout_run
 
-.PHONY: all requirements sizes gds netlists cells junctions lef views pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted after-signoff veriloga outside-ci runtime size-review unit controller controller-bench regulation-plots datasheet signoff checks test clean
+.PHONY: all requirements sizes gds netlists cells junctions lef views pictures kit-lvs guard-ring tub-tie centroid antenna terminal-voltage terminal-voltage-extracted after-signoff veriloga outside-ci runtime size-review unit controller controller-bench regulation-plots datasheet clock-comparison crossings signoff checks test clean
 
 all: requirements sizes gds netlists junctions lef controller
 
@@ -189,6 +189,18 @@ datasheet: requirements lef
 		cat build/veriloga/comparison.rst; } > doc/datasheet_model.rst
 	@echo "datasheet: regenerated the tables and plots of doc/datasheet.rst from $(DATASHEET_RUNS)"
 
+# Rewrite the clock comparison's table and picture from its finished runs.
+# python3 -m irolatch.clock_comparison makes the runs, outside CI
+CLOCK_COMPARISON_RUNS ?= build/clock_comparison
+clock-comparison: requirements
+	$(PYTHON) -m irolatch.clock_comparison --from $(CLOCK_COMPARISON_RUNS)
+
+# Rewrite the corner crossings' table from their finished runs.
+# python3 -m irolatch.crossings --run --jobs 3 makes the runs, outside CI
+CROSSING_RUNS ?= build/crossings
+crossings: requirements
+	$(PYTHON) -m irolatch.crossings --from $(CROSSING_RUNS) --out doc/crossings_table.rst
+
 # Run the own tests
 unit: all
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff --ignore=tests/outside_ci
@@ -203,7 +215,8 @@ after-signoff: requirements
 veriloga: requirements
 	$(PYTHON) -m irolatch.veriloga compare
 
-# Run the cases kept out of CI for their cost, such as the NMOS-only fault of design review L3
+# Run the cases kept out of CI for their cost, the NMOS-only fault of design
+# review L3 and every row of the corner crossings (doc/crossings.rst)
 outside-ci: requirements gds
 	$(PYTHON) -m pytest -q tests/outside_ci
 

@@ -145,7 +145,7 @@ On a fresh machine with the tools below, two commands do everything.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. signoff does not judge the project's own rows of signoff/pending (faults, benches and views not built yet, and listed misses), so the run can end `SIGNOFF PASS` while they stand, and no release is cut until the list is empty.
 
-Other targets are `make lef`, `make views`, `make veriloga`, `make datasheet`, `make controller`, `make pictures`, `make regulation-plots`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make after-signoff`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
+Other targets are `make lef`, `make views`, `make veriloga`, `make datasheet`, `make clock-comparison`, `make crossings`, `make outside-ci`, `make controller`, `make pictures`, `make regulation-plots`, `make kit-lvs`, `make guard-ring`, `make tub-tie`, `make centroid`, `make antenna`, `make runtime`, `make after-signoff`, and `make cells`, which renews the committed netlists in cells/ after a change of sizes.
 
 `make size-review SEED=N COUNT=K` draws K random accepted sizes of every primitive from seed N, builds them into build/review and judges them with signoff's DRC and LVS. It prints a score and gates nothing. With seed 20261224 and four sizes each, 20 of 20 cells passed, and with seed 20261225 and twelve sizes each, 60 of 60 passed (runs of `python3 -m irolatch.size_review` on commit ee811ee, whose generators are the ones here).
 
@@ -175,6 +175,8 @@ Every package the design needs is served by the registries here, so none is repl
 | Document | Contents |
 |---|---|
 | doc/datasheet.rst | the pump's datasheet: ports, pin-out, views, the specification's figures at every corner and the Monte Carlo, regulation, load and the behavioural model |
+| doc/clock_comparison.rst | the bench that drives the pump's stages with bench clocks of the same frequency and swing and a swept dead time, against the own cross clocks at three corners |
+| doc/crossings.rst | the corner crossings inside the specification's ranges, skewed, low-input and opposite MIM corners, with every figure and miss |
 | doc/design_review.rst | the findings of the four reviews of the plan, with the test that covers each |
 | doc/regulation.rst | the burst controller, the loop's sizing, and the band, cold start, parked droop, efficiency and ripple at the seven corners |
 | doc/junctions.rst | the include of tub and well junctions that the benches attach |
