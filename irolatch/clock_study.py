@@ -1004,13 +1004,15 @@ CHOSEN_RING = Ring(nmos_w=0.3, pmos_w=1.2, length=0.5, node_cap=0.0, stop_pmos_w
 # extracted clockgen, since its wiring of 5 fF to 10 fF on every boosted and
 # phase node skewed the duty and slowed the final edges at the schematic's
 # sizes (doc/clock_study.rst, Extraction). Path A's inverter is lopsided,
-# a 0.3 um NMOS under a 2.0 um PMOS, which centres the CLK duty. Keep the
-# driver's capacitors at 3.5 um, the one step of the switched-capacitance
-# attempt that held every clock row (doc/pump_attempts.rst).
+# a 0.3 um NMOS under a 2.8 um PMOS, which centres the CLK duty. Widen the
+# INB inverters' PMOS to 3.0 um, since the 2.4 um pair rose too slowly at
+# fs and left the CLKB duty below 45%. Keep the driver's capacitors at
+# 3.5 um, the one step of the switched-capacitance attempt that held every
+# clock row (doc/pump_attempts.rst).
 CHOSEN_DRIVE = Drive(input_pmos_w=2.2, input_taper=2.0, driver_cap=3.5,
                      phase_first_nmos_w=1.2, phase_first_pmos_w=2.4, phase_second_nmos_w=0.3,
-                     phase_second_pmos_w=2.0, phase_pass_nmos_w=1.2, phase_pass_pmos_w=2.4,
-                     final_cap=6.0, final_nmos_w=3.0)
+                     phase_second_pmos_w=2.8, phase_pass_nmos_w=1.2, phase_pass_pmos_w=2.4,
+                     gate_pmos_w=3.0, final_cap=6.0, final_nmos_w=3.0)
 
 # Bound each path run by this many periods of the chosen ring's own frequency,
 # measured by the ring study with the driver's input stage as its load, and at

@@ -137,9 +137,33 @@ def plan(config):
     return pairs
 
 
+def check_of(row):
+    """What a row judges, apart from its name and corners."""
+    return (row.figure, row.min, row.max, row.unit, row.stretch, row.at)
+
+
 def rows_of(config, bench):
-    """The rows that `signoff sim --samples 0` judges on a bench."""
-    return [row for row in config.rows.values() if row.bench == bench and not row.samples]
+    """The rows that `signoff sim --samples 0` judges on a bench, each check once.
+
+    `signoff sim --corner` judges every row at the named corner, so a row that
+    restates an earlier row's check at other corners, as crossing_clock_swing
+    restates clock_swing, would count the same figure twice. Keep a row
+    without corners of its own where there is one, and else the first."""
+    rows = [row for row in config.rows.values() if row.bench == bench and not row.samples]
+    chosen = {}
+    for row in rows:
+        held = chosen.get(check_of(row))
+        if held is None or (held.corners and not row.corners):
+            chosen[check_of(row)] = row
+    kept = set(id(row) for row in chosen.values())
+    return [row for row in rows if id(row) in kept]
+
+
+def restated_rows(config, bench):
+    """Names of the rows of a bench that rows_of leaves out as restated."""
+    kept = {row.name for row in rows_of(config, bench)}
+    return {row.name for row in config.rows.values()
+            if row.bench == bench and not row.samples and row.name not in kept}
 
 
 def run_folder(root, crossing, bench):
@@ -219,8 +243,11 @@ class Judgment:
 def judge(config, crossing, bench, entries, source="values.csv"):
     """One judgment for each row of the bench and each of its points, from the lines of one run."""
     rows = {row.name: row for row in rows_of(config, bench)}
+    restated = restated_rows(config, bench)
     found = {}
     for entry in entries:
+        if entry["row"] in restated:
+            continue
         row = rows.get(entry["row"])
         if row is None:
             raise CrossingError(f"{source}: row {entry['row']!r} is no row of bench {bench}")

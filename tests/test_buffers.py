@@ -22,7 +22,7 @@ VIN = 0.4
 PERIOD = 200e-9         # A, B and R1 in tests/cases/buffers/transient.cir
 LEVEL_LIMIT = 0.020     # V, each settled level's distance from its rail
 
-CELLB = "stacked_inverter_tied_n0p6_p2p4_l0p5"
+CELLB = "stacked_inverter_tied_n0p6_p3_l0p5"
 CELL = "stacked_inverter_tied_n1_p4_l0p5"
 CLKOUT_STAGE = "stacked_inverter_tied_n0p3_p0p6_l0p5"
 
@@ -40,7 +40,7 @@ def netlist_body():
 
 def test_sizes_give_the_named_subcells():
     say("checking that the pump's sizes are the ones the subcell names say")
-    assert (sizes.CELL_INB_NMOS_W, sizes.CELL_INB_PMOS_W, sizes.LOGIC_LENGTH) == (0.6, 2.4, 0.5)
+    assert (sizes.CELL_INB_NMOS_W, sizes.CELL_INB_PMOS_W, sizes.LOGIC_LENGTH) == (0.6, 3.0, 0.5)
     assert (sizes.CELL_IN_NMOS_W, sizes.CELL_IN_PMOS_W) == (1.0, 4.0)
     assert sizes.RING_LENGTH == 0.5
     for params in (buffers.cellb_inverter(), buffers.cell_inverter(), buffers.clkout_inverter()):
@@ -93,7 +93,7 @@ def test_subcell_netlists_take_the_sizes():
     say("writing the netlists of the block's own stages")
     own = buffers.own_inverters()
     assert sorted(own) == sorted([CELLB, CELL, CLKOUT_STAGE])
-    for name, (nmos_w, pmos_w, length) in ((CELLB, (0.6, 2.4, 0.5)), (CELL, (1.0, 4.0, 0.5)),
+    for name, (nmos_w, pmos_w, length) in ((CELLB, (0.6, 3.0, 0.5)), (CELL, (1.0, 4.0, 0.5)),
                                            (CLKOUT_STAGE, (0.3, 0.6, 0.5))):
         text = si.netlist(own[name], name)
         say(f"{name}: {text.splitlines()[1]}")

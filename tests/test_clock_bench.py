@@ -46,7 +46,7 @@ def cells_text(names):
 
 
 SUBCELLS = ("ring_oscillator", "stacked_inverter_tied", "stop_nor", "bootstrap", "bootstrap_final",
-            "phase_generator", "buffers", "stacked_inverter_tied_n0p6_p2p4_l0p5", "stacked_inverter_tied_n1_p4_l0p5",
+            "phase_generator", "buffers", "stacked_inverter_tied_n0p6_p3_l0p5", "stacked_inverter_tied_n1_p4_l0p5",
             "stacked_inverter_tied_n0p3_p0p6_l0p5", "cts_pair", "tub", "cap_array")
 
 

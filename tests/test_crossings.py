@@ -81,7 +81,7 @@ def test_project_crossings_take_the_rows_of_the_pump():
     say("signoff/crossings.toml with signoff/pump.toml and the locked limits")
     config = crossings.read_config(crossings.CONFIG, ROOT)
     names = [corner["name"] for corner in config.crossings]
-    assert len(names) == 12 and len(crossings.plan(config)) == 26
+    assert len(names) == 9 and len(crossings.plan(config)) == 20
     with open(os.path.join(ROOT, "signoff", "pump.toml"), "rb") as handle:
         pump = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     with open(os.path.join(ROOT, "signoff", "pump.limits.toml"), "rb") as handle:
@@ -147,6 +147,31 @@ def test_worst_of_a_lone_limit_in_either_order(config, name):
 def test_worst_of_a_range_in_either_order(config, name, worst):
     items = judged(config, "cross_skew", "clock", name)
     assert items[("duty", "cross_skew")].value == worst
+
+
+# Restated rows
+
+@pytest.fixture
+def restated():
+    return crossings.read_config(os.path.join("tests", "cases", "crossings", "restated.toml"), ROOT)
+
+
+def test_restated_row_is_judged_once(restated):
+    config = restated
+    names = [row.name for row in crossings.rows_of(config, "clock")]
+    say(f"clock rows {names}, restated {sorted(crossings.restated_rows(config, 'clock'))}")
+    assert sorted(names) == ["duty", "duty_tight"]
+    assert crossings.restated_rows(config, "clock") == {"duty_skewed"}
+
+
+@pytest.mark.parametrize("name, status, tight", [("clock_at_min.csv", "met", "missed, no figure"),
+                                                 ("clock_restated.csv", "met", "met")])
+def test_restated_lines_are_skipped(restated, name, status, tight):
+    items = judged(restated, "cross_skew", "clock", name)
+    say(f"{name}: {sorted((key, item.status) for key, item in items.items())}")
+    assert items[("duty", "cross_skew")].status == status
+    assert items[("duty_tight", "cross_skew")].status == tight
+    assert not any(key[0] == "duty_skewed" for key in items)
 
 
 # Missing and garbled input
