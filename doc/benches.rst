@@ -160,18 +160,21 @@ cost so much time.
 Running
 -------
 
-``signoff run signoff/pump.toml`` runs every bench at the seven corners, the
-40-sample Monte Carlo at ss_0 and ff_75 and the start-up at VIN = 0.30 V,
+``signoff run signoff/pump.toml`` runs every bench at the seven corners and
+at fs_0, fs_75 and sf_0 (doc/crossings.rst), the 40-sample Monte Carlo at
+ss_0 and ff_75 and the start-up at VIN = 0.30 V,
 and CI runs it in ``make test``. To run one bench at one corner while you
 work, use ``signoff sim signoff/pump.toml steady --corner ss_0 --samples 0``.
 
 Results
 -------
 
-Every figure comes from the .ci/run on a clean clone of 9175870 on two
+Every figure below comes from the .ci/run on a clean clone of 9175870 on two
 cores, whose ``make test`` ran ``signoff run signoff/pump.toml`` on the
 extracted pump (``parasitics = "c"``), from build/signoff/pump/spec/values.csv
-and each run's log.
+and each run's log. That run came before the clock generator's mend and
+judged the seven corners only. doc/datasheet.rst gives the present design's
+figures at all ten.
 
 .. list-table::
    :header-rows: 1

@@ -165,12 +165,14 @@ nothing.
 Results
 -------
 
-The figures below come from ``taskset -c 2-4 python3 -m
-irolatch.clock_comparison --jobs 3`` on 2026-12-24, on commit 93a0a8b with
-the working tree's uncommitted changes, among them this bench and its
-generator, which were not yet committed. The 30 signoff sim runs took 1 min
-39 s on three cores, beside the crossings' runs. A first run on commit
-a29e296, whose pump is the same, gave every figure that this page quotes.
+The figures below come from ``taskset -c 5-7 python3 -m
+irolatch.clock_comparison --jobs 3`` on 2026-12-24, on commit f827d07, the
+clock generator with its mend at the skewed corners (doc/clock_study.rst).
+Its uncommitted changes were documents only. The 30 signoff sim runs took
+1 min 40 s on three cores, beside the crossings' runs. Runs on a29e296 and
+93a0a8b, before the mend, gave the own clocks 1.414 V, 1.313 V and 1.427 V
+at 100 nA and a ripple of 73.8 mV, 52.5 mV and 57.1 mV, with the bench
+clocks' outputs within 6 mV of those below.
 
 .. include:: clock_comparison_table.rst
 
@@ -182,28 +184,29 @@ a29e296, whose pump is the same, gave every figure that this page quotes.
 You read the figures as follows.
 
 - The bench clocks without dead time give the highest output at every corner,
-  1.486 V against the own clocks' 1.414 V at 100 nA at tt_27, 1.416 V against
-  1.313 V at ss_0 and 1.466 V against 1.427 V at ff_75. Each step of dead time
-  lowers it, by 29 mV, 28.5 mV and 48 mV at 10%. While both clocks are low the
+  1.490 V against the own clocks' 1.444 V at 100 nA at tt_27, 1.417 V against
+  1.359 V at ss_0 and 1.472 V against 1.440 V at ff_75. Each step of dead time
+  lowers it, by 29 mV, 28 mV and 48 mV at 10%. While both clocks are low the
   latched stages conduct backwards, as with both clocks parked low (design
-  review, finding L1). A scratch rerun of the tt_27 run at 10% that wrote its
-  waveform showed VOUT falling 43 mV in each 17 ns with both clocks low,
-  against the 1.7 mV that 100 nA takes from 1 pF, while the third stage's low
-  node rose from 1.11 V to 1.39 V.
-- The ripple at 100 nA is 3.3 mV, 10.3 mV and 2.9 mV without dead time and
-  rises to 54.9 mV, 36.5 mV and 87.9 mV at 10%. The own clocks give 73.8 mV,
-  52.5 mV and 57.1 mV. Their CLK and CLKB edges lie up to 4.2%, 4.7% and 3.3%
-  of the period apart (the clock bench's cross_pct), where the bench's edges
-  take 1 ns and lie exactly the dead time apart.
-- From VIN and the clock sources the bench reaches 67.6%, 85.3% and 49.2%
+  review, finding L1). A scratch rerun of the tt_27 run at 10% before the
+  mend, which wrote its waveform, showed VOUT falling 43 mV in each 17 ns
+  with both clocks low, against the 1.7 mV that 100 nA takes from 1 pF,
+  while the third stage's low node rose from 1.11 V to 1.39 V.
+- The ripple at 100 nA is 3.4 mV, 10.3 mV and 3.0 mV without dead time and
+  rises to 55.8 mV, 36.6 mV and 90.7 mV at 10%. The own clocks give 23.5 mV,
+  18.5 mV and 28.2 mV, between the bench's figures at no dead time and at
+  2%. Their CLK and CLKB edges lie up to 4.1%, 3.3% and 4.5% of the period
+  apart (the clock bench's cross_pct), where the bench's edges take 1 ns and
+  lie exactly the dead time apart.
+- From VIN and the clock sources the bench reaches 73.1%, 85.3% and 49.3%
   without dead time. With the charge that drivers fed from VIN would draw it
-  reaches 13.6%, 38.5% and 5.3%, and 18.1%, 48.2% and 7.0% at a dead time of
-  2%, against the own clocks' 6.79%, 24.07% and 2.50%. The own pump reaches
-  a third to a half of what ideal drivers fed from VIN would give. The bench
-  leaves out the clock generator's own power, its ring, bootstrap driver and
-  buffers, and its clocks' offset edges. At tt_27 the own pump draws
-  1.969 uW at no load against the bench clocks' 0.941 uW of clock charge at
-  VIN.
+  reaches 13.5%, 38.5% and 5.3%, and 18.2%, 48.2% and 7.0% at a dead time of
+  2%, against the own clocks' 7.21%, 24.70% and 2.62%. The own pump reaches
+  two fifths to a half of what ideal drivers fed from VIN would give. The
+  bench leaves out the clock generator's own power, its ring, bootstrap
+  driver and buffers, and its clocks' offset edges. At tt_27 the own pump
+  draws 1.881 uW at no load against the bench clocks' 0.952 uW of clock
+  charge at VIN.
 - The clock charge at VIN is lowest at a dead time of 2% at every corner.
   Without dead time the 59 fF between CLK's and CLKB's bottom plates swings
   by twice the swing, and longer dead times lose charge backwards that the
@@ -226,23 +229,23 @@ units of 15.8 um by 15.8 um at the kit's typical 1.5 fF/um2 and 0.04 fF/um,
 
    * - Term
      - Value
-   * - 6 C (V - s), with V 0.3966 V and s 0.3672 V
-     - 265.7 fC
+   * - 6 C (V - s), with V 0.3980 V and s 0.3686 V
+     - 266.8 fC
    * - C_b V, with C_b 133.9 fF on both clocks' plates
-     - 53.1 fC
+     - 53.3 fC
    * - 4 C_cc V, with C_cc 59.1 fF
-     - 93.7 fC
-   * - VIN f times their sum of 412.6 fC, at 5.8996 MHz
-     - 0.974 uW
+     - 94.1 fC
+   * - VIN f times their sum of 414.2 fC, at 5.8995 MHz
+     - 0.977 uW
    * - clock_vin_uw simulated
-     - 0.941 uW
+     - 0.952 uW
    * - C V^2 f with the flying capacitance alone, VIN f 6 C V
-     - 8.47 uW
+     - 8.50 uW
 
-The hand calculation lies 3.5% above the simulation. The flying capacitance
+The hand calculation lies 2.6% above the simulation. The flying capacitance
 alone, as if the top plates held still, gives nine times the simulation. A
 load I adds 3 s I to clock_uw, since each stage lifts I by s. That is
-0.1102 uW at 100 nA against 0.1097 uW simulated.
+0.1106 uW at 100 nA against 0.1105 uW simulated.
 ``tests/test_clock_comparison.py`` holds both within 25%, which a factor of 2
 either way fails, from copies of the two runs' logs and the extracted
 cap_array in ``tests/cases/clock_comparison/hand/``.

@@ -392,13 +392,13 @@ Sizes
      - 1.2, 2.4 um
      - phase generator's split-gate inverters NA1, PA1, NB1, PB1, 0.13 um
    * - PHASE_SECOND_NMOS_W, PHASE_SECOND_PMOS_W
-     - 0.3, 2.0 um
+     - 0.3, 2.8 um
      - path A's inverter NA2 and PA2, 0.5 um
    * - PHASE_PASS_NMOS_W, PHASE_PASS_PMOS_W
      - 1.2, 2.4 um
      - path B's transmission gate NB2 and PB2, 0.5 um
    * - CELL_INB_NMOS_W, CELL_INB_PMOS_W
-     - 0.6, 2.4 um
+     - 0.6, 3.0 um
      - stacked inverter that gives the last cell's INB, 0.5 um
    * - CELL_IN_NMOS_W, CELL_IN_PMOS_W
      - 1.0, 4.0 um
@@ -413,7 +413,9 @@ Sizes
 These sizes were set on the extracted clock generator (Extraction, below),
 with the driver's capacitors at 4.0 um. The switched-capacitance attempt of
 doc/pump_attempts.rst then took them to 3.5 um, which held every clock row
-at the seven corners.
+at the seven corners. The mend at the skewed corners (Extraction, below)
+then widened PA2 from 2.0 um to 2.8 um and the INB inverters' PMOS from
+2.4 um to 3.0 um.
 The results table, the attempts and the charge split that follow ran at the
 former sizes of attempt 2, DRIVER_CAP 2.5 um, every phase generator NMOS
 0.6 um and PMOS 1.2 um, FINAL_CAP 4.0 um and FINAL_NMOS_W 2.0 um, which met
@@ -651,7 +653,7 @@ budgets at the seven corners.
 
    * - Figure
      - Former sizes
-     - Present sizes
+     - Sizes before the mend
      - Row
    * - fclk_mhz
      - 1.40 to 15.3
@@ -674,10 +676,10 @@ budgets at the seven corners.
      - 1 at every corner
      - at least 1, met
 
-The present sizes meet every row at every corner. The closest figures are
-the CLK duty of 53.2% and the swing of 96.8% at ff_75, and the CLKB duty of
-46.7% at ff_0. The present column comes from the .ci/run of 9175870 on two
-cores. Runs before the benches solved with KLU and shunted every node
+The sizes before the mend met every row at every corner. The closest
+figures were the CLK duty of 53.2% and the swing of 96.8% at ff_75, and the
+CLKB duty of 46.7% at ff_0. That column comes from the .ci/run of 9175870
+on two cores. The present sizes follow in Mend at the skewed corners. Runs before the benches solved with KLU and shunted every node
 gave a swing of 97.5% at ff_75.
 
 Park and restart
@@ -856,6 +858,67 @@ inside the settled window before its fall.
 The chosen sizes went into ``CHOSEN_DRIVE``, the sizing code wrote them into
 the sizes file, every cell was regenerated, and the signoff run above judged
 the new extraction.
+
+Mend at the skewed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corner crossings (doc/crossings.rst) ran the extracted block at skewed
+corners, where the sizes above missed. With fast NMOS and slow PMOS the
+CLKB duty fell to 42.86% at fs_0, 42.90% at fs_27 and 43.05% at fs_75, and
+the swing to 94.33% at fs_75. CLKB rose late there, since the stacked 2.4 um
+PMOS pair of buffer B's INB inverter lifted its node in 53.7 ns at fs_27
+against 32.4 ns at tt_27. Chain A lost as much, but path A's lopsided
+inverter lowered A's duty at fs by about the same, which kept CLK centred.
+
+A sizing study changed widths in place in the extracted netlist of the clock
+deck at thirteen corners (doc/crossings.rst, Mends tried). Widening the INB
+PMOS of both chains to 3.0 um lifted the CLKB duty by 4 to 5 points, and
+widening PA2 to 2.8 um pulled the CLK duty back by about as much. Both
+sizes are parameters of the generator. They went into ``CHOSEN_DRIVE`` as
+``gate_pmos_w`` and ``phase_second_pmos_w``, ``make sizes`` and ``make
+cells`` renewed the sizes file and the committed netlists, and the INB
+inverter's cell took the name stacked_inverter_tied_n0p6_p3_l0p5. The
+redrawn and extracted block gave the figures below, from ``signoff sim
+signoff/crossings.toml clock --corner NAME --samples 0`` at each corner on a
+scratch copy of ae29e53 with the change, on 2026-12-24. The .ci/run of
+f827d07, which holds the change, gave the same figures at the seven corners
+and at fs_0, fs_75 and sf_0.
+
+.. list-table:: clock figures of the extracted block before and after the mend
+   :header-rows: 1
+
+   * - Figure
+     - Before, seven corners
+     - After, seven corners
+     - Before, fs and sf
+     - After, fs and sf
+   * - duty_clk_pct
+     - 49.79 to 53.13
+     - 50.84 to 53.42
+     - 48.62 to 52.28
+     - 50.75 to 52.80
+   * - duty_clkb_pct
+     - 46.69 to 47.84
+     - 49.93 to 51.61
+     - 42.86 to 51.31
+     - 46.89 to 53.77
+   * - swing_pct, lowest
+     - 96.59 at ff_75
+     - 97.12 at ff_75
+     - 94.33 at fs_75
+     - 96.36 at fs_75
+   * - pin_uw at tt_27 and ff_75
+     - 1.874, 5.330
+     - 1.776, 5.097
+     -
+     -
+
+The frequency did not move. The clock generator draws less at both
+corners, and this study did not trace why.
+The rows clock_duty_b and clock_swing hold the seven corners, and the rows
+crossing_clock_duty_b and crossing_clock_swing of signoff/pump.toml hold
+fs_0, fs_75 and sf_0, which signoff/pump.toml now defines, so CI judges
+every row there.
 
 Power split
 ~~~~~~~~~~~

@@ -8,17 +8,21 @@ capacitance and fast transistors with high MIM capacitance. Its ranges
 allow more than those seven points. VIN may fall to 0.30 V, the MIM
 capacitors may sit at either end of their range whatever the transistors
 do, and NMOS and PMOS may be skewed against each other. The crossings are
-twelve such corners. You run them outside CI, once per crossing on the
-extracted netlists, with the shortest benches of each block, and this page
-gives every figure against the limit that the specification or the sizing's
-budget sets for its row.
+twelve such corners. You run nine of them outside CI, once per crossing on
+the extracted netlists, with the shortest benches of each block, and this
+page gives every figure against the limit that the specification or the
+sizing's budget sets for its row. The other three, sf_0, fs_0 and fs_75,
+bound the clock generator's figures. After the clock generator's mend
+(Mends tried, below) they moved into signoff/pump.toml, where CI judges
+every row at them.
 
 The crossings
 -------------
 
-signoff/crossings.toml includes signoff/pump.toml and adds the twelve
-corners below. It adds no row, so every figure is judged by the row that
-signoff/pump.toml or signoff/pump.limits.toml gives it.
+signoff/crossings.toml includes signoff/pump.toml and adds nine of the
+twelve corners below. signoff/pump.toml defines sf_0, fs_0 and fs_75.
+signoff/crossings.toml adds no row, so every figure is judged by the row
+that signoff/pump.toml or signoff/pump.limits.toml gives it.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +111,11 @@ stretch row self_start_030 already runs at 0.30 V at the seven corners.
      - Rows judged
    * - steady
      - pump
-     - all twelve
+     - all nine
      - noload_output, input_power_typical, input_power_fast_hot
    * - clock
      - clock generator with the pump's cells as load
-     - all twelve
+     - all nine
      - clock_frequency, clock_swing, clock_duty, clock_duty_b,
        clock_parked, clock_park_rises, clock_park_time, clock_restart
    * - startup
@@ -124,7 +128,11 @@ that you name, in place of the row's own corners. So input_power_typical
 (5 uW, set by the specification at tt 27 C) and input_power_fast_hot
 (15 uW, set at ff 75 C) are both judged at every crossing. The table keeps
 them both and names each row's own corners in a column of its own. The
-clock bench also prints pin_uw and cross_pct, which no row judges. They
+clock bench also prints pin_uw and cross_pct, which no row judges. The rows
+crossing_clock_swing and crossing_clock_duty_b restate clock_swing and
+clock_duty_b at sf_0, fs_0 and fs_75, so the generator judges each such
+check once, by the row without corners of its own where there is one, and
+else by the first. They
 stay in the run logs and not in the table. The Monte Carlo row and the load
 bench are not run.
 
@@ -188,44 +196,42 @@ with 0 when it wrote the table, whether rows missed or not.
 Results
 -------
 
-The figures come from one run of every crossing on commit 93a0a8b on
-2026-12-24, ``taskset -c 5-7 python3 -m irolatch.crossings --run --jobs 3``,
-whose signoff sim commands the table's first line names. The crossings'
-configuration and code were in the working tree and not yet committed. The
-extracted netlists are the capacitance-only ones of signoff/pump.toml,
-extracted by each run from build/gds of that commit. The 28 runs took 3 min
-6 s of wall time on three cores, beside other runs. The start-up run at
-ss_0_0v30 counts 95 s in the table, which holds the 49 s of the run at
-``vdd = 0.3`` that signoff ran before it in the same command, since the
-table takes a run's seconds from its deck's time. A first run on commit
-a29e296, whose pump is the same, gave the same 138 figures and the same 21
-misses.
+The figures come from one run of the nine crossings on commit f827d07 on
+2026-12-24, ``taskset -c 2-4 python3 -m irolatch.crossings --run --jobs
+3``, whose signoff sim commands the table's first line names. The 20 runs
+took 2 min 29 s on three cores, and the working tree's uncommitted changes
+were documents only. The extracted
+netlists are the capacitance-only ones of signoff/pump.toml, extracted by
+each run from build/gds of that commit, with the clock generator's mend.
+The start-up run at ss_0_0v30 counts in the table the time of the run at
+``vdd = 0.3`` that signoff ran before it in the same command too, since the
+table takes a run's seconds from its deck's time. The three skewed corners
+that CI runs are in the .ci/run's table (doc/runtime.rst), and the figures
+of all twelve crossings before the mend are in the section Before the mend.
 
 .. include:: crossings_table.rst
 
-The pump's output held at every crossing at 0.40 V, 1.413 V at ff_75_capbcs
-at worst against 1.20 V. The clock generator held every row at the crossings
-of the MIM capacitance and at sf. At fs its CLKB duty fell below 45% at all
-three temperatures, and at fs_75 its swing fell below 95%. CLK's duty
-(48.6% to 51.2%) and swing (99.4% and more) held at fs, and the CLKB
-figures missed, so the misses lie on the CLKB path. At the seven corners
-the CLKB duty runs from 46.7% to 48.4% (doc/clock_study.rst, Extraction), and
-at sf from 51.1% to 51.3%.
+The pump's output held at every crossing at 0.40 V, 1.426 V at ff_75_capbcs
+at worst against 1.20 V. The clock generator held every row at the four
+crossings of the MIM capacitance and at sf_27, sf_75 and fs_27. Its lowest
+swing is 96.02% at ff_75_capbcs, and its CLKB duty runs from 47.39% at
+fs_27 to 53.53% at sf_27. At sf_0, fs_0 and fs_75 the CI rows hold it (doc/clock_study.rst,
+Mend at the skewed corners).
 
 At ss_0_0v30 the ring runs at 0.081 MHz, the fclk_mhz that the start-up run
 printed. That is below the 0.242 MHz below which the steady and clock decks
 give up, half the lowest clock of the clock_frequency row, so neither deck
 printed a figure and every row of both misses. The start-up run reached
-3 VIN at 419.8 us, so self_start is met, and settle_us printed as the deck's
+3 VIN at 409.8 us, so self_start is met, and settle_us printed as the deck's
 bound of 330 us, which misses the 300 us of the settling row. At ff_75_0v30
-the start-up run reached 3 VIN at 4.20 us and settled at 4.98 us to
+the start-up run reached 3 VIN at 4.16 us and settled at 4.82 us to
 1.086 V, the steady bench's output too.
 
 Misses
 ~~~~~~
 
 These figures miss their rows. Each comes from the run named above, on
-commit 93a0a8b, with ``signoff sim signoff/crossings.toml BENCH --corner
+commit f827d07, with ``signoff sim signoff/crossings.toml BENCH --corner
 NAME --samples 0 -j 1 --out build/crossings/BENCH/NAME``.
 
 .. list-table::
@@ -235,25 +241,9 @@ NAME --samples 0 -j 1 --out build/crossings/BENCH/NAME``.
      - Row
      - Figure
      - Limit
-   * - fs_0
-     - clock_duty_b
-     - 42.86%
-     - 45% to 55%
-   * - fs_27
-     - clock_duty_b
-     - 42.90%
-     - 45% to 55%
-   * - fs_75
-     - clock_duty_b
-     - 43.05%
-     - 45% to 55%
-   * - fs_75
-     - clock_swing
-     - 94.33%
-     - at least 95%
    * - ff_75_capbcs
      - input_power_typical
-     - 5.425 uW
+     - 5.244 uW
      - at most 5 uW, which the specification sets at tt 27 C only. The
        row input_power_fast_hot gives ff 75 C 15 uW, met
    * - ff_75_0v30
@@ -262,15 +252,11 @@ NAME --samples 0 -j 1 --out build/crossings/BENCH/NAME``.
      - at least 1.20 V
    * - ff_75_0v30
      - clock_swing
-     - 83.90%
+     - 90.02%
      - at least 95%
    * - ff_75_0v30
      - clock_duty
-     - 58.16%
-     - 45% to 55%
-   * - ff_75_0v30
-     - clock_duty_b
-     - 42.86%
+     - 59.28%
      - 45% to 55%
    * - ss_0_0v30
      - settling
@@ -293,9 +279,52 @@ At 0.30 V the ideal output of three stages, 4 VIN, is 1.20 V itself.
 Each miss stands in signoff/pending as a row
 ``miss:crossing_CROSSING_ROW``, which names its case of
 tests/outside_ci/test_crossing_runs.py. ``make outside-ci`` runs that
-file, one case for every row at every crossing, 138 in all, and pytest
-expects the listed cases to fail. ``python3 -m irolatch.crossings --from
-build/crossings --pending`` prints the rows in the list's form.
+file, one case for every row at every crossing, 105 in all, and pytest
+expects the listed cases to fail. Its run on f827d07 gave 89 passed and
+16 listed misses in 7 min 48 s on one core. ``python3 -m irolatch.crossings
+--from build/crossings --pending`` prints the rows in the list's form.
+
+Before the mend
+~~~~~~~~~~~~~~~
+
+The first runs covered all twelve crossings before the clock generator's
+mend, on commits a29e296 and 93a0a8b, whose pumps are the same, with the
+same 138 figures and 21 misses. At fs the CLKB duty fell below 45% at all
+three temperatures, and at fs_75 the swing below 95%. CLK's duty (48.6% to
+51.2%) and swing (99.4% and more) held at fs, so the misses lay on the CLKB
+path. The pump's output held at every crossing at 0.40 V.
+
+.. list-table:: misses before the mend that the mend removed
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - Before the mend
+     - After the mend
+   * - fs_0
+     - clock_duty_b
+     - 42.86%
+     - 47.73%, judged in CI
+   * - fs_27
+     - clock_duty_b
+     - 42.90%
+     - 47.39%
+   * - fs_75
+     - clock_duty_b
+     - 43.05%
+     - 46.89%, judged in CI
+   * - fs_75
+     - clock_swing
+     - 94.33%
+     - 96.36%, judged in CI
+   * - ff_75_0v30
+     - clock_duty_b
+     - 42.86%
+     - 46.79%
+
+The other misses stayed. The input power at ff_75_capbcs fell from 5.425 uW
+to 5.244 uW, the swing at ff_75_0v30 rose from 83.90% to 90.02%, and its
+CLK duty rose from 58.16% to 59.28%.
 
 Mends tried
 ~~~~~~~~~~~
@@ -370,35 +399,40 @@ generator cannot draw, since both chains take one INB width
 (``CELL_INB_PMOS_W``). The second uses the generator's own parameters,
 ``gate_pmos_w`` 3.0 um and ``phase_second_pmos_w`` 2.8 um of
 ``CHOSEN_DRIVE``, with thinner margins, 53.45% CLK duty at ff_75 and 53.78%
-CLKB duty at sf_0. Neither is in the design, and the misses above stand
-until one is drawn, extracted and judged by signoff at every corner.
+CLKB duty at sf_0.
+
+The project took the second, since the generator draws it as it stands.
+Drawn and extracted, it held every row of signoff/pump.toml at the seven
+corners and every clock row at the crossings at 0.40 V, with the margins of
+the study within half a point (doc/clock_study.rst, Mend at the skewed
+corners). The rows crossing_clock_swing and crossing_clock_duty_b of
+signoff/pump.toml keep the mended cases in CI.
 
 The other misses were not mended.
 
-- The input power of 5.43 uW at ff_75_capbcs is judged against the 5 uW
+- The input power of 5.24 uW at ff_75_capbcs is judged against the 5 uW
   that the specification sets at tt 27 C. The lock's own ff 75 C corner
-  draws 5.59 uW and is judged there by the 15 uW row only.
+  draws more and is judged there by the 15 uW row only.
 - At 0.30 V the output row asks for 4 VIN itself from three stages, which
   needs a fourth stage, and at ss 0 C the ring would have to run about six
-  times faster, which needs another oscillator. The two sizings that hold
-  at the thirteen corners still miss the CLK duty and the swing at
-  ff_75_0v30.
+  times faster, which needs another oscillator. The mended clock
+  generator still misses the CLK duty and the swing at ff_75_0v30.
 
 The review's figures
 ~~~~~~~~~~~~~~~~~~~~
 
 A review run of the extracted clock generator had reported the CLKB duty at
 42.5% at fs 27 C and 42.8% at fs 75 C, and the swing at 94.6% at fs 75 C,
-with the pump's output rows held. These runs give the same misses with
-slightly different figures. The commit and decks of the review run are not
-known here, so the difference is not explained.
+with the pump's output rows held. The runs before the mend gave the same
+misses with slightly different figures. The commit and decks of the review
+run are not known here, so the difference is not explained.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Review
-     - This run
+     - Run before the mend
    * - CLKB duty, fs 27 C
      - 42.5%
      - 42.90%
@@ -415,7 +449,7 @@ known here, so the difference is not explained.
      - held
      - 1.414 V to 1.416 V
 
-To check the CLKB duty at fs_27, the run's deck was run again by hand with
+To check the CLKB duty at fs_27 before the mend, the run's deck was run again by hand with
 ngspice in build/crossings/scratch/fs_27, with one ``wrdata`` line that
 saves CLK and CLKB. It printed the same 42.9033%. A count of the saved
 waveform with numpy, over the ten CLKB periods that the deck counts, gave
@@ -425,6 +459,8 @@ What was not run
 ~~~~~~~~~~~~~~~~
 
 The load bench, the Monte Carlo row, the regulation, cold-start and droop
-benches and the planted faults did not run at any crossing. The start-up
+benches and the planted faults did not run at the nine crossings. At sf_0,
+fs_0 and fs_75, CI runs every row without corners of its own and the
+planted faults' rows, but not the Monte Carlo or the regulation benches. The start-up
 bench did not run at the 0.40 V crossings. The res and hbt corners stayed
 typical. The extraction with resistance was not run.

@@ -89,7 +89,8 @@ Specification
 Each column gives the worst figure of a row at one corner of the extracted
 pump, and the Monte Carlo column the worst of its samples. The corners are
 the lock's seven of process and temperature at VIN = 0.40 V with a 1 pF
-load.
+load, and the three skewed corners fs_0, fs_75 and sf_0 that
+signoff/pump.toml adds (doc/crossings.rst).
 
 .. include:: datasheet_specification.rst
 
@@ -118,7 +119,7 @@ Output against load
 -------------------
 
 The free-running output of the load bench at each load current. At ss 0 C
-the output holds 100 nA and falls away above about 150 nA (Load limit at
+the output holds 100 nA and falls away above about 175 nA (Load limit at
 ss 0 C, below).
 
 .. include:: datasheet_load.rst
@@ -153,13 +154,13 @@ Special cases
 
 Load limit at ss 0 C
    In the load sweep of Output against load, the output at ss 0 C held
-   1.313 V at 100 nA, 1.219 V at 150 nA and 1.128 V at 175 nA. At 200 nA
+   1.359 V at 100 nA, 1.264 V at 150 nA and 1.165 V at 175 nA. At 200 nA
    it fell below 1 V and went on falling, and the load bench stops such a
-   run there, so the table's 0.8136 V at 200 nA is where that run stopped
+   run there, so the table's 0.8557 V at 200 nA is where that run stopped
    and not a settled output. An earlier run of the same command at ss 0 C
-   from 300 nA to 1 uA, whose folder is not kept, ended on a time step
-   too small at CLKB. The
-   specification asks for 100 nA.
+   from 300 nA to 1 uA, before the clock generator's mend, whose folder is
+   not kept, ended on a time step too small at CLKB. The specification
+   asks for 100 nA.
 
 Parked clocks
    STOP high parks CLK low and CLKB high at every corner (the
@@ -173,8 +174,10 @@ Renewing the datasheet
 run. Set DATASHEET_RUNS to the spec folder of the run and DATASHEET_RUN to
 its name, and LOAD_SWEEPS to the spec folders of the load sweeps. Each
 generated file says which run made it. The figures above came from these
-runs on a29e296, held to six cores of this machine. The benches took
-10 min 27 s and the two sweeps 2 min 11 s.
+runs on f827d07, held to six cores of this machine. The benches took
+6 min 9 s and the two sweeps 1 min 26 s. The model's parameters came from
+``python3 -m irolatch.veriloga fit`` on the run that views/pump_tt27.spice
+names, on the same commit.
 
 .. code-block:: sh
 

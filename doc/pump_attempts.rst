@@ -78,3 +78,16 @@ The runs named here ran in clones of 39dd6f2 on 2026-12-24. Not run for any cand
 benches, the planted faults, and a further step of BOOT_CAP to 3.0 um or a
 combination of levers. Candidates 1 and 2 ran no DRC or LVS. Their benches
 used the extraction of the built layout, which carried the changed sizes.
+
+Mend at the skewed corners
+--------------------------
+
+The mend of the clock generator for the corner crossings (doc/clock_study.rst,
+Mend at the skewed corners) was made for the CLKB duty, not for power. It
+widened the INB inverters' PMOS from 2.4 um to 3.0 um and PA2 from 2.0 um to
+2.8 um, and the clock bench then drew less, 1.776 uW against 1.874 uW at
+tt 27 C and 5.097 uW against 5.330 uW at ff 75 C, 2.08 pF against 2.18 pF
+at 15.29 MHz. The runs were ``signoff sim signoff/crossings.toml clock``
+on a scratch copy of ae29e53 with the change and without it, on
+2026-12-24. The block stays far above the 1.2 pF budget, and the row
+``miss:switched_budget`` stands.

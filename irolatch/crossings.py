@@ -353,7 +353,7 @@ def pending_rows(config, judgments, records):
             else f"no {item.row.quantity} printed"
         notes = []
         if item.row.corners:
-            notes.append(f"The specification sets this row at {', '.join(item.row.corners)} only")
+            notes.append(f"The row's own corners are {', '.join(item.row.corners)}")
         vdd = corners[item.crossing]["vdd"]
         if vdd not in locked:
             notes.append(f"The crossing runs at VIN = {vdd:.2f} V, and the specification's corners at "

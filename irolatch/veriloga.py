@@ -47,8 +47,10 @@ SHOWN = (
 )
 
 # Leakage, which no specification bench prints. Take the parked output leakage
-# from the droop at tt 27 C in doc/regulation.rst, Parked droop, 0.005 mV/us
-# over about 16 pF at 1.26 V. Take the input leakage from an op of signoff's
+# from the droop at tt 27 C of the regulation run on e42c3ef, 0.005 mV/us
+# over about 16 pF at 1.26 V. The run on f827d07 gave 0.020 mV/us
+# (doc/regulation.rst, Parked droop), and both lie far below the 6.2 mV/us
+# that 100 nA takes, so the value stays. Take the input leakage from an op of signoff's
 # steady deck of `signoff sim signoff/pump.toml steady startup load --corner
 # tt_27 --samples 0 --out build/veriloga_reference` on 20cae8b, with STOP at VIN
 # and VOUT left open, which settled at 0.387 V and drew 0.833 nA from VIN.

@@ -272,7 +272,7 @@ def test_table_and_pending_rows_of_a_whole_tree(tmp_path, monkeypatch):
     assert "case tests/outside_ci/test_crossing_runs.py::test_crossing_row_holds[cross_skew-clock-duty]," in rows[-1]
     assert any(row.startswith("miss:crossing_cross_low_started_low_vdd_0p3 ") for row in rows)
     assert "The crossing runs at VIN = 0.30 V, and the specification's corners at 0.40 V." in rows[0]
-    assert "The specification sets this row at tt_27 only." in rows[1]
+    assert "The row's own corners are tt_27." in rows[1]
     counted = crossings.count_runs(config, str(tmp_path))
     assert [item[3] for item in counted] == [40, 0, 80, 40, 62]
     assert round(sum(item[4] for item in counted)) == 78

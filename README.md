@@ -70,38 +70,38 @@ The pump is 176.445 um by 83.8 um, which signoff's area figure gives as 14,786 u
 
 ### Measured figures
 
-The specification's rows on the extracted pump (`parasitics = "c"`) at the seven corners, from the .ci/run on a clean clone of 93a0a8b on two cores on 2026-12-24, whose `make test` runs `signoff run signoff/pump.toml`. doc/benches.rst gives every corner, and doc/runtime.rst the cost of every run.
+The specification's rows on the extracted pump (`parasitics = "c"`) at ten corners, the seven of the specification and fs 0 C, fs 75 C and sf 0 C that signoff/pump.toml adds, from the .ci/run on a clean clone of f827d07 on two cores on 2026-12-24, whose `make test` runs `signoff run signoff/pump.toml`. doc/datasheet.rst gives every corner from a run of the same commit, and doc/runtime.rst the cost of every run.
 
-| Row | Limit | Worst of seven corners |
+| Row | Limit | Worst of ten corners |
 |---|---|---|
-| no-load output | at least 1.20 V | 1.416 V at ss 0 C |
-| no-load output, 40-sample Monte Carlo at ss 0 C and ff 75 C | at least 1.12 V | 1.357 V |
-| settling to 90% | at most 300 us | 33.7 us at ss 0 C |
+| no-load output | at least 1.20 V | 1.446 V at ss 75 C |
+| no-load output, 40-sample Monte Carlo at ss 0 C and ff 75 C | at least 1.12 V | 1.381 V |
+| settling to 90% | at most 300 us | 33.0 us at ss 0 C |
 | self-start | 1 | 1 at every corner |
-| output at 100 nA | at least 1.00 V | 1.313 V at ss 0 C |
-| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.97 uW, 5.59 uW |
+| output at 100 nA | at least 1.00 V | 1.359 V at ss 0 C |
+| input power at no load | 5 uW at tt 27 C, 15 uW at ff 75 C | 1.88 uW, 5.37 uW |
 | area | 15,000 um2 | 14,786 um2 |
 | self-start at VIN = 0.30 V (stretch) | 1 | 1 at every corner |
-| ripple at 100 nA (stretch) | 10 mV | 78.3 mV at ss 75 C, missed |
-| efficiency at 100 nA (stretch) | 30% | 2.50% at ff 75 C, missed |
+| ripple at 100 nA (stretch) | 10 mV | 34.3 mV at fs 0 C, missed |
+| efficiency at 100 nA (stretch) | 30% | 2.62% at ff 75 C, missed |
 | area (stretch) | 10,000 um2 | 14,786 um2, missed |
 
-Of the planted faults, the switches at a tenth of their width fail the output row at 100 nA (0.613 V at ss 0 C), and the auxiliary bulk ties on VSS fail it too (0.857 V). Neither is caught by the row that the specification names for it, settling and self-start, and both stay in signoff/pending with their figures (doc/checks.rst).
+Of the planted faults, the switches at a tenth of their width fail the output row at 100 nA (0.653 V at ss 0 C), and the auxiliary bulk ties on VSS fail it too (0.916 V). Neither is caught by the row that the specification names for it, settling and self-start, and both stay in signoff/pending with their figures (doc/checks.rst).
 
 ### Burst regulation
 
-The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase. These figures come from `signoff sim signoff/pump_benches.toml regulation cold_start droop` on e42c3ef at the seven corners on the extracted pump with the controller in ngspice's d_cosim. CI judges the band and the efficiency at tt 27 C, ss 0 C and ff 0 C, and the cold start and the parked droop at tt 27 C, ss 0 C and ff 75 C.
+The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase. These figures come from `signoff sim signoff/pump_benches.toml steady startup load clock regulation cold_start droop -j 6 --out build/datasheet/benches` on f827d07, after the clock generator's mend, at the seven corners on the extracted pump with the controller in ngspice's d_cosim. CI judges the band and the efficiency at tt 27 C, ss 0 C and ff 0 C, and the cold start and the parked droop at tt 27 C, ss 0 C and ff 75 C.
 
 | Figure | Worst of seven corners | Target |
 |---|---|---|
-| highest VOUT, no load and 100 nA | 1.204 V at ff 75 C, 100 nA | at most 1.26 V |
-| lowest VOUT, no load and 100 nA | 1.159 V at ss 0 C, 100 nA | at least 1.14 V |
-| cold start from VIN at 0 V, entry into the band | 101.7 us at ss 0 C | at most 1 ms |
-| parked droop, 100 nA | 6.97 mV/us at ff 75 C | at most 13.6 mV/us |
-| parked droop, no load | 0.83 mV/us at ff 75 C | at most 13.6 mV/us |
-| efficiency at 100 nA | 33.8% at ss 0 C (40.0% best), against 2.5% to 24.1% free running | 30% (stretch) |
-| efficiency at 1 uA, where the free-running output clears 1.26 V | 39.4% at tt 75 C | 30% (stretch) |
-| ripple at 100 nA | 42.9 mV at ff 75 C, 3 pumped periods a burst | 10 mV (stretch), missed |
+| highest VOUT, no load and 100 nA | 1.205 V at ff 75 C, 100 nA | at most 1.26 V |
+| lowest VOUT, no load and 100 nA | 1.160 V at ss 0 C, 100 nA | at least 1.14 V |
+| cold start from VIN at 0 V, entry into the band | 101.2 us at ss 0 C | at most 1 ms |
+| parked droop, 100 nA | 7.00 mV/us at ff 75 C | at most 13.6 mV/us |
+| parked droop, no load | 0.85 mV/us at ff 75 C | at most 13.6 mV/us |
+| efficiency at 100 nA | 34.3% at ss 0 C (40.7% best), against 2.6% to 24.7% free running | 30% (stretch) |
+| efficiency at 1 uA, where the free-running output clears 1.26 V | 40.7% at ff 75 C | 30% (stretch) |
+| ripple at 100 nA | 41.2 mV at ff 75 C, 3 pumped periods a burst | 10 mV (stretch), missed |
 
 The sizing chose a 13 pF reservoir and a threshold of 1.165 V (RESERVOIR_PF and THRESHOLD_V of irolatch/sizes.py). The ripple row misses because every burst pumps at least three periods into 14 pF (doc/regulation.rst, Ripple under regulation).
 
@@ -130,7 +130,7 @@ Beside its layout and schematic the pump has four views for the blocks that use 
 | input power of the pump with its clock path, tt 27 C and ff 75 C | 1.41 uW and 4.25 uW | `python3 -m irolatch.clock_study path --jobs 3` |
 | lowest clock swing and duty that the sizing assumes | 0.38 V, 0.45 to 0.55 | `make sizes` |
 | output at the worst clock, ss 0 C, 100 nA | 1.212 V | `python3 -m pytest -s tests/test_sizing_predictions.py` |
-| clockgen on its extracted netlist, seven corners | 1.40 to 15.3 MHz, swing 96.8% to 99.8%, CLK and CLKB duty 46.7% to 53.2%, parked at every corner | `signoff run signoff/pump.toml` |
+| clockgen on its extracted netlist, ten corners (.ci/run of f827d07) | 1.40 to 15.3 MHz, swing 96.4% to 99.7%, CLK and CLKB duty 46.9% to 53.8%, parked at every corner | `signoff run signoff/pump.toml` |
 
 doc/sizing.rst explains the equations, alpha, the window and every prediction with the simulation that it was compared with. doc/clock_study.rst holds the clock path.
 
