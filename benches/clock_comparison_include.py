@@ -18,7 +18,7 @@ for folder in (here, os.path.dirname(here)):
 
 import clock_include  # noqa: E402
 import pump_include  # noqa: E402
-from irolatch import junctions, library  # noqa: E402
+from irolatch import junctions  # noqa: E402
 from irolatch.blocks import pump  # noqa: E402
 
 DUT = pump_include.DUT
@@ -39,21 +39,7 @@ def block_net(net):
 
 def parts():
     """The pump's stages and capacitor array as (instance, cell, nets by port), on bench nodes."""
-    result = []
-    kept = set()
-    for instance, cell, ports in pump.instances():
-        if cell not in PARTS:
-            continue
-        names = tuple(library.CELLS[cell].ports)
-        if len(names) != len(ports):
-            raise clock_include.IncludeError(f"pump places {cell} as {instance} on {len(ports)} nets,"
-                                             f" the cell has {len(names)} ports")
-        result.append((f"{DUT}.{instance}", cell, {port: block_net(net) for port, net in zip(names, ports)}))
-        kept.add(cell)
-    missing = [cell for cell in PARTS if cell not in kept]
-    if missing:
-        raise clock_include.IncludeError(f"pump places no {', '.join(missing)}")
-    return result
+    return pump_include.parts(PARTS, block_net)
 
 
 def include(gds_folder):
@@ -64,14 +50,8 @@ def include(gds_folder):
              "* Node names as the schematic gives them",
              "* Load the kit's diode models first, as signoff does, such as " + junctions.KIT_LIBRARY]
     lines += junctions.STAND_IN_NOTE.rstrip("\n").split("\n")
-    count = 0
-    for instance, cell, nets in parts():
-        more, found = clock_include.measured(gds_folder, instance, cell, nets,
-                                             "j_" + instance.replace(".", "_").lower())
-        say(f"{instance} ({cell}): {found} junction(s)")
-        lines += more
-        count += found
-    return "\n".join(lines) + "\n", count
+    more, count = pump_include.measured_parts(gds_folder, parts(), say)
+    return "\n".join(lines + more) + "\n", count
 
 
 def main(argv=None):

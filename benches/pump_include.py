@@ -35,16 +35,35 @@ def block_net(net):
     return BENCH_NETS.get(net, f"{DUT}.{net}")
 
 
-def parts():
-    """The pump's parts as (instance, cell, nets by port), on bench nodes."""
+def parts(cells=None, bench_net=block_net):
+    """The pump's parts as (instance, cell, nets by port), on bench nodes.
+
+    cells keeps only those cells, each of which the pump must place."""
     result = []
     for instance, cell, ports in pump.instances():
+        if cells is not None and cell not in cells:
+            continue
         names = tuple(library.CELLS[cell].ports)
         if len(names) != len(ports):
             raise clock_include.IncludeError(f"pump places {cell} as {instance} on {len(ports)} nets,"
                                              f" the cell has {len(names)} ports")
-        result.append((f"{DUT}.{instance}", cell, {port: block_net(net) for port, net in zip(names, ports)}))
+        result.append((f"{DUT}.{instance}", cell, {port: bench_net(net) for port, net in zip(names, ports)}))
+    missing = [cell for cell in cells or () if cell not in {part[1] for part in result}]
+    if missing:
+        raise clock_include.IncludeError(f"pump places no {', '.join(missing)}")
     return result
+
+
+def measured_parts(gds_folder, placed, report=say):
+    """Junction lines of each part measured alone, and their count."""
+    lines, count = [], 0
+    for instance, cell, nets in placed:
+        more, found = clock_include.measured(gds_folder, instance, cell, nets,
+                                             "j_" + instance.replace(".", "_").lower())
+        report(f"{instance} ({cell}): {found} junction(s)")
+        lines += more
+        count += found
+    return lines, count
 
 
 def include(gds_folder):
@@ -60,14 +79,8 @@ def include(gds_folder):
         return "\n".join(lines + more) + "\n", count
     say(f"no built {whole}, so measuring the pump part by part")
     lines.append("* The pump has no built layout, so each part is measured alone")
-    count = 0
-    for instance, cell, nets in parts():
-        more, found = clock_include.measured(gds_folder, instance, cell, nets,
-                                             "j_" + instance.replace(".", "_").lower())
-        say(f"{instance} ({cell}): {found} junction(s)")
-        lines += more
-        count += found
-    return "\n".join(lines) + "\n", count
+    more, count = measured_parts(gds_folder, parts())
+    return "\n".join(lines + more) + "\n", count
 
 
 def main(argv=None):

@@ -205,9 +205,10 @@ netlists are the capacitance-only ones of signoff/pump.toml, extracted by
 each run from build/gds of that commit, with the clock generator's mend.
 The start-up run at ss_0_0v30 counts in the table the time of the run at
 ``vdd = 0.3`` that signoff ran before it in the same command too, since the
-table takes a run's seconds from its deck's time. The three skewed corners
-that CI runs are in the .ci/run's table (doc/runtime.rst), and the figures
-of all twelve crossings before the mend are in the section Before the mend.
+table takes a run's seconds from its deck's time. The datasheet gives the
+figures of the three skewed corners that CI runs (doc/datasheet.rst,
+Specification), and the section Before the mend those of all twelve
+crossings before the mend.
 
 .. include:: crossings_table.rst
 
@@ -449,9 +450,9 @@ run are not known here, so the difference is not explained.
      - held
      - 1.414 V to 1.416 V
 
-To check the CLKB duty at fs_27 before the mend, the run's deck was run again by hand with
-ngspice in build/crossings/scratch/fs_27, with one ``wrdata`` line that
-saves CLK and CLKB. It printed the same 42.9033%. A count of the saved
+To check the CLKB duty at fs_27 before the mend, the run's deck was run
+again alone with ngspice in build/crossings/scratch/fs_27, with one
+``wrdata`` line that saves CLK and CLKB. It printed the same 42.9033%. A count of the saved
 waveform with numpy, over the ten CLKB periods that the deck counts, gave
 42.9034%, and the CLK duty 49.6386% against the deck's 49.6385%.
 

@@ -12,7 +12,6 @@
 
 import argparse
 import concurrent.futures
-import csv
 import datetime
 import json
 import math
@@ -22,7 +21,7 @@ import subprocess
 import sys
 import time
 
-from irolatch import runtime, sizes
+from irolatch import runtime, signoff_values, sizes
 from irolatch.blocks import pump
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -43,7 +42,6 @@ CORNERS = ("tt_27", "ss_0", "ff_75")
 DEAD_SHARES = (0.0, 0.02, 0.05, 0.10)
 LOAD_A = 100e-9
 VIN = 0.40
-HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = "layout"
 
 # Own-clock figures as (run, row of signoff/pump.toml, load in A or None for a row without one)
@@ -112,27 +110,20 @@ def number(text, what):
 
 def read_values(path):
     """Rows of one spec/values.csv as {(row, where): (value, unit)}, extracted netlists only."""
-    if not os.path.isfile(path):
-        raise ComparisonError(f"{path} is missing: the run did not finish")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise ComparisonError(f"{path} does not start with the header {','.join(HEADER)}")
+    try:
+        entries = signoff_values.read_lines(path)
+    except signoff_values.ValuesError as error:
+        raise ComparisonError(str(error)) from None
     values = {}
-    for number_of_line, words in enumerate(lines[1:], 2):
-        if not words:
-            continue
-        if len(words) != len(HEADER):
-            raise ComparisonError(f"{path} line {number_of_line} has {len(words)} fields, not {len(HEADER)}")
-        row, where, text, unit, netlist = words
-        value = number(text, f"{path} line {number_of_line}, {row} at {where}")
-        if netlist != EXTRACTED:
-            raise ComparisonError(f"{path} line {number_of_line}: {row} at {where} ran on the {netlist} netlist,"
+    for entry in entries:
+        row, where, value, line = entry["row"], entry["where"], entry["value"], entry["line"]
+        if entry["netlist"] != EXTRACTED:
+            raise ComparisonError(f"{path} line {line}: {row} at {where} ran on the {entry['netlist']} netlist,"
                                   f" not the extracted one")
         key = (row, where)
         if key in values and values[key][0] != value:
             raise ComparisonError(f"{path} holds {row} at {where} twice, {values[key][0]:g} and {value:g}")
-        values[key] = (value, unit)
+        values[key] = (value, entry["unit"])
     return values
 
 

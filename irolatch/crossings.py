@@ -2,24 +2,21 @@
 
 import argparse
 import concurrent.futures
-import csv
 import dataclasses
 import itertools
 import json
-import math
 import os
 import subprocess
 import sys
 import time
 import tomllib
 
-from irolatch import runtime
+from irolatch import runtime, signoff_values
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join("signoff", "crossings.toml")
 RUNS = os.path.join("build", "crossings")
 GENERATOR = "python3 -m irolatch.crossings"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 BENCHES = ("steady", "clock")
 LOW_INPUT_BENCHES = ("startup",)
 RECORD = "crossing.json"
@@ -179,26 +176,10 @@ def command(crossing, bench, root=RUNS, config=CONFIG):
 
 def read_values(path):
     """The lines of one run's spec/values.csv, each value a finite number."""
-    if not os.path.isfile(path):
-        raise CrossingError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise CrossingError(f"{path} does not start with the columns {','.join(HEADER)}")
-    entries = []
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(HEADER):
-            raise CrossingError(f"{path} line {number} has {len(line)} columns, not {len(HEADER)}")
-        entry = dict(zip(HEADER, line))
-        try:
-            value = float(entry["value"])
-        except ValueError:
-            raise CrossingError(f"{path} line {number}: value {entry['value']!r} is no number") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{path} line {number}: value {entry['value']!r} is not finite")
-        entry["value"] = value
-        entries.append(entry)
-    return entries
+    try:
+        return signoff_values.read_lines(path)
+    except signoff_values.ValuesError as error:
+        raise CrossingError(str(error)) from None
 
 
 def read_record(folder):

@@ -10,17 +10,16 @@ Run as: python3 -m irolatch.datasheet --values build/signoff/pump/spec/values.cs
 """
 
 import argparse
-import csv
-import math
 import os
 import re
 import sys
 import textwrap
 import tomllib
 
+from irolatch import signoff_values
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join("signoff", "pump.toml")
-HEADER = ["row", "where", "value", "unit", "netlist"]
 GENERATOR = "python3 -m irolatch.datasheet"
 PICTURES = "pictures"
 SPECIFICATION_TABLE = "datasheet_specification.rst"
@@ -77,30 +76,19 @@ def read_config(path):
 
 def read_values(path):
     """{row: [(corner, changes, seed, value)]} from a signoff values.csv."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path} is missing: run signoff first")
+    try:
+        entries = signoff_values.read_lines(path)
+    except signoff_values.ValuesError as error:
+        raise DatasheetError(str(error)) from None
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != HEADER:
-            raise DatasheetError(f"{path} begins with {header}, not the header {','.join(HEADER)}")
-        for number, line in enumerate(reader, start=2):
-            if len(line) != len(HEADER):
-                raise DatasheetError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
-            row, where, text = line[0], line[1], line[2]
-            match = WHERE.match(where)
-            if not match:
-                raise DatasheetError(f"{path} line {number}: place {where!r} is no corner, conditions and sample")
-            try:
-                value = float(text)
-            except ValueError:
-                raise DatasheetError(f"{path} line {number}: value {text!r} is no number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path} line {number}: value {text} is not finite")
-            changes = tuple(match["changes"].split())
-            seed = int(match["seed"]) if match["seed"] else None
-            values.setdefault(row, []).append((match["corner"], changes, seed, value))
+    for entry in entries:
+        match = WHERE.match(entry["where"])
+        if not match:
+            raise DatasheetError(f"{path} line {entry['line']}: place {entry['where']!r} is no corner,"
+                                 f" conditions and sample")
+        changes = tuple(match["changes"].split())
+        seed = int(match["seed"]) if match["seed"] else None
+        values.setdefault(entry["row"], []).append((match["corner"], changes, seed, entry["value"]))
     if not values:
         raise DatasheetError(f"{path} holds no values")
     return values

@@ -1,7 +1,6 @@
 """Verilog-A model of the pump."""
 
 import argparse
-import csv
 import datetime
 import math
 import os
@@ -12,7 +11,7 @@ import sys
 import time
 import tomllib
 
-from irolatch import sizes, spice
+from irolatch import signoff_values, sizes, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = os.path.join(ROOT, "views", "pump.va")
@@ -137,27 +136,18 @@ def read_values(path, corner=CORNER):
     """The judged figures of signoff's values.csv at one corner, by row name."""
     if not os.path.isfile(path):
         raise ModelError(f"{path} is missing: run `signoff run signoff/pump.toml` first")
+    try:
+        entries = signoff_values.read_lines(path)
+    except signoff_values.ValuesError as error:
+        raise ModelError(f"values.csv is garbled: {error}") from None
     found = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise ModelError(f"{path} is garbled: its header {reader.fieldnames} lacks row, where, value or unit")
-        for row in reader:
-            line = reader.line_num
-            if None in row or any(row[key] is None for key in ("row", "where", "value", "unit")):
-                raise ModelError(f"{path}:{line} is garbled: {row}")
-            try:
-                value = float(row["value"])
-            except ValueError:
-                raise ModelError(f"{path}:{line} is garbled: value {row['value']!r} is no number") from None
-            if not math.isfinite(value):
-                raise ModelError(f"{path}:{line} is garbled: value {row['value']!r} is not finite")
-            key = (row["row"], row["where"])
-            if key in found and found[key][0] != value:
-                raise ModelError(f"{path}:{line} gives row {key[0]} at {key[1]} a second value")
-            if row.get("netlist", "layout") != "layout":
-                raise ModelError(f"{path}:{line} comes from the {row['netlist']} netlist, not the extracted pump")
-            found[key] = (value, row["unit"])
+    for entry in entries:
+        key, value, line = (entry["row"], entry["where"]), entry["value"], entry["line"]
+        if key in found and found[key][0] != value:
+            raise ModelError(f"{path}:{line} gives row {key[0]} at {key[1]} a second value")
+        if entry["netlist"] != "layout":
+            raise ModelError(f"{path}:{line} comes from the {entry['netlist']} netlist, not the extracted pump")
+        found[key] = (value, entry["unit"])
     values = {}
     for name, _, _, unit, _ in JUDGED:
         if (name, corner) not in found:

@@ -444,3 +444,12 @@ def test_sequential_seconds_in_either_order(times, seconds):
 def test_log_older_than_deck_fails():
     with pytest.raises(cc.ComparisonError, match="older than its deck"):
         cc.sequential_seconds([(10.0, 5.0)])
+
+
+def test_include_refuses_a_part_that_the_pump_does_not_place():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import clock_include
+    import pump_include
+    say("asking the pump's parts for a cell that it does not place")
+    with pytest.raises(clock_include.IncludeError, match="pump places no missing_cell"):
+        pump_include.parts(("cts_pair", "missing_cell"))

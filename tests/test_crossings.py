@@ -197,8 +197,8 @@ def test_condition_of_a_row_is_its_own_point(config):
 @pytest.mark.parametrize("name, words", [
     ("steady_garbled.csv", "value '1.2x' is no number"),
     ("steady_nan.csv", "value 'nan' is not finite"),
-    ("steady_short_line.csv", "line 2 has 4 columns"),
-    ("steady_wrong_header.csv", "does not start with the columns"),
+    ("steady_short_line.csv", "line 2 has 4 fields"),
+    ("steady_wrong_header.csv", "does not start with the header"),
     ("no_such_values.csv", "no_such_values.csv is missing"),
 ])
 def test_unreadable_values_fail(name, words):

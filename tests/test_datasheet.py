@@ -75,7 +75,7 @@ def test_row_without_values_fails(tmp_path):
 
 
 @pytest.mark.parametrize("lines, words", [
-    (["row,where,value", "noload_output,tt_27,1.4"], "not the header"),
+    (["row,where,value", "noload_output,tt_27,1.4"], "does not start with the header"),
     (["row,where,value,unit,netlist", "noload_output,tt_27,1.4,V"], "has 4 fields"),
     (["row,where,value,unit,netlist", "noload_output,tt_27,high,V,layout"], "is no number"),
     (["row,where,value,unit,netlist", "noload_output,tt_27,nan,V,layout"], "not finite"),
