@@ -2,9 +2,10 @@ Pump datasheet
 ==============
 
 The pump is a self-starting three-stage latched charge pump for IHP SG13G2.
-It lifts a photovoltaic cell of 0.30 V to 0.40 V to a rail of about 1.4 V
-with no load, with no inductor and no external start. Its own ring
-oscillator and bootstrap driver make the cross clocks CLK and CLKB from VIN,
+It lifts a photovoltaic cell of 0.40 V to a rail of about 1.45 V with no
+load, and one of 0.30 V to about 1.09 V at ff 75 C (doc/crossings.rst), with
+no inductor and no external start. Its own ring oscillator and bootstrap
+driver make the cross clocks CLK and CLKB from VIN,
 and three latched stages of charge-transfer switches pump six 1.5 pF MIM
 capacitors. A STOP input parks the ring with CLK low and CLKB high, so that
 a burst controller can hold VOUT in a band, and CLKOUT gives that controller
@@ -140,9 +141,13 @@ and fails when a judged figure differs by more than 10%.
 
 .. include:: datasheet_model.rst
 
-Use it for system simulation at tt 27 C only. It holds no corner, no
-mismatch and no ripple, and below 0.30 V its clock and start-up are
-assumed, since no bench ran the extracted ring there.
+Use it for system simulation at tt 27 C with the 1 pF load at which it was
+fitted, with STOP low. With the regulation loop's 13 pF reservoir its cold
+start fails the 10% against the extracted pump. It answers STOP at once,
+without the ring's park and restart latency, so it does not model the loop's
+bursts or cold start. It holds no corner, no mismatch and no ripple,
+and below 0.30 V its clock and start-up are assumed, since no bench ran the
+extracted ring there.
 
 Layout
 ------

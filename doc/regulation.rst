@@ -19,7 +19,10 @@ The loop
      - Where it is
    * - comparator
      - sets ABOVE at VIN while VOUT lies above the threshold THRESHOLD_V of
-       irolatch/sizes.py, 1.165 V
+       irolatch/sizes.py, 1.165 V. The band's figures hold for this ideal
+       comparator, with no delay, offset or hysteresis. A slower comparator
+       lets each burst pump on past the threshold. With a 1 us time constant
+       the first burst at ff 75 C rises above 1.26 V, failing the band
      - a bench element of benches/regulation.sp. The transistor-level
        comparator comes in the second phase (pending row
        ``unbuilt:phase2:comparator``)
