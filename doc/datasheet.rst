@@ -3,9 +3,9 @@ Pump datasheet
 
 The pump is a self-starting three-stage latched charge pump for IHP SG13G2.
 It lifts a photovoltaic cell of 0.40 V to a rail of about 1.45 V with no
-load, and one of 0.30 V to about 1.09 V at ff 75 C (doc/crossings.rst), with
-no inductor and no external start. Its own ring oscillator and bootstrap
-driver make the cross clocks CLK and CLKB from VIN,
+load (Specification below), and one of 0.30 V to about 1.09 V at ff 75 C
+(doc/crossings.rst), with no inductor and no external start. Its own ring
+oscillator and bootstrap driver make the cross clocks CLK and CLKB from VIN,
 and three latched stages of charge-transfer switches pump six 1.5 pF MIM
 capacitors. A STOP input parks the ring with CLK low and CLKB high, so that
 a burst controller can hold VOUT in a band, and CLKOUT gives that controller
@@ -143,11 +143,11 @@ and fails when a judged figure differs by more than 10%.
 
 Use it for system simulation at tt 27 C with the 1 pF load at which it was
 fitted, with STOP low. With the regulation loop's 13 pF reservoir its cold
-start fails the 10% against the extracted pump. It answers STOP at once,
-without the ring's park and restart latency, so it does not model the loop's
-bursts or cold start. It holds no corner, no mismatch and no ripple,
-and below 0.30 V its clock and start-up are assumed, since no bench ran the
-extracted ring there.
+start fails the 10% against the extracted pump (seen on 9ec8391 with a bench
+that is not committed). It answers STOP at once, without the ring's park and
+restart latency, so it does not model the loop's bursts or cold start. It
+holds no corner, no mismatch and no ripple, and below 0.30 V its clock and
+start-up are assumed, since no bench ran the extracted ring there.
 
 Layout
 ------

@@ -22,7 +22,8 @@ The loop
        irolatch/sizes.py, 1.165 V. The band's figures hold for this ideal
        comparator, with no delay, offset or hysteresis. A slower comparator
        lets each burst pump on past the threshold. With a 1 us time constant
-       the first burst at ff 75 C rises above 1.26 V, failing the band
+       the first burst at ff 75 C rises above 1.26 V, failing the band (seen
+       on 9ec8391 with a bench that is not committed)
      - a bench element of benches/regulation.sp. The transistor-level
        comparator comes in the second phase (pending row
        ``unbuilt:phase2:comparator``)

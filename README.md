@@ -11,7 +11,7 @@ Each primitive is a Python generator that draws with klayout.db and the kit's SG
 | tub | One NMOS charge-transfer switch (1.5 um of 0.35 um, 1 finger) and its 0.3 um auxiliary bulk-tie NMOS, alone in a p-well isolated by nBuLay and an NWell ring with an n+ tap, inside a p+ guard ring | D, G, S, TIE, B, ISO, VSS |
 | cts_pair | The four switches of one latched stage. Two NMOS switches, each in its own tub, and two PMOS switches (15 um of 0.26 um, 3 fingers, 1.5 um auxiliary), each in its own n-well, with the four auxiliary devices that tie each bulk to the stage node | IN, OUT, P, Q, VOUT, VSS |
 | stacked_inverter_tied, _dynamic, _static | One stage of the ring oscillator, two series NMOS and two series PMOS (0.3 um and 1.2 um of 0.5 um) with all gates on A. The option sets the bodies. Tied puts them on the rails, and the ring uses it. Dynamic puts both NMOS in one tub with the p-well on A and the PMOS n-well on A. Static puts the p-well on BN and the n-well on BP | A, Y, VIN, VSS, and BN, BP for static |
-| bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT is lifted above VIN and OUTB pulled below VSS, by less than VIN at the pump's sizes, both in phase with IN, to drive the gates of a final inverter. The smallest listed size, bootstrap_min, fails to lift OUT above VIN. bootstrap is the driver behind the ring (3.5 x 3.5 um capacitors), bootstrap_final the last stage of each tapered buffer (6 x 6 um) | IN, INB, OUT, OUTB, VIN, VSS |
+| bootstrap, bootstrap_final | Two cap_cmim capacitors CB1 and CB2, three NMOS and three PMOS of 0.5 um by 0.5 um. OUT is lifted above VIN and OUTB pulled below VSS, by less than VIN at the pump's sizes, both in phase with IN, to drive the gates of a final inverter. The smallest listed size, bootstrap_min, fails to lift OUT above VIN (seen on 9ec8391 with a bench that is not committed). bootstrap is the driver behind the ring (3.5 x 3.5 um capacitors), bootstrap_final the last stage of each tapered buffer (6 x 6 um) | IN, INB, OUT, OUTB, VIN, VSS |
 | cap_array | The six pumping capacitors (stages 1 to 3, branches P and Q) as one common-centroid array of equal cap_cmim units, each capacitor with its own pair of plates | P1 to P3, Q1 to Q3 (top plates), P1_BOTTOM to Q3_BOTTOM |
 | stop_nor | The ring's NOR stage, a stacked inverter stage with a 0.3 um STOP NMOS to VSS and a 4.8 um STOP PMOS in series on the VIN side, 0.5 um channels, bodies on the rails | A, STOP, Y, VIN, VSS |
 | ring_oscillator | Block of four stacked_inverter_tied stages and stop_nor in a ring. STOP low runs it, STOP high stops it with R5 low and R1, R3 high | STOP, R1, R3, VIN, VSS |
@@ -90,7 +90,7 @@ Of the planted faults, the switches at a tenth of their width fail the output ro
 
 ### Burst regulation
 
-The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase, an ideal one with no delay, offset or hysteresis, and the band's figures below hold only for it. A slower comparator lets each burst pump on past the threshold (doc/regulation.rst, The loop). These figures come from `signoff sim signoff/pump_benches.toml steady startup load clock regulation cold_start droop -j 6 --out build/datasheet/benches` on f827d07, after the clock generator's mend, at the seven corners on the extracted pump with the controller in ngspice's d_cosim. CI judges the band and the efficiency at tt 27 C, ss 0 C and ff 0 C, and the cold start and the parked droop at tt 27 C, ss 0 C and ff 75 C.
+The burst controller rtl/burst_controller.v parks the ring through STOP while VOUT lies above a comparator threshold, and a reservoir beside the load holds the rail between bursts (doc/regulation.rst). The comparator is a bench element until the second phase, an ideal one with no delay, offset or hysteresis, and the band's figures below hold only for it (doc/regulation.rst, The loop). These figures come from `signoff sim signoff/pump_benches.toml steady startup load clock regulation cold_start droop -j 6 --out build/datasheet/benches` on f827d07, after the clock generator's mend, at the seven corners on the extracted pump with the controller in ngspice's d_cosim. CI judges the band and the efficiency at tt 27 C, ss 0 C and ff 0 C, and the cold start and the parked droop at tt 27 C, ss 0 C and ff 75 C.
 
 | Figure | Worst of seven corners | Target |
 |---|---|---|
